@@ -1,0 +1,35 @@
+* integrator block bench: node capacitance per code and node leakage
+.include ../../circuit/integrator.spice
+
+.param code=16
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+Vdd vdd 0 {vdd}
+Vt4 t4 0 {b4*vdd}
+Vt3 t3 0 {b3*vdd}
+Vt2 t2 0 {b2*vdd}
+Vt1 t1 0 {b1*vdd}
+Vt0 t0 0 {b0*vdd}
+Rt4 t4 trim4 1k
+Rt3 t3 trim3 1k
+Rt2 t2 trim2 1k
+Rt1 t1 trim1 1k
+Rt0 t0 trim0 1k
+Vr r 0 pwl(0 0 20n 0 20.1n {vdd})
+Rr r reset_n 1k
+Iin node 0 1u
+XI node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
+
+.control
+foreach c 0 16 31
+  alterparam code=$c
+  reset
+  tran 0.1n 1.3u
+  meas tran t_hi when v(node)=0.9 fall=1
+  meas tran t_lo when v(node)=0.4 fall=1
+  let cnode_ff = 1e15*1e-6*(t_lo-t_hi)/0.5
+  print cnode_ff
+end
+.endc
+.end

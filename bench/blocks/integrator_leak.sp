@@ -1,0 +1,27 @@
+* integrator leakage, node held, reset open
+.include ../../circuit/integrator.spice
+.param code=16 level=0.5
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+Vdd vdd 0 {vdd}
+Vt4 trim4 0 {b4*vdd}
+Vt3 trim3 0 {b3*vdd}
+Vt2 trim2 0 {b2*vdd}
+Vt1 trim1 0 {b1*vdd}
+Vt0 trim0 0 {b0*vdd}
+Vr reset_n 0 {vdd}
+Vnode node 0 {level*vdd}
+XI node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
+.control
+foreach c 0 16 31
+alterparam code=$c
+foreach share 0.25 0.5 0.97
+  alterparam level = $share
+  reset
+  op
+  let leak_into_node_na = -1e9*i(vnode)
+  print leak_into_node_na
+end
+end
+.endc
+.end

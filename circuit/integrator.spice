@@ -1,0 +1,122 @@
+* ==============================================================================
+* integrator.spice   Integrating node, 5-bit cap_cmim trim and reset switch
+* ==============================================================================
+* Unit cell of the 8 x 8 array: cap_cmim 3.95u x 3.95u, about 24 fF.
+* 28 fixed units, trim bits of 16, 8, 4, 2 and 1 units, 5 dummies.
+* A disabled bit has its bottom plate shorted to the node by a transmission
+* gate, so no plate floats and the bit adds only its switch junctions.
+
+.subckt integrator node trim4 trim3 trim2 trim1 trim0 reset_n vdd vss
+
+* ------------------------------------------------------------------------------
+* Reset switch
+* ------------------------------------------------------------------------------
+XMR   node reset_n vdd vdd sg13_lv_pmos w=10u l=0.35u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ l=0.35u cuts off-leakage 8x at ff 85 C; w for under 0.8 kOhm at ss
+
+* fixed units
+XCF00 node vss cap_cmim w=3.95u l=3.95u
+XCF01 node vss cap_cmim w=3.95u l=3.95u
+XCF02 node vss cap_cmim w=3.95u l=3.95u
+XCF03 node vss cap_cmim w=3.95u l=3.95u
+XCF04 node vss cap_cmim w=3.95u l=3.95u
+XCF05 node vss cap_cmim w=3.95u l=3.95u
+XCF06 node vss cap_cmim w=3.95u l=3.95u
+XCF07 node vss cap_cmim w=3.95u l=3.95u
+XCF08 node vss cap_cmim w=3.95u l=3.95u
+XCF09 node vss cap_cmim w=3.95u l=3.95u
+XCF10 node vss cap_cmim w=3.95u l=3.95u
+XCF11 node vss cap_cmim w=3.95u l=3.95u
+XCF12 node vss cap_cmim w=3.95u l=3.95u
+XCF13 node vss cap_cmim w=3.95u l=3.95u
+XCF14 node vss cap_cmim w=3.95u l=3.95u
+XCF15 node vss cap_cmim w=3.95u l=3.95u
+XCF16 node vss cap_cmim w=3.95u l=3.95u
+XCF17 node vss cap_cmim w=3.95u l=3.95u
+XCF18 node vss cap_cmim w=3.95u l=3.95u
+XCF19 node vss cap_cmim w=3.95u l=3.95u
+XCF20 node vss cap_cmim w=3.95u l=3.95u
+XCF21 node vss cap_cmim w=3.95u l=3.95u
+XCF22 node vss cap_cmim w=3.95u l=3.95u
+XCF23 node vss cap_cmim w=3.95u l=3.95u
+XCF24 node vss cap_cmim w=3.95u l=3.95u
+XCF25 node vss cap_cmim w=3.95u l=3.95u
+XCF26 node vss cap_cmim w=3.95u l=3.95u
+XCF27 node vss cap_cmim w=3.95u l=3.95u
+
+* trim bit 4, 16 units
+XCT4_00 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_01 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_02 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_03 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_04 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_05 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_06 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_07 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_08 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_09 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_10 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_11 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_12 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_13 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_14 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_15 node bot4 cap_cmim w=3.95u l=3.95u
+XMS4  bot4 trim4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ under 0.3 ns with the bit's units at ss
+XMTN4 bot4 trimb4 node vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ plate short only, kept small for leakage
+XMTP4 bot4 trim4 node vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ l=0.35u, off with the node near vdd
+XMIN4 trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* trim bit 3, 8 units
+XCT3_00 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_01 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_02 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_03 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_04 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_05 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_06 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_07 node bot3 cap_cmim w=3.95u l=3.95u
+XMS3  bot3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ under 0.3 ns with the bit's units at ss
+XMTN3 bot3 trimb3 node vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ plate short only, kept small for leakage
+XMTP3 bot3 trim3 node vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* trim bit 2, 4 units
+XCT2_00 node bot2 cap_cmim w=3.95u l=3.95u
+XCT2_01 node bot2 cap_cmim w=3.95u l=3.95u
+XCT2_02 node bot2 cap_cmim w=3.95u l=3.95u
+XCT2_03 node bot2 cap_cmim w=3.95u l=3.95u
+XMS2  bot2 trim2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ under 0.3 ns with the bit's units at ss
+XMTN2 bot2 trimb2 node vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ plate short only, kept small for leakage
+XMTP2 bot2 trim2 node vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIN2 trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* trim bit 1, 2 units
+XCT1_00 node bot1 cap_cmim w=3.95u l=3.95u
+XCT1_01 node bot1 cap_cmim w=3.95u l=3.95u
+XMS1  bot1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.3 ns with the bit's units at ss
+XMTN1 bot1 trimb1 node vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ plate short only, kept small for leakage
+XMTP1 bot1 trim1 node vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIN1 trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* trim bit 0, 1 unit
+XCT0_00 node bot0 cap_cmim w=3.95u l=3.95u
+XMS0  bot0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.3 ns with the bit's units at ss
+XMTN0 bot0 trimb0 node vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ plate short only, kept small for leakage
+XMTP0 bot0 trim0 node vdd sg13_lv_pmos w=0.3u l=0.35u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* dummies, plates tied to vss
+XCD0 vss vss cap_cmim w=3.95u l=3.95u
+XCD1 vss vss cap_cmim w=3.95u l=3.95u
+XCD2 vss vss cap_cmim w=3.95u l=3.95u
+XCD3 vss vss cap_cmim w=3.95u l=3.95u
+XCD4 vss vss cap_cmim w=3.95u l=3.95u
+
+* node wire, estimated
+XW1 node vss cparasitic c=10f
+
+.ends integrator

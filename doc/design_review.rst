@@ -1,0 +1,134 @@
+=============================
+Converter design review table
+=============================
+
+1. Scope
+=========
+
+The architecture was reviewed before design work by reading and arithmetic
+(headroom, range, stability and start-up at the worst corner, the logic's
+sequence, budgets and CI time). A second reading of the plan added the cases
+C1 to C3. Each finding below gives the failing case, its severity, the fix
+and the test or run that covers it. A finding whose covering part is not
+built yet names that part; such parts stand in ``signoff/pending``.
+
+2. Findings
+===========
+
+The table lists every finding with the bench or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Transistor gain at the calibrated code had no budget for model error,
+       reaching 3.6 to 4.1% against 3% at fast.
+     - serious
+     - 1.0% budget line for model against transistors. Steering gm*ro of at
+       least 90.
+     - Model bench rows trimmed_gain and model_agreement (model not built
+       yet, pending).
+   * - R2
+     - Model characterisation left out about 10 fF of node wire and the reset
+       release kick, so it read about 1.8% fast.
+     - serious
+     - Node wire load inside the integrator cell. Charge per period taken
+       over the real swing with the switch driven by the pulse generator.
+     - Integrator cell holds the 10 fF node wire. Model bench (pending).
+   * - R3
+     - The reset ended on the comparator's release, leaving the node 3 to
+       150 mV short of vdd.
+     - serious
+     - Level-sensitive reset, held while cmp is high and for the starved
+       delay after it falls.
+     - Rate bench prints ``start_below_vdd_mv``. Reset completion at code 31
+       at slow and fast belongs to the model bench (pending).
+   * - R4
+     - An edge-triggered one-shot could power up with the node below
+       threshold and never spike.
+     - serious
+     - Level-sensitive reset of R3.
+     - Startup bench (row startup) with a 100 ns step and 20 us and 200 us
+       ramps from all nodes at 0.
+   * - R5
+     - At 30 nA the comparator output rises slowly, so the reset could start
+       with partial drive and bend the bottom of the range.
+     - serious
+     - Reset completion and absence of lock-up at 30 nA.
+     - Linearity bench at 30 nA at every corner, which prints
+       ``start_below_vdd_30n_mv``.
+   * - R6
+     - Reset switch leakage at fast near 10 nA, a third of 30 nA.
+     - serious
+     - Reset switch of l = 0.35 um, long-channel transmission-gate PMOS.
+       Leakage against node voltage is a model parameter.
+     - Leakage bench prints ``node_leak_na`` at three node levels at every
+       corner. The model parameter is pending with the model.
+   * - R7
+     - Comparator tail headroom at slow may be as little as 0.12 V.
+     - minor
+     - Pair's well tied to its sources, single long and wide tail.
+     - Comparator block bench, tail margin at slow.
+   * - R8
+     - Trim reached only +28.6% at code 31.
+     - minor
+     - 28 fixed units of about 24 fF, 5 dummies. C(0) at most 0.70 C(16),
+       C(31) at least 1.30 C(16).
+     - Integrator block bench (capacitance per code). Row calibrated_code
+       with the model (pending).
+   * - R9
+     - The 6 uA stretch row failed at slow with 15 ns of dead time.
+     - minor
+     - Dead time at most 12 ns at slow.
+     - Linearity bench, stretch row linearity_6u.
+   * - R10
+     - The planned pin window of 0 to 0.17 V could not hold over 30 nA to
+       6 uA.
+     - minor
+     - Replaced by regulated pins, see C2.
+     - Bias mirror block bench (pin levels at 30 nA, 1 uA and 6 uA).
+   * - R11
+     - Calibration took six windows where five suffice.
+     - minor
+     - Five windows, six only at code 0 or 31.
+     - Logic bench and row calibration_time (logic not built yet, pending).
+   * - R12
+     - CI time was under-counted.
+     - minor
+     - Budget of about 90 CPU minutes.
+     - CI run time, recorded in the README.
+   * - R13
+     - The core's DRC, LVS and extraction had no configuration.
+     - minor
+     - ``signoff/core.toml`` of kind analog once the core is drawn.
+     - Core layout (pending).
+   * - C1
+     - Steering gates switched to vss do not turn off at fast and 85 C,
+       because the off device shares its source with the on device. A lit
+       photodiode then adds to the reference during calibration.
+     - serious
+     - Common-gate devices stay on. Their drains are steered to the node or
+       to vdd by NMOS switches driven rail to rail.
+     - Steering bench, row lit_calibration (3 uA in the photodiode during
+       calibration).
+   * - C2
+     - Input pins sit at or below vss at slow, where a real reference sink
+       cannot carry 1 uA and a photodiode is forward biased.
+     - serious
+     - Each pin is regulated near +0.1 V by a small amplifier driving its
+       common-gate device. The bench reference is a transistor sink.
+     - Steering bench (transistor sink, ``iref_pin_ua``), bias mirror block
+       bench (pin levels, loop stability).
+   * - C3
+     - No transistor bench ran the calibration path, so a broken reference
+       input passed every row.
+     - serious
+     - Transistor bench of the reference path against the photodiode path.
+     - Steering bench, row path_agreement at every corner (code 16 until the
+       model gives the calibrated code).
