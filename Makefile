@@ -26,7 +26,7 @@ $(VENV)/done: requirements.txt
 converter: $(VENV)/done
 	signoff sim $(CONFIG) rate --corner tt
 	signoff sim $(CONFIG) linearity --corner tt
-	$(VPYTHON) doc/plots/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
+	$(VPYTHON) bench/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,7 +4,7 @@
 .include ../circuit/converter.spice
 .include sg13g2_stdcell.spice
 
-.param ipd=1u iref_dc=1u code=16 calv=0 v_start={vdd} t_ramp=1n
+.param ipd=1u iref_dc=1u code=16 calv=0 v_start=0 t_ramp=100n
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -17,18 +17,22 @@ Vload vddl  0 {vdd}
 * ------------------------------------------------------------------------------
 * Photodiode, reference and bias
 * ------------------------------------------------------------------------------
-Ipd   pd    0 {ipd}
+* Every run starts from all nodes at 0 with the supply ramping up (transient
+* with uic), because the operating point of the running loop is ill-posed and
+* failed at some corners. The bench currents rise with the supply, as currents
+* derived from vdd would.
+Ipd   pd    0 pwl(0 {ipd*v_start/vdd} {t_ramp} {ipd})
 Cpd   pd    0 0.2p
 Rpd   pd    0 10g
 
 * reference: a transistor sink returned to vss, metered
-Iset  vdd   refg {iref_dc}
+Iset  vdd   refg pwl(0 {iref_dc*v_start/vdd} {t_ramp} {iref_dc})
 Rset  vdd   refg 10g
 XMRD  refg  refg 0 0 sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 XMRS  refm  refg 0 0 sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 Vrefm iref  refm 0
 
-Ibias vdd   ibias 2u
+Ibias vdd   ibias pwl(0 {2u*v_start/vdd} {t_ramp} 2u)
 Rbias vdd   ibias 10g
 
 * ------------------------------------------------------------------------------

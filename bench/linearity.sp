@@ -1,6 +1,5 @@
 * linearity bench: rate against photocurrent, 30 nA to 6 uA, code 16
 .include fixture.sp
-.ic v(xdut.node)={vdd}
 
 .control
 save v(spike) v(xdut.node) v(xdut.reset_n) v(vdd)
@@ -11,21 +10,21 @@ foreach current 30e-9 100e-9 300e-9 1e-6 2e-6 3e-6 4.5e-6 6e-6
   if $current < 2e-7
     let periods = 3
   end
-  let t_stop = (periods + 2.5)/($current*1e12)
+  let t_stop = (periods + 3.5)/(0.65*$current*1e12)
   let t_step = 5e-3/($current*1e12)
-  tran $&t_step $&t_stop
-  let half = 0.5*v(vdd)[0]
-  let last = periods + 2
-  meas tran t_first when v(spike)=$&half rise=2
+  tran $&t_step $&t_stop uic
+  let half = 0.5*v(vdd)[length(v(vdd))-1]
+  let last = periods + 3
+  meas tran t_first when v(spike)=$&half rise=3
   meas tran t_last  when v(spike)=$&half rise=$&last
   let lin_i_ua = $current*1e6
   let lin_f_mhz = periods/(t_last - t_first)/1e6
   print lin_i_ua lin_f_mhz
   if $current < 5e-8
-    meas tran t_open when v(xdut.reset_n)=$&half rise=2
+    meas tran t_open when v(xdut.reset_n)=$&half rise=3
     let t_start = t_open + 3n
     meas tran node_start find v(xdut.node) at=$&t_start
-    let start_below_vdd_30n_mv = 1000*(v(vdd)[0] - node_start)
+    let start_below_vdd_30n_mv = 1000*(v(vdd)[length(v(vdd))-1] - node_start)
     print start_below_vdd_30n_mv
   end
 end

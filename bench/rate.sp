@@ -1,12 +1,11 @@
 * rate bench: untrimmed rate and supply current at 1 uA, code 16
 .include fixture.sp
-.ic v(xdut.node)={vdd}
 
 .control
 save v(spike) v(xdut.node) v(xdut.reset_n) v(vdd) i(vdd) i(vrefm)
-tran 5n 12u
-let half = 0.5*v(vdd)[0]
-let supply = v(vdd)[0]
+tran 5n 15u uic
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let supply = v(vdd)[length(v(vdd))-1]
 
 * rate over 8 whole periods
 meas tran t_first when v(spike)=$&half rise=3
@@ -26,5 +25,6 @@ let start_below_vdd_mv = 1000*(supply - node_start)
 meas tran node_low min v(xdut.node) from=$&t_first to=$&t_last
 
 print rate_mhz supply_ua start_below_vdd_mv node_low
+wrdata rate_wave.txt v(xdut.node) v(spike) v(xdut.reset_n)
 .endc
 .end

@@ -1,6 +1,5 @@
 * steering bench: reference path against photodiode path, and calibration with the photodiode lit
 .include fixture.sp
-.ic v(xdut.node)={vdd}
 
 .control
 save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
@@ -9,10 +8,10 @@ save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
 alterparam calv = 0
 alterparam ipd = 1u
 reset
-tran 5n 13u
-let half = 0.5*v(vdd)[0]
-meas tran t_first when v(spike)=$&half rise=2
-meas tran t_last  when v(spike)=$&half rise=10
+tran 5n 14.5u uic
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran t_first when v(spike)=$&half rise=3
+meas tran t_last  when v(spike)=$&half rise=11
 let gain = 8/(t_last - t_first)/1e-6
 set gain_pd = "$&gain"
 
@@ -20,10 +19,10 @@ set gain_pd = "$&gain"
 alterparam calv = 1
 alterparam ipd = 0
 reset
-tran 5n 13u
-let half = 0.5*v(vdd)[0]
-meas tran t_first when v(spike)=$&half rise=2
-meas tran t_last  when v(spike)=$&half rise=10
+tran 5n 14.5u uic
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran t_first when v(spike)=$&half rise=3
+meas tran t_last  when v(spike)=$&half rise=11
 meas tran i_ref avg i(vrefm) from=$&t_first to=$&t_last
 meas tran iref_pin_v avg v(iref) from=$&t_first to=$&t_last
 let gain = 8/(t_last - t_first)/i_ref
@@ -34,10 +33,10 @@ print iref_pin_ua iref_pin_v
 * reference path with the photodiode at 3 uA
 alterparam ipd = 3u
 reset
-tran 5n 13u
-let half = 0.5*v(vdd)[0]
-meas tran t_first when v(spike)=$&half rise=2
-meas tran t_last  when v(spike)=$&half rise=10
+tran 5n 14.5u uic
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran t_first when v(spike)=$&half rise=3
+meas tran t_last  when v(spike)=$&half rise=11
 meas tran i_lit avg i(vrefm) from=$&t_first to=$&t_last
 meas tran pd_pin_3u_v avg v(pd) from=$&t_first to=$&t_last
 let gain_lit = 8/(t_last - t_first)/i_lit

@@ -1,5 +1,5 @@
 * ==============================================================================
-* pulse_generator.spice   Level-sensitive refractory pulse generator
+* pulse_generator.spice   Refractory pulse generator with minimum reset width
 * ==============================================================================
 .subckt pulse_generator cmp reset_n spike vbn vdd vss
 
@@ -25,12 +25,24 @@ XMP5  starve  pbias   vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p
 XMP6  vdd     pbias   vdd     vdd  sg13_lv_pmos  w=4u    l=4u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    $ about 250 fF of decoupling
 
 * ------------------------------------------------------------------------------
-* Starved inverter
+* Minimum reset width
 * ------------------------------------------------------------------------------
-XMP7  delayed cmp     starve  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    $ small, limits charge sharing from starve
-XMN5  delayed cmp     vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ clears the delay node in 0.1 ns
-XC1   delayed vss     cap_cmim  w=2.25u l=2.25u                                                                      $ 7.6 fF, with the gates sets 4 ns at 2 uA
+* The delay runs from the start of the reset, not from the fall of cmp. At
+* 30 nA cmp rises slowly and the reset starts with cmp near 0.54 V, so a delay
+* started by cmp itself was never armed and the reset ended 70 mV short of
+* vdd. Here the reset latches through q until the delay node has charged.
+XMP7  delayed hold_b  starve  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    $ small, limits charge sharing from starve
+XMN5  delayed hold_b  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ clears the delay node in 0.1 ns
+XC1   delayed vss     cap_cmim  w=2.9u  l=2.9u                                                                       $ 12.6 fF, with the gates sets 6 ns at 2 uA
 XW1   delayed vss     cparasitic  c=2f                                                                               $ wire estimate
+
+XMP17 expired delayed vdd     vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u    $ threshold near mid-supply
+XMN15 expired delayed vss     vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u
+
+XMP18 q       spike   vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ minimum sizes, internal latch
+XMP19 q       expired vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
+XMN16 q       spike   latch   vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
+XMN17 latch   expired vss     vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u
 
 * ------------------------------------------------------------------------------
 * Reset logic
@@ -39,8 +51,8 @@ XMP8  cmpb    cmp     vdd     vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  as=0.204
 XMN6  cmpb    cmp     vss     vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1  as=0.136p  ad=0.136p  ps=1.48u   pd=1.48u    $ light load on cmp
 
 XMP9  hold    cmpb    vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ starts the reset in 0.1 ns
-XMP10 hold    delayed vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ same, from the delay node
-XMN7  hold    delayed series  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u    $ slow input next to the output
+XMP10 hold    q       vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ holds the reset while the latch is set
+XMN7  hold    q       series  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u    $ latch input next to the output
 XMN8  series  cmpb    vss     vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1  as=0.272p  ad=0.272p  ps=2.28u   pd=2.28u    $ series pair, sized as XMN7
 XW2   hold    vss     cparasitic  c=1f                                                                               $ wire estimate
 

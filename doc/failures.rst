@@ -1,0 +1,91 @@
+========================
+Converter design failures
+========================
+
+Each note gives the symptom, the cause and the fix of a design failure met
+while the converter was built.
+
+1. Partial reset at 30 nA
+=========================
+
+Symptom
+   In the linearity bench at tt the 30 nA point ran 6% above the line, and
+   the node started each ramp 37 mV below vdd.
+
+Cause
+   At 30 nA the comparator output rises over hundreds of nanoseconds and the
+   reset starts with cmp near 0.54 V. The starved delay was armed by cmp
+   itself, so its node was never fully discharged. When cmp fell back, the
+   delay ran out at once and the reset ended with the node still 70 mV
+   below vdd.
+
+Fix
+   The delay now runs from the start of the reset. A NAND latch holds the
+   reset until the starved node has charged, so every reset lasts at least
+   about 5.4 ns, and the reset is still held while cmp is high. The 30 nA
+   point now starts above vdd by the release kick, as the other points do.
+
+2. Transient runs stopped at the comparator trip
+================================================
+
+Symptom
+   Converter runs stopped with "Timestep too small" at random moments,
+   mostly at the comparator trip or a reset edge, and each time at another
+   node (pd, vbn, ibias, trim3).
+
+Cause
+   With the default truncation tolerance the time step stayed at its
+   maximum (5 ns at 100 nA) up to the trip, and the solver could not follow
+   the comparator output from there. Changes of gmin, abstol, integration
+   method or maximum order did not remove it.
+
+Fix
+   ``trtol=1`` in the sign-off options. The step now shrinks ahead of the
+   trip. The full linearity sweep ran with no stop, at about 1.3 times the
+   run time.
+
+3. Starved delay spread over corners
+====================================
+
+Symptom
+   The pulse generator's starved delay spread from 3.3 to 5.1 ns over the
+   corners.
+
+Cause
+   A single narrow NMOS copy of vbn tracked the bias diode poorly, through
+   its width and its larger drain voltage.
+
+Fix
+   The starving current is copied through series stacks of the reference
+   unit, which bring the spread to 3.8 to 4.5 ns. A 250 fF MOS capacitor
+   holds the PMOS bias node against the charge the starving device gives up
+   when the delay starts.
+
+4. Pin amplifier gate current lost from the transfer
+====================================================
+
+Symptom
+   At fast the current into the node fell short of the pin current by tens
+   of pA.
+
+Cause
+   The gate tunnelling current of a 4 um2 PMOS input pair in the pin
+   amplifier flows into the pin.
+
+Fix
+   The pair is 0.4 um by 1.6 um. The transfer error is now under 0.04% at
+   30 nA at fast.
+
+5. Copies of the bias that do not scale with width
+==================================================
+
+Symptom
+   A w = 2 um copy of the 4 um vbn diode carried 0.81 uA, not 1 uA.
+
+Cause
+   In the kit's models the current per micron of width changes with the
+   finger width in weak inversion.
+
+Fix
+   Every mirror copy uses the reference device's own finger width and
+   length, repeated or stacked.
