@@ -4,7 +4,7 @@
 .include ../circuit/converter.spice
 .include sg13g2_stdcell.spice
 
-.param ipd=1u iref_dc=1u code=16 calv=0 v_start=0 t_ramp=100n
+.param ipd=1u iref_dc=1u code=16 calv=0 v_start={vdd} t_ramp=1n
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -17,10 +17,8 @@ Vload vddl  0 {vdd}
 * ------------------------------------------------------------------------------
 * Photodiode, reference and bias
 * ------------------------------------------------------------------------------
-* Every run starts from all nodes at 0 with the supply ramping up (transient
-* with uic), because the operating point of the running loop is ill-posed and
-* failed at some corners. The bench currents rise with the supply, as currents
-* derived from vdd would.
+* The bench currents rise with the supply in the start-up bench, as currents
+* derived from vdd would, and are constant elsewhere.
 Ipd   pd    0 pwl(0 {ipd*v_start/vdd} {t_ramp} {ipd})
 Cpd   pd    0 0.2p
 Rpd   pd    0 10g
@@ -56,3 +54,4 @@ Rt0   t0    trim0 1k
 * ------------------------------------------------------------------------------
 XDUT  pd iref ibias cal trim4 trim3 trim2 trim1 trim0 spike vdd 0 converter
 XLOAD q qn spike qn vddl vddl 0 sg13g2_dfrbp_1
+

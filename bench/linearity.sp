@@ -1,5 +1,6 @@
 * linearity bench: rate against photocurrent, 30 nA to 6 uA, code 16
 .include fixture.sp
+.ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
 .control
 save v(spike) v(xdut.node) v(xdut.reset_n) v(vdd)
@@ -12,7 +13,7 @@ foreach current 30e-9 100e-9 300e-9 1e-6 2e-6 3e-6 4.5e-6 6e-6
   end
   let t_stop = (periods + 3.5)/(0.65*$current*1e12)
   let t_step = 5e-3/($current*1e12)
-  tran $&t_step $&t_stop uic
+  tran $&t_step $&t_stop
   let half = 0.5*v(vdd)[length(v(vdd))-1]
   let last = periods + 3
   meas tran t_first when v(spike)=$&half rise=3

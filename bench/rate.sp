@@ -1,9 +1,10 @@
 * rate bench: untrimmed rate and supply current at 1 uA, code 16
 .include fixture.sp
+.ic v(xdut.node)={vdd}
 
 .control
 save v(spike) v(xdut.node) v(xdut.reset_n) v(vdd) i(vdd) i(vrefm)
-tran 5n 15u uic
+tran 5n 15u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let supply = v(vdd)[length(v(vdd))-1]
 

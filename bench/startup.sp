@@ -1,5 +1,6 @@
 * startup bench: first full spike after the supply ramps, all nodes from 0, 1 uA
 .include fixture.sp
+.param v_start=0
 
 .control
 save v(vdd) v(xdut.node) v(spike)

@@ -1,5 +1,6 @@
 * steering bench: reference path against photodiode path, and calibration with the photodiode lit
 .include fixture.sp
+.ic v(xdut.node)={vdd}
 
 .control
 save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
@@ -8,7 +9,7 @@ save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
 alterparam calv = 0
 alterparam ipd = 1u
 reset
-tran 5n 14.5u uic
+tran 5n 14.5u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_first when v(spike)=$&half rise=3
 meas tran t_last  when v(spike)=$&half rise=11
@@ -19,7 +20,7 @@ set gain_pd = "$&gain"
 alterparam calv = 1
 alterparam ipd = 0
 reset
-tran 5n 14.5u uic
+tran 5n 14.5u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_first when v(spike)=$&half rise=3
 meas tran t_last  when v(spike)=$&half rise=11
@@ -33,7 +34,7 @@ print iref_pin_ua iref_pin_v
 * reference path with the photodiode at 3 uA
 alterparam ipd = 3u
 reset
-tran 5n 14.5u uic
+tran 5n 14.5u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran t_first when v(spike)=$&half rise=3
 meas tran t_last  when v(spike)=$&half rise=11

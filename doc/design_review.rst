@@ -45,8 +45,10 @@ The table lists every finding with the bench or row that now covers it.
      - The reset ended on the comparator's release, leaving the node 3 to
        150 mV short of vdd.
      - serious
-     - Level-sensitive reset, held while cmp is high and for the starved
-       delay after it falls.
+     - Level-sensitive reset, held while cmp is high. A latch in the pulse
+       generator also holds it for at least the starved delay (about 5.4 ns
+       at tt) from its start, so a reset that starts on a slow cmp edge
+       still completes (design failure 1).
      - Rate bench prints ``start_below_vdd_mv``. Reset completion at code 31
        at slow and fast belongs to the model bench (pending).
    * - R4

@@ -89,3 +89,23 @@ Cause
 Fix
    Every mirror copy uses the reference device's own finger width and
    length, repeated or stacked.
+
+6. Linearity bench stops at the slow corner
+===========================================
+
+Symptom
+   At slow the linearity bench stops in most runs, either in its operating
+   point or with "Timestep too small" at one of its eight currents. The rate,
+   steering and start-up benches complete at every corner.
+
+Cause
+   Not found yet. The stops move with any change of the time points and
+   happen at a comparator trip or a reset edge. Tighter truncation error,
+   other gmin, abstol and integration settings, a smaller maximum step and a
+   bench photodiode with its own junction diode did not remove them.
+
+Fix
+   Partial. Initial conditions on the node, spike, reset_n and cmp let the
+   operating point converge at slow. The remaining stop leaves the slow
+   linearity figure unmeasured in the sign-off run; the row is open for its
+   extracted figure anyway and its reason says so.

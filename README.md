@@ -42,12 +42,32 @@ The calibration logic (cal, trim4..trim0 and done from spike counts in
 
 ## 2. Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-sign-off run `signoff run signoff/converter.toml` of this commit unless the
-table says otherwise. Rows that the table marks open stand in
+No layout is drawn yet. Rows that the table marks open stand in
 `signoff/pending` with their reason.
 
-RESULTS_TABLE
+The table below gives each row at the three corners (tt: 1.20 V, 25 C;
+slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C). All figures are from the
+schematic, from `signoff run signoff/converter.toml` run on 2026-12-22 on
+the sources of this commit except the linearity bench's initial conditions
+(see doc/failures.rst, note 6).
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| rate_mid_typical (MHz) | 0.85 to 1.15 | 0.984 | | | met |
+| rate_mid (MHz) | 0.75 to 1.25 | 0.984 | 1.209 | 0.816 | met |
+| supply_current (uA) | at most 50 | 21.96 | | | met |
+| startup (us), step / 20 us / 200 us ramp | at most 5 | 1.02 / 0.64 / 0.69 | 0.84 / 0.36 / 0.65 | 1.22 / 0.93 / 0.22 | met |
+| linearity (%), 30 nA to 3 uA | at most 4 (extracted) | 1.68 | not measured | 1.52 | open: no drawn core yet |
+| linearity_6u (%), stretch | at most 5 (extracted) | 3.18 | not measured | 2.87 | open: no drawn core yet |
+| path_agreement (%), own row | -0.2 to 0.2 | 0.168 | 0.301 | 0.038 | open at slow |
+| lit_calibration (%), own row | -0.1 to 0.1 | 0.0001 | -0.005 | -0.0003 | met |
+| node_leakage (nA), own row, at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.01 / 0.01 / 0.08 | 0.01 / 0.01 / 0.01 | -1.14 / 0.03 / 3.05 | open at fast |
+| calibrated_gain, calibrated_code, calibration_time, model_agreement, trimmed_gain, gain_drift | as locked | | | | open: model not built |
+| logic_bench, logic_unknown, flow_setup, flow_hold, flow_violations | as locked | | | | open: logic not built |
+
+The own rows come from the plan's budgets and the second review (steering
+bench, leakage bench). The slow linearity point is missing because the bench
+stops there (doc/failures.rst, note 6).
 
 ## 3. Use
 
