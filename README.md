@@ -69,6 +69,13 @@ The own rows come from the plan's budgets and the second review (steering
 bench, leakage bench). The slow linearity point is missing because the bench
 stops there (doc/failures.rst, note 6).
 
+The plots below were made by `make converter` (schematic, tt): spike rate
+against photocurrent with its deviation from the line fitted over 30 nA to
+3 uA, and the node and spike at 1 uA.
+
+![Rate against current](doc/plots/rate_vs_current.png)
+![Node and spike](doc/plots/node_and_spike.png)
+
 ## 3. Use
 
 The project needs `signoff` (the sign-off command installed on this machine),
