@@ -11,8 +11,8 @@ foreach current 30e-9 100e-9 300e-9 1e-6 2e-6 3e-6 4.5e-6 6e-6
   if $current < 2e-7
     let periods = 3
   end
-  let t_stop = (periods + 3.5)/(0.65*$current*1e12)
-  let t_step = 5e-3/($current*1e12)
+  let t_stop = (periods + 3.5)*(1/(0.85*$current*1e12) + 20n)
+  let t_step = 2.5e-3/($current*1e12)
   tran $&t_step $&t_stop
   let half = 0.5*v(vdd)[length(v(vdd))-1]
   let last = periods + 3

@@ -94,18 +94,21 @@ Fix
 ===========================================
 
 Symptom
-   At slow the linearity bench stops in most runs, either in its operating
-   point or with "Timestep too small" at one of its eight currents. The rate,
-   steering and start-up benches complete at every corner.
+   At slow the linearity bench stopped in its operating point, or with
+   "Timestep too small" at 100 nA, or at 30 nA after the spikes it measures.
+   The rate, steering and start-up benches completed at every corner.
 
 Cause
-   Not found yet. The stops move with any change of the time points and
-   happen at a comparator trip or a reset edge. Tighter truncation error,
-   other gmin, abstol and integration settings, a smaller maximum step and a
-   bench photodiode with its own junction diode did not remove them.
+   The stops move with the time points and come at a comparator trip or a
+   reset edge. A maximum step of a two-hundredth of the period was too
+   coarse at slow, and each run went on for up to twice as long as it
+   needed, so a late stop voided figures that were already taken. Other
+   gmin, abstol and integration settings, and a photodiode junction diode in
+   the bench, did not remove them.
 
 Fix
-   Partial. Initial conditions on the node, spike, reset_n and cmp let the
-   operating point converge at slow. The remaining stop leaves the slow
-   linearity figure unmeasured in the sign-off run; the row is open for its
-   extracted figure anyway and its reason says so.
+   Initial conditions on the node, spike, reset_n and cmp, so that the
+   operating point converges. A maximum step of a four-hundredth of the
+   period. A stop time from the slowest expected rate (0.85 MHz per uA plus
+   20 ns of dead time per period) instead of a flat factor. The sweep then
+   completed at all three corners.

@@ -48,8 +48,7 @@ No layout is drawn yet. Rows that the table marks open stand in
 The table below gives each row at the three corners (tt: 1.20 V, 25 C;
 slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C). All figures are from the
 schematic, from `signoff run signoff/converter.toml` run on 2026-12-22 on
-the sources of this commit except the linearity bench's initial conditions
-(see doc/failures.rst, note 6).
+the sources of this commit.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -57,8 +56,8 @@ the sources of this commit except the linearity bench's initial conditions
 | rate_mid (MHz) | 0.75 to 1.25 | 0.984 | 1.209 | 0.816 | met |
 | supply_current (uA) | at most 50 | 21.96 | | | met |
 | startup (us), step / 20 us / 200 us ramp | at most 5 | 1.02 / 0.64 / 0.69 | 0.84 / 0.36 / 0.65 | 1.22 / 0.93 / 0.22 | met |
-| linearity (%), 30 nA to 3 uA | at most 4 (extracted) | 1.68 | not measured | 1.52 | open: no drawn core yet |
-| linearity_6u (%), stretch | at most 5 (extracted) | 3.18 | not measured | 2.87 | open: no drawn core yet |
+| linearity (%), 30 nA to 3 uA | at most 4 (extracted) | 1.68 | 2.01 | 1.52 | open: no drawn core yet |
+| linearity_6u (%), stretch | at most 5 (extracted) | 3.18 | 3.84 | 2.88 | open: no drawn core yet |
 | path_agreement (%), own row | -0.2 to 0.2 | 0.168 | 0.301 | 0.038 | open at slow |
 | lit_calibration (%), own row | -0.1 to 0.1 | 0.0001 | -0.005 | -0.0003 | met |
 | node_leakage (nA), own row, at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.01 / 0.01 / 0.08 | 0.01 / 0.01 / 0.01 | -1.14 / 0.03 / 3.05 | open at fast |
@@ -66,8 +65,7 @@ the sources of this commit except the linearity bench's initial conditions
 | logic_bench, logic_unknown, flow_setup, flow_hold, flow_violations | as locked | | | | open: logic not built |
 
 The own rows come from the plan's budgets and the second review (steering
-bench, leakage bench). The slow linearity point is missing because the bench
-stops there (doc/failures.rst, note 6).
+bench, leakage bench).
 
 The plots below were made by `make converter` (schematic, tt): spike rate
 against photocurrent with its deviation from the line fitted over 30 nA to
