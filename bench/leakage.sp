@@ -1,4 +1,7 @@
 * leakage bench: node leakage at zero input, node held at three levels, code 16
+* ==============================================================================
+* leakage.sp   Node leakage at zero input
+* ==============================================================================
 .include ../circuit/converter.spice
 .param level=0.5
 
@@ -27,6 +30,7 @@ Rrst  reset_n vdd 1k
 Cspk  spike 0 5f
 Crst  reset_p 0 10f
 
+* node_leak_na is positive where the node is discharged, as by photocurrent
 .control
 save i(vnode)
 foreach share 0.25 0.5 0.97

@@ -1,4 +1,7 @@
 * linearity bench: rate against photocurrent, 30 nA to 6 uA, code 16
+* ==============================================================================
+* linearity.sp   Rate against photocurrent, 30 nA to 6 uA
+* ==============================================================================
 .include fixture.sp
 .ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 

@@ -1,4 +1,7 @@
 * rate bench: untrimmed rate and supply current at 1 uA, code 16
+* ==============================================================================
+* rate.sp   Untrimmed rate, supply current and reset level
+* ==============================================================================
 .include fixture.sp
 .ic v(xdut.node)={vdd}
 

@@ -1,4 +1,7 @@
 * startup bench: first full spike after the supply ramps, all nodes from 0, 1 uA
+* ==============================================================================
+* startup.sp   First full spike after the supply ramps
+* ==============================================================================
 .include fixture.sp
 .param v_start=0
 

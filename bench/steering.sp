@@ -1,4 +1,7 @@
 * steering bench: reference path against photodiode path, and calibration with the photodiode lit
+* ==============================================================================
+* steering.sp   Reference path against photodiode path
+* ==============================================================================
 .include fixture.sp
 .ic v(xdut.node)={vdd}
 

@@ -1,4 +1,7 @@
-* integrator block bench: node capacitance per code and node leakage
+* integrator capacitance bench
+* ==============================================================================
+* integrator.sp   Node capacitance at codes 0, 16 and 31
+* ==============================================================================
 .include ../../circuit/integrator.spice
 
 .param code=16

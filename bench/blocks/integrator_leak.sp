@@ -1,4 +1,7 @@
-* integrator leakage, node held, reset open
+* integrator leakage bench
+* ==============================================================================
+* integrator_leak.sp   Node leakage per code, node held, reset open
+* ==============================================================================
 .include ../../circuit/integrator.spice
 .param code=16 level=0.5
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
@@ -19,8 +22,8 @@ foreach share 0.25 0.5 0.97
   alterparam level = $share
   reset
   op
-  let leak_into_node_na = -1e9*i(vnode)
-  print leak_into_node_na
+  let node_discharge_na = -1e9*i(vnode)
+  print node_discharge_na
 end
 end
 .endc

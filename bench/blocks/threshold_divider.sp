@@ -1,4 +1,7 @@
-* threshold_divider block bench: ratio, current and step response
+* threshold_divider bench
+* ==============================================================================
+* threshold_divider.sp   Divider ratio, current and supply step
+* ==============================================================================
 .include ../../circuit/threshold_divider.spice
 
 Vdd vdd 0 pwl(0 {vdd} 10n {vdd} 10.1n {1.1*vdd})
