@@ -70,13 +70,16 @@ The table lists every finding with the bench or row that now covers it.
      - serious
      - Reset switch of l = 0.35 um, long-channel transmission-gate PMOS.
        Leakage against node voltage is a model parameter.
-     - Leakage bench prints ``node_leak_na`` at three node levels at every
-       corner. The model parameter is pending with the model.
+     - Row node_leakage (leakage bench, three node levels, every corner),
+       open at fast with 3.05 nA out of the node near vdd and 1.14 nA into
+       it near vdd/4. The model parameter is pending with the model.
    * - R7
      - Comparator tail headroom at slow may be as little as 0.12 V.
      - minor
      - Pair's well tied to its sources, single long and wide tail.
-     - Comparator block bench, tail margin at slow.
+     - Comparator block bench: at slow the tail's Vds is 221 mV above its
+       Vdsat, against 50 mV required. Its offset sigma is 2.95 mV from 20
+       samples, under the 3 mV budget with no margin.
    * - R8
      - Trim reached only +28.6% at code 31.
      - minor
