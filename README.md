@@ -12,7 +12,7 @@ closes the PMOS reset switch and the same pulse leaves as the spike, so
 f = I / (C(code) * 0.75 * vdd + I * t_dead). The photodiode and the reference
 never sit on the node. Each feeds a regulated common-gate device whose drain
 is steered to the node or to vdd, so the node carries the same capacitance in
-both modes and each pin stays near +0.09 V.
+both modes and each pin is held between about +0.07 and +0.10 V.
 
 ## 1. Block diagram
 
