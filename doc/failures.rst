@@ -9,8 +9,9 @@ while the converter was built.
 =========================
 
 Symptom
-   In the linearity bench at tt the 30 nA point ran 6% above the line, and
-   the node started each ramp 37 mV below vdd.
+   In the linearity bench at tt (``signoff sim``, 2026-12-22, schematic) the
+   30 nA point ran 6% above the line, and the node started each ramp 37 mV
+   below vdd.
 
 Cause
    At 30 nA the comparator output rises over hundreds of nanoseconds and the
@@ -41,15 +42,15 @@ Cause
 
 Fix
    ``trtol=1`` in the sign-off options. The step now shrinks ahead of the
-   trip. The full linearity sweep ran with no stop, at about 1.3 times the
-   run time.
+   trip. The full linearity sweep at tt then ran with no stop, at about 1.3
+   times the run time (ngspice on the sign-off deck, 2026-12-22).
 
 3. Starved delay spread over corners
 ====================================
 
 Symptom
-   The pulse generator's starved delay spread from 3.3 to 5.1 ns over the
-   corners.
+   In the pulse_generator block bench (2026-12-22) the starved delay spread
+   from 3.3 to 5.1 ns over the corners.
 
 Cause
    A single narrow NMOS copy of vbn tracked the bias diode poorly, through
@@ -65,22 +66,23 @@ Fix
 ====================================================
 
 Symptom
-   At fast the current into the node fell short of the pin current by tens
-   of pA.
+   In the bias_mirror block bench at fast (2026-12-22) the current into the
+   node fell short of the pin current by tens of pA.
 
 Cause
    The gate tunnelling current of a 4 um2 PMOS input pair in the pin
    amplifier flows into the pin.
 
 Fix
-   The pair is 0.4 um by 1.6 um. The transfer error is now under 0.04% at
-   30 nA at fast.
+   The pair is 0.4 um by 1.6 um. The same bench now gives a transfer error
+   under 0.04% at 30 nA at fast.
 
 5. Copies of the bias that do not scale with width
 ==================================================
 
 Symptom
-   A w = 2 um copy of the 4 um vbn diode carried 0.81 uA, not 1 uA.
+   In the bias_mirror block bench at tt (2026-12-22) a w = 2 um copy of the
+   4 um vbn diode carried 0.81 uA, not 1 uA.
 
 Cause
    In the kit's models the current per micron of width changes with the
@@ -111,4 +113,4 @@ Fix
    operating point converges. A maximum step of a four-hundredth of the
    period. A stop time from the slowest expected rate (0.85 MHz per uA plus
    20 ns of dead time per period) instead of a flat factor. The sweep then
-   completed at all three corners.
+   completed at all three corners in the CI run of 2026-12-22.
