@@ -54,4 +54,3 @@ Rt0   t0    trim0 1k
 * ------------------------------------------------------------------------------
 XDUT  pd iref ibias cal trim4 trim3 trim2 trim1 trim0 spike vdd 0 converter
 XLOAD q qn spike qn vddl vddl 0 sg13g2_dfrbp_1
-

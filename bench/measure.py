@@ -75,17 +75,21 @@ def worst_deviation_pct(points, slope, intercept):
     return 100.0 * worst
 
 
+def core_points(points):
+    """The points of the specified range, 30 nA to 3 uA."""
+    return [point for point in points if point[0] <= CORE_RANGE_UA * (1 + 1e-9)]
+
+
 def linearity(log_text):
     points = read_points(log_text)
-    core = [point for point in points if point[0] <= CORE_RANGE_UA * (1 + 1e-9)]
-    figures = {
-        "error_pct": worst_deviation_pct(core, *fit_line(core)),
-        "error_6u_pct": worst_deviation_pct(points, *fit_line(points)),
-    }
+    core = core_points(points)
     slope, intercept = fit_line(core)
-    figures["fit_slope_mhz_per_ua"] = slope
-    figures["fit_intercept_mhz"] = intercept
-    return figures
+    return {
+        "error_pct": worst_deviation_pct(core, slope, intercept),
+        "error_6u_pct": worst_deviation_pct(points, *fit_line(points)),
+        "fit_slope_mhz_per_ua": slope,
+        "fit_intercept_mhz": intercept,
+    }
 
 
 # ------------------------------------------------------------------------------

@@ -15,8 +15,7 @@ import measure  # noqa: E402
 
 def rate_plot(log_path, out_path):
     points = measure.read_points(open(log_path).read())
-    core = [point for point in points if point[0] <= measure.CORE_RANGE_UA * (1 + 1e-9)]
-    slope, intercept = measure.fit_line(core)
+    slope, intercept = measure.fit_line(measure.core_points(points))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True, height_ratios=[2, 1])
     currents = [i for i, _ in points]
     upper.loglog(currents, [f for _, f in points], "o-", label="schematic, tt")
