@@ -116,7 +116,5 @@ XCD2 vss vss cap_cmim w=3.95u l=3.95u
 XCD3 vss vss cap_cmim w=3.95u l=3.95u
 XCD4 vss vss cap_cmim w=3.95u l=3.95u
 
-* node wire, estimated
-XW1 node vss cparasitic c=10f
 
 .ends integrator
