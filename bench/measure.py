@@ -11,6 +11,8 @@ import sys
 
 CORE_RANGE_UA = 3.0
 POINT = re.compile(r"^\s*(lin_i_ua|lin_f_mhz)\s*=\s*(\S+)\s*$")
+EXPECTED = re.compile(r"^\s*lin_points\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"^\s*lin_failed_ua\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
@@ -29,14 +31,22 @@ def _number(text, what):
 
 def read_points(log_text):
     """Pairs of (current in uA, rate in MHz), in the order the deck printed them."""
-    currents, rates = [], []
+    currents, rates, expected = [], [], None
     for line in log_text.splitlines():
         match = POINT.match(line)
         if match:
             target = currents if match[1] == "lin_i_ua" else rates
             target.append(_number(match[2], match[1]))
+        elif EXPECTED.match(line):
+            expected = _number(EXPECTED.match(line)[1], "lin_points")
+        elif FAILED.match(line):
+            raise MeasureError(f"the deck could not measure the point at {FAILED.match(line)[1]} A")
+    if expected is None:
+        raise MeasureError("the log does not say how many points the deck runs (lin_points)")
     if len(currents) != len(rates):
         raise MeasureError(f"{len(currents)} currents but {len(rates)} rates in the log")
+    if len(currents) != expected:
+        raise MeasureError(f"the deck runs {expected:g} points but the log has {len(currents)}")
     if len(currents) < 3:
         raise MeasureError(f"a line fit needs at least 3 points, the log has {len(currents)}")
     for current, rate in zip(currents, rates):

@@ -3,32 +3,53 @@
 * rate.sp   Untrimmed rate, supply current and reset level
 * ==============================================================================
 .include fixture.sp
-.ic v(xdut.node)={vdd}
+.ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
 .control
+set num_threads=1
 save v(spike) v(xdut.node) v(xdut.reset_n) v(vdd) i(vdd) i(vrefm)
 tran 5n 15u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let supply = v(vdd)[length(v(vdd))-1]
 
+* each meas starts from a value that a failed one cannot leave
+let t_first = -1
+let t_last = -1
+let t_open = -1
+let i_vdd = 1
+let i_iref = -1
+let node_start = -1
+let node_low = -1
+
 * rate over 8 whole periods
 meas tran t_first when v(spike)=$&half rise=3
 meas tran t_last  when v(spike)=$&half rise=11
-let rate_mhz = 8/(t_last - t_first)/1e6
 
 * supply current less the pd and iref currents
-meas tran i_vdd  avg i(vdd)   from=$&t_first to=$&t_last
-meas tran i_iref avg i(vrefm) from=$&t_first to=$&t_last
-let supply_ua = 1e6*(-i_vdd - 1e-6 - i_iref)
+if t_first > 0 and t_last > t_first
+  meas tran i_vdd  avg i(vdd)   from=$&t_first to=$&t_last
+  meas tran i_iref avg i(vrefm) from=$&t_first to=$&t_last
+  meas tran node_low min v(xdut.node) from=$&t_first to=$&t_last
+end
 
 * node start level once the reset switch has opened (release kick included)
 meas tran t_open when v(xdut.reset_n)=$&half rise=5
-let t_start = t_open + 3n
-meas tran node_start find v(xdut.node) at=$&t_start
-let start_below_vdd_mv = 1000*(supply - node_start)
-meas tran node_low min v(xdut.node) from=$&t_first to=$&t_last
+if t_open > 0
+  let t_start = t_open + 3n
+  meas tran node_start find v(xdut.node) at=$&t_start
+end
 
-print rate_mhz supply_ua start_below_vdd_mv node_low
+if t_first > 0 and t_last > t_first and i_vdd < 0 and i_iref >= 0
+  let rate_mhz = 8/(t_last - t_first)/1e6
+  let supply_ua = 1e6*(-i_vdd - 1e-6 - i_iref)
+  print rate_mhz supply_ua
+else
+  echo "rate_failed = 1"
+end
+if t_open > 0 and node_start > 0 and node_low > 0
+  let start_below_vdd_mv = 1000*(supply - node_start)
+  print start_below_vdd_mv node_low
+end
 wrdata rate_wave.txt v(xdut.node) v(spike) v(xdut.reset_n)
 .endc
 .end

@@ -14,8 +14,9 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 import measure  # noqa: E402
 
 
-def log_of(points):
-    return "\n".join(f"lin_i_ua = {i}\nlin_f_mhz = {f}" for i, f in points)
+def log_of(points, expected=None):
+    count = len(points) if expected is None else expected
+    return f"lin_points = {count}\n" + "\n".join(f"lin_i_ua = {i}\nlin_f_mhz = {f}" for i, f in points)
 
 
 # ------------------------------------------------------------------------------
@@ -80,10 +81,13 @@ def test_core_range_leaves_out_the_stretch_points():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("text, words", [
-    ("", "at least 3 points"),
-    ("lin_i_ua = 1\nlin_f_mhz = 1\nlin_i_ua = 2\n", "2 currents but 1 rates"),
-    ("lin_i_ua = 1\nlin_f_mhz = x1\n", "not a number"),
-    ("lin_i_ua = 1\nlin_f_mhz = nan\n", "not finite"),
+    ("", "how many points"),
+    (log_of([(1, 1), (2, 2)]), "at least 3 points"),
+    ("lin_points = 2\nlin_i_ua = 1\nlin_f_mhz = 1\nlin_i_ua = 2\n", "2 currents but 1 rates"),
+    ("lin_points = 1\nlin_i_ua = 1\nlin_f_mhz = x1\n", "not a number"),
+    ("lin_points = 1\nlin_i_ua = 1\nlin_f_mhz = nan\n", "not finite"),
+    (log_of([(1, 1), (2, 2), (3, 3)], expected=4), "runs 4 points but the log has 3"),
+    (log_of([(1, 1), (2, 2), (3, 3)]) + "\nlin_failed_ua = 6e-6\n", "could not measure the point at 6e-6 A"),
     (log_of([(1, 1), (2, -2), (3, 3)]), "not positive"),
     (log_of([(1, 1), (1, 1), (1, 1)]), "do not span"),
 ])

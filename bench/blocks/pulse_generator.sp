@@ -39,10 +39,10 @@ Xdut   cmp      reset_n  spike    vbn  vdd_pg  0    pulse_generator
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The switch pulls its 1 pF node to vdd during each reset, and the 100 kOhm
-* returns it to 0.3 V in between, so the gate sees the real Miller kick.
-XMSW   node     reset_n  vdd      vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-Cnode  node     0        1p
+* The real integrator at code 16 is the load, so reset_n drives the real
+* switch gate. The switch pulls the node to vdd during each reset, and the
+* 100 kOhm returns it to 0.3 V in between, so the gate sees the real Miller kick.
+XINT   node     vdd      0        0    0    0    reset_n  vdd  0    integrator
 Rnode  node     level    100k
 Vnode  level    0        0.3
 XW1    reset_n  0        cparasitic  c=5f
