@@ -6,7 +6,7 @@ VENV    := build/venv
 VPYTHON := $(VENV)/bin/python
 CONFIG  := signoff/converter.toml
 
-.PHONY: all converter test unit signoff pending clean
+.PHONY: all converter test unit signoff pending mismatch crossings clean
 
 all: converter
 
@@ -43,6 +43,39 @@ pending:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+
+BLOCKS         := bench/blocks/blocks.toml
+CORNERS        := tt slow fast
+CROSSINGS      := ss_cold_low_wcs ff_hot_low ss_cold_high ff_cold_high sf fs
+CROSSING_BENCH := integrator threshold_divider comparator pulse_generator bias_mirror
+MISMATCH_RUN    = make mismatch, $(shell date -u +%Y-%m-%d), 20 fixed-seed samples per corner (schematic)
+
+mismatch: $(VENV)/done
+	rm -rf build/mismatch
+	set -e; for bench in comparator_offset integrator; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(BLOCKS) $$bench --corner $$corner --samples 20; \
+	    mkdir -p build/mismatch/$$bench; \
+	    cp -r build/signoff/blocks.sim.$$bench/spec/$$bench/$${corner}_sample_* build/mismatch/$$bench/; \
+	  done; \
+	done
+	$(VPYTHON) bench/mismatch.py doc/mismatch_table.rst "$(MISMATCH_RUN)" \
+	  build/mismatch/comparator_offset:offset_mv \
+	  build/mismatch/integrator:cnode_code0_ff,cnode_code1_ff,cnode_code2_ff,cnode_code4_ff,cnode_code8_ff,cnode_code16_ff,cnode_code31_ff
+
+crossings:
+	rm -rf build/crossings
+	set -e; for bench in $(CROSSING_BENCH); do \
+	  for corner in $(CROSSINGS); do \
+	    mkdir -p build/crossings/$$bench; \
+	    signoff sim $(BLOCKS) $$bench --corner $$corner | tee build/crossings/$$bench/$$corner.txt; \
+	    cp build/signoff/blocks.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench/$$corner.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

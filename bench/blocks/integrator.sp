@@ -1,6 +1,6 @@
 * integrator capacitance bench
 * ==============================================================================
-* integrator.sp   Node capacitance at codes 0, 16 and 31
+* integrator.sp   Node capacitance at each trim bit
 * ==============================================================================
 .include ../../circuit/integrator.spice
 
@@ -25,14 +25,21 @@ Iin node 0 1u
 XI node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
 
 .control
-foreach c 0 16 31
+set num_threads=1
+foreach c 0 1 2 4 8 16 31
   alterparam code=$c
   reset
   tran 0.1n 1.3u
+  let t_hi = -1
+  let t_lo = -1
   meas tran t_hi when v(node)=0.9 fall=1
   meas tran t_lo when v(node)=0.4 fall=1
-  let cnode_ff = 1e15*1e-6*(t_lo-t_hi)/0.5
-  print cnode_ff
+  if t_hi > 0 and t_lo > t_hi
+    let cnode = 1e15*1e-6*(t_lo-t_hi)/0.5
+    echo "cnode_code{$c}_ff = $&cnode"
+  else
+    echo "cnode_code{$c}_failed = 1"
+  end
 end
 .endc
 .end
