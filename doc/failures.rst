@@ -114,3 +114,66 @@ Fix
    period. A stop time from the slowest expected rate (0.85 MHz per uA plus
    20 ns of dead time per period) instead of a flat factor. The sweep then
    completed at all three corners in the CI run of 2026-12-22.
+
+7. Node leakage at the fast corner
+==================================
+
+Symptom
+   The leakage bench at fast (ff, 1.32 V, 85 C, code 16) gave 3.05 nA out
+   of the node near vdd and 1.14 nA into it near vdd/4, against 1 nA
+   (``signoff sim signoff/converter.toml leakage --corner fast``,
+   2026-12-23).
+
+Cause
+   Two paths of about 3 nA each, in opposite directions. The off
+   bottom-plate switches of the disabled bits (2.4 um of minimum-length
+   NMOS at code 16) leak from the node to vss. The reset switch (10 um by
+   0.35 um PMOS) leaks from vdd into the node, and its subthreshold current
+   is already saturated at a node 40 mV below vdd. The kit's NMOS has a
+   reverse short-channel effect, so a longer switch leaks more, not less
+   (1.8, 11 and 12 nA per um at 0.13, 0.35 and 1 um).
+
+Fix
+   Attempt 1: each bottom-plate switch and the NMOS of each plate short
+   became a stacked pair of the same width, which leaks about a fifth as
+   much. The bench then gave -2.48 nA near vdd/4 and -0.68 nA near vdd at
+   fast, so the reset switch alone is left over.
+
+   Attempt 2: the reset switch at 5 um. The leakage met (-0.93 to 0.31 nA),
+   but the node stopped 89 mV (slow) and 103 mV (fast) short of vdd at
+   code 31 with the 5.9 ns reset (reset bench in build/dev, 2026-12-23).
+   Rejected.
+
+   Attempt 3: the reset switch at 5 um with the starved delay doubled to a
+   10 ns reset. The leakage met (-0.93 nA) and the node stopped 8 mV short,
+   but the dead time grows by about 4.5 ns, past the 12 ns that the
+   stretch range needs at slow. Rejected.
+
+   A sweep of the PMOS length at ff, 85 C gives the best ratio of on
+   current (ss, -20 C) to off current (ff, 85 C) at 0.35 to 0.5 um, about
+   4,300, so no length gives the reset switch's on-resistance with less
+   leakage. The row stays open with its best figure, -2.48 nA, and the
+   model carries the leakage against node voltage.
+
+8. Linearity runs stopped at the reset edge at slow
+===================================================
+
+Symptom
+   With the linearity stop time based on 0.70 MHz per uA, the sweep at slow
+   stopped with "Timestep too small, trouble with node pd" at the second
+   reset of the 30 nA and 100 nA runs (``signoff sim`` at slow,
+   2026-12-23). The stop came at the same time point with gear and with
+   trapezoidal integration and with reltol=1e-3.
+
+Cause
+   At the reset edge the node rises by 0.8 V in about 2 ns and kicks the
+   photodiode pin through the steering switch and the common-gate device.
+   At 30 nA the pin's own time constant is microseconds, and the default
+   charge tolerance (1e-14 C) let the step grow past what Newton could
+   follow at that edge.
+
+Fix
+   ``chgtol=1e-16`` in the sign-off options. The full sweep at slow then
+   completed (2.02%, run time 6.3 minutes on one thread); gmin=1e-11 and
+   abstol=1e-13 only moved the stop. maxord=1 also completed the 30 nA run
+   but took about twice as long.
