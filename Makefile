@@ -6,7 +6,7 @@ VENV    := build/venv
 VPYTHON := $(VENV)/bin/python
 CONFIG  := signoff/converter.toml
 
-.PHONY: all converter test unit signoff pending clean
+.PHONY: all converter layout test unit signoff pending clean
 
 all: converter
 
@@ -27,6 +27,14 @@ converter: $(VENV)/done
 	signoff sim $(CONFIG) rate --corner tt
 	signoff sim $(CONFIG) linearity --corner tt
 	$(VPYTHON) bench/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
+
+# ------------------------------------------------------------------------------
+# Core layout: build/layout/core.gds and doc/plots/core_layout.png
+# ------------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
