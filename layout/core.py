@@ -12,25 +12,31 @@ import pya
 # ------------------------------------------------------------------------------
 # Device sizes (copied from circuit/integrator.spice and circuit/comparator.spice)
 # ------------------------------------------------------------------------------
-# name     type    w        l        ng
+# name      type    w        l        ng
 SIZES = {
-    "XMR":   ("pmos", "10u",   "0.35u", 1),
-    "XMS4":  ("nmos", "2.4u",  "0.13u", 1),
-    "XMS3":  ("nmos", "1.2u",  "0.13u", 1),
-    "XMS2":  ("nmos", "0.6u",  "0.13u", 1),
-    "XMS1":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMS0":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMTN":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMTP":  ("pmos", "0.3u",  "0.35u", 1),
-    "XMIN":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMIP":  ("pmos", "0.6u",  "0.13u", 1),
-    "XMT":   ("pmos", "24u",   "1u",    2),
-    "XM1":   ("pmos", "6u",    "0.4u",  2),
-    "XM2":   ("pmos", "6u",    "0.4u",  2),
-    "XM3":   ("nmos", "0.8u",  "4u",    1),
-    "XM4":   ("nmos", "0.8u",  "4u",    1),
-    "XM5":   ("nmos", "0.26u", "0.5u",  1),
-    "XM6":   ("pmos", "24u",   "1u",    2),
+    "XMR":    ("pmos", "10u",   "0.35u", 1),
+    "XMS4A":  ("nmos", "2.4u",  "0.13u", 1),
+    "XMS4B":  ("nmos", "2.4u",  "0.13u", 1),
+    "XMS3A":  ("nmos", "1.2u",  "0.13u", 1),
+    "XMS3B":  ("nmos", "1.2u",  "0.13u", 1),
+    "XMS2A":  ("nmos", "0.6u",  "0.13u", 1),
+    "XMS2B":  ("nmos", "0.6u",  "0.13u", 1),
+    "XMS1A":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS1B":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS0A":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS0B":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMTNA":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMTNB":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMTP":   ("pmos", "0.3u",  "0.35u", 1),
+    "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
+    "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
+    "XMT":    ("pmos", "24u",   "1u",    2),
+    "XM1":    ("pmos", "6u",    "0.4u",  2),
+    "XM2":    ("pmos", "6u",    "0.4u",  2),
+    "XM3":    ("nmos", "0.8u",  "4u",    1),
+    "XM4":    ("nmos", "0.8u",  "4u",    1),
+    "XM5":    ("nmos", "0.26u", "0.5u",  1),
+    "XM6":    ("pmos", "24u",   "1u",    2),
 }
 
 # ------------------------------------------------------------------------------
@@ -38,20 +44,21 @@ SIZES = {
 # ------------------------------------------------------------------------------
 # Top row first. Digits are trim bits, F a fixed unit, D a dummy. Bit 4 fills
 # columns 2 and 5, bits 3 to 0 share columns 3 and 4, and every bit of two or
-# more units is point-symmetric about the array centre. Bit 0 sits at the top
-# of column 3 so that its mirror, a fixed unit on vss, ends column 4 and no vss
-# plate or line lies among the low bits.
+# more units is point-symmetric about the array centre. Each bit is one run of
+# plates per column, joined on Metal5, so its Metal4 line stays short. Bit 0
+# sits at the top of column 3 so that its mirror, a fixed unit on vss, ends
+# column 4 and no vss plate or line lies among the low bits.
 # The bits are kept in columns because every picofarad of wiring on a switched
 # bottom plate moves the trim span: a disabled bit's plate carries the node, so
 # its coupling to vss or to an enabled bit adds to the node at code 16.
 ARRAY = [
     "DD4034FD",
-    "FF4324FF",
-    "FF4234FF",
-    "FF4314FF",
     "FF4134FF",
-    "FF4324FF",
     "FF4234FF",
+    "FF4234FF",
+    "FF4324FF",
+    "FF4324FF",
+    "FF4314FF",
     "DF43F4FD",
 ]
 UNIT        = "3.95u"
@@ -66,10 +73,10 @@ LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
 # reach a channel above on Metal2 stubs and a channel below on Metal4 stubs;
 # nets that use two channels are joined by Metal4 columns on the left. The
 # node and the bottom plates use only the plates channel, where bits 3 to 0
-# lie next to each other and to the node.
+# lie next to each other and to the node, nearest the switches.
 BITS = range(5)
 CHANNELS = {
-    "plates": ["vdd", "vss", "vth", "bot4", "node", "bot3", "bot2", "bot1", "bot0"],
+    "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"],
     "middle": (["reset_n"] + [f"trim{b}" for b in BITS] + [f"trimb{b}" for b in BITS]
                + ["vss", "vdd", "tail", "x", "m", "cmp"]),
     "gates":  [f"trim{b}" for b in BITS] + ["vbp", "m", "x"],
@@ -203,6 +210,25 @@ def transistor(name, x, y, drain, gate, source, above, below, flip=False, width=
     return max(a[2] for a in active) + DEVICE_GAP, max(a[3] for a in active)
 
 
+def stack(upper, lower, x, y, first, gate, last, above, below, top=None):
+    """Two equal series devices as one two-finger PCell; the middle strip is their shared node."""
+    kind, w, l, ng = SIZES[upper]
+    assert SIZES[lower] == SIZES[upper] and ng == 1
+    if top is not None:
+        y = top - max(round(float(w[:-1]) * 1000), 300)
+    cell = place(kind, {"w": "%gu" % (2 * float(w[:-1])), "l": l, "ng": "2"}, x, y)
+    strips = extent(cell, "Metal1", x, y)
+    # the middle strip is too short for Metal1 area (M1.d) on narrow fingers
+    middle = strips[1]
+    box("Metal1", middle[0], middle[1], middle[2], middle[3] + 340)
+    for strip, net in zip((strips[0], strips[2]), (first, last)):
+        pin_up((strip[0] + strip[2]) // 2, strip[3], net, above)
+    gates = extent(cell, "GatPoly", x, y)
+    centre, y_via = gate_contact(gates, min(g[1] for g in gates), -1)
+    pin_down(centre, y_via, gate, below, metal1=False)
+    return max(a[2] for a in extent(cell, "Activ", x, y)) + DEVICE_GAP
+
+
 def tap(kind, x, y, net, channel, down=False):
     """Well or substrate tie with its own pad."""
     size = "1u" if kind == "ntap1" else "0.78u"
@@ -252,8 +278,8 @@ Y_TOP = Y_UPPER + 10000
 up = {"above": "plates", "below": "middle", "top": Y_TOP}
 x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
 for bit in BITS:
-    x = transistor(f"XMS{bit}", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **up)[0]
-    x = transistor("XMTN", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **up)[0]
+    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **up)
+    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **up)
     if bit in (2, 4):
         x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
@@ -332,8 +358,8 @@ for row in range(8):
     for col in range(8):
         place("cmim", {"w": UNIT, "l": UNIT}, unit_x(col), unit_y(row))
 
-# bottom plates: a Via4 in each plate's lower margin onto one Metal4 line per net
-# and column, down to the plates channel
+# bottom plates: plates of one net that touch in a column are joined on Metal5,
+# and the lowest plate of each such run takes a Via4 onto the net's Metal4 line
 for col in range(8):
     nets = []
     for row in range(8):
@@ -343,8 +369,12 @@ for col in range(8):
         x_line = unit_x(col) - 300 + index * LINE_PITCH
         rows = [row for row in range(8) if unit_nets[grid[row][col]] == net]
         for row in rows:
-            via("Via4", x_line, unit_y(row) - 405)
-        y_top = unit_y(max(rows)) - 405 + 145
+            if row - 1 in rows:
+                box("Metal5", unit_x(col) - 600, unit_y(row) - 1000, unit_x(col) + unit_size + 600,
+                    unit_y(row) - 500)
+            else:
+                via("Via4", x_line, unit_y(row) - 405)
+        y_top = unit_y(max(row for row in rows if row - 1 not in rows)) - 405 + 145
         pins["plates"].append((net, x_line, y_top, "Metal4"))
 
 # top plates of the active units joined on TopMetal1
@@ -387,6 +417,21 @@ box("Metal5", x_drop - 500, Y_DROP - 500, x_drop + 500, Y_DROP + 500)
 via("Via4", x_drop, Y_DROP)
 box("Metal4", x_drop - 145, Y_DROP - 145, x_drop + 145, Y_DROP + 145)
 pins["plates"].append(("node", x_drop, Y_DROP, "Metal4"))
+
+# node floor: Metal3 under the trim columns, so the trim plates face the node
+# instead of the substrate. A disabled bit then adds nothing through its plate,
+# where a plate over bare substrate adds its whole parasitic. The floor is slit
+# under every Metal4 line, because a line on the floor would weight its bit by
+# the line's length rather than by its units.
+floor_bottom = unit_y(0) - 600
+floor = pya.Region(pya.Box(unit_x(2) - 600, floor_bottom,
+                           unit_x(5) + unit_size + 600, unit_y(7) + unit_size + 600))
+for net, x_line, y_top, metal in pins["plates"]:
+    if metal == "Metal4" and unit_x(2) - 600 < x_line < unit_x(6) - 600:
+        floor -= pya.Region(pya.Box(x_line - 400, floor_bottom, x_line + 400, y_top + 400))
+top.shapes(layer["Metal3"]).insert(floor)
+box("Metal4", x_drop - 100, Y_DROP, x_drop + 100, floor_bottom + 345)
+via("Via3", x_drop, floor_bottom + 200)
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and columns
