@@ -12,6 +12,8 @@ import pya
 # ------------------------------------------------------------------------------
 # Device sizes (copied from circuit/integrator.spice and circuit/comparator.spice)
 # ------------------------------------------------------------------------------
+# XMTN, XMTP, XMIN and XMIP are the same in every bit. A and B are the two
+# halves of a stacked switch.
 # name      type    w        l        ng
 SIZES = {
     "XMR":    ("pmos", "10u",   "0.35u", 1),
@@ -48,7 +50,7 @@ SIZES = {
 # plates per column, joined on Metal5, so its Metal4 line stays short. Bit 0
 # sits at the top of column 3 so that its mirror, a fixed unit on vss, ends
 # column 4 and no vss plate or line lies among the low bits.
-# The bits are kept in columns because every picofarad of wiring on a switched
+# The bits are kept in columns because every femtofarad of wiring on a switched
 # bottom plate moves the trim span: a disabled bit's plate carries the node, so
 # its coupling to vss or to an enabled bit adds to the node at code 16.
 ARRAY = [
@@ -132,6 +134,10 @@ def extent(cell, name, x, y):
     return sorted((b.left + x, b.bottom + y, b.right + x, b.top + y) for b in boxes)
 
 
+def finger(name):
+    """Finger width in nm."""
+    kind, w, l, ng = SIZES[name]
+    return round(float(w[:-1]) * 1000 / ng)
 
 
 # ------------------------------------------------------------------------------
@@ -210,10 +216,10 @@ def transistor(name, x, y, drain, gate, source, above, below, flip=False, width=
     return max(a[2] for a in active) + DEVICE_GAP, max(a[3] for a in active)
 
 
-def stack(upper, lower, x, y, first, gate, last, above, below, top=None):
+def stack(name_a, name_b, x, y, first, gate, last, above, below, top=None):
     """Two equal series devices as one two-finger PCell; the middle strip is their shared node."""
-    kind, w, l, ng = SIZES[upper]
-    assert SIZES[lower] == SIZES[upper] and ng == 1
+    kind, w, l, ng = SIZES[name_a]
+    assert SIZES[name_b] == SIZES[name_a] and ng == 1
     if top is not None:
         y = top - max(round(float(w[:-1]) * 1000), 300)
     cell = place(kind, {"w": "%gu" % (2 * float(w[:-1])), "l": l, "ng": "2"}, x, y)
@@ -249,12 +255,15 @@ def channel_height(name):
     return (len(CHANNELS[name]) - 1) * TRACK_PITCH[name]
 
 
+UPPER_HEIGHT = max(finger(name) for name in SIZES
+                   if name.startswith(("XMR", "XMS", "XMTN", "XMTP", "XM1", "XM2")))
+LOWER_HEIGHT = max(finger(name) for name in ("XMIN", "XMIP", "XMT", "XM3", "XM4", "XM5", "XM6"))
 X_ROWS   = 500 + len(COLUMNS) * COLUMN_PITCH + 1500
 Y_GATES  = 500
 Y_LOWER  = Y_GATES + channel_height("gates") + 2100
-Y_MIDDLE = Y_LOWER + 12000 + 1100
+Y_MIDDLE = Y_LOWER + LOWER_HEIGHT + 1100
 Y_UPPER  = Y_MIDDLE + channel_height("middle") + 2100
-Y_PLATES = Y_UPPER + 10000 + 1100
+Y_PLATES = Y_UPPER + UPPER_HEIGHT + 1100
 Y_DROP   = Y_PLATES + channel_height("plates") + 900
 Y_ARRAY  = Y_DROP + 1400
 X_ARRAY  = X_ROWS + 600
@@ -274,7 +283,7 @@ def column_x(net):
 # ------------------------------------------------------------------------------
 # The devices hang from the row's top edge, so the stubs of the node and the
 # bottom plates stay short and the long stubs are the gates' and the pair's.
-Y_TOP = Y_UPPER + 10000
+Y_TOP = Y_UPPER + UPPER_HEIGHT
 up = {"above": "plates", "below": "middle", "top": Y_TOP}
 x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
 for bit in BITS:
@@ -292,22 +301,20 @@ for bit in BITS:
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **up)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
-box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_UPPER + 10400)
+box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 
 # pair well tied to the tail, fingers as A B B A, gates up to the node and vth
+assert SIZES["XM1"] == SIZES["XM2"] and SIZES["XM1"][3] % 2 == 0
 x += 2 * WELL_MARGIN + 2000
 well_left = x - WELL_MARGIN
-pair_bottom = Y_TOP - max(int(float(SIZES[name][1][:-1]) * 1000) // SIZES[name][3]
-                          for name in ("XM1", "XM2"))
+pair_bottom = Y_TOP - finger("XM1")
 x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True)
-for name, gate, drain in (("XM1", "vth", "x"), ("XM2", "node", "m"),
-                          ("XM2", "node", "m"), ("XM1", "vth", "x")):
-    kind, w, l, ng = SIZES[name]
-    finger = "%gu" % (float(w[:-1]) / ng)
-    x = transistor(name, x, Y_UPPER, drain, gate, "tail", flip=True, width=finger, **up)[0]
+for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
+    gate, drain = ("vth", "x") if name == "XM1" else ("node", "m")
+    x = transistor(name, x, Y_UPPER, drain, gate, "tail", flip=True,
+                   width="%gu" % (finger(name) / 1000), **up)[0]
 x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True) - DEVICE_GAP
 box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
-x_upper_end = x + WELL_MARGIN
 
 # ------------------------------------------------------------------------------
 # Lower row: trim inverters, mirror, second stage, bias devices
@@ -331,7 +338,7 @@ x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
 x = transistor("XMT", x, Y_LOWER, "tail", "vbp", "vdd", **low)[0]
 x = transistor("XM6", x, Y_LOWER, "cmp", "vbp", "vdd", **low)[0]
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle") - DEVICE_GAP
-box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + 12400)
+box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + LOWER_HEIGHT + 400)
 
 # ------------------------------------------------------------------------------
 # Capacitor array
