@@ -40,6 +40,7 @@ SIZES = {
     "XM5":    ("nmos", "0.26u", "0.5u",  1),
     "XM6":    ("pmos", "24u",   "1u",    2),
 }
+UNIT = "3.95u"      # cap_cmim w and l of every unit
 
 # ------------------------------------------------------------------------------
 # Capacitor array map
@@ -63,7 +64,6 @@ ARRAY = [
     "FF4314FF",
     "DF43F4FD",
 ]
-UNIT        = "3.95u"
 PITCH       = 5500     # nm; TopMetal1 space of 1.64 um between plates of unlike nets
 COLUMN_GAP  = 1600     # extra space between bit 4 and the low bits' columns
 LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
