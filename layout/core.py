@@ -84,7 +84,8 @@ CHANNELS = {
     "gates":  [f"trim{b}" for b in BITS] + ["vbp", "m", "x"],
 }
 TRACK_PITCH  = {"plates": 800, "middle": 500, "gates": 500}
-COLUMNS      = [f"trim{b}" for b in BITS] + ["m", "x", "vss", "vdd"]
+COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
+RIGHT_COLUMNS = ["m", "x"]     # the comparator's inner nets, kept short on the right
 COLUMN_PITCH = 500
 DEVICE_GAP   = 700
 # The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
@@ -275,6 +276,8 @@ def track_y(channel, net):
 
 
 def column_x(net):
+    if net in RIGHT_COLUMNS:
+        return X_RIGHT + RIGHT_COLUMNS.index(net) * COLUMN_PITCH
     return 500 + COLUMNS.index(net) * COLUMN_PITCH
 
 
@@ -315,6 +318,7 @@ for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
                    width="%gu" % (finger(name) / 1000), **up)[0]
 x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True) - DEVICE_GAP
 box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
+x_pair_end = x + WELL_MARGIN
 
 # ------------------------------------------------------------------------------
 # Lower row: trim inverters, mirror, second stage, bias devices
@@ -323,10 +327,6 @@ low = {"above": "middle", "below": "gates"}
 x = tap("ptap1", X_ROWS, Y_LOWER, "vss", "middle")
 for bit in BITS:
     x = transistor("XMIN", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vss", **low)[0]
-x = tap("ptap1", x, Y_LOWER, "vss", "middle")
-x = transistor("XM3", x, Y_LOWER, "m", "m", "vss", **low)[0]
-x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **low)[0]
-x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **low)[0]
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
 
 x += WELL_MARGIN
@@ -339,6 +339,15 @@ x = transistor("XMT", x, Y_LOWER, "tail", "vbp", "vdd", **low)[0]
 x = transistor("XM6", x, Y_LOWER, "cmp", "vbp", "vdd", **low)[0]
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle") - DEVICE_GAP
 box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + LOWER_HEIGHT + 400)
+
+# mirror pair side by side, then the second stage, under the input pair
+x += WELL_MARGIN + 600
+x = tap("ptap1", x, Y_LOWER, "vss", "middle")
+x = transistor("XM3", x, Y_LOWER, "m", "m", "vss", **low)[0]
+x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **low)[0]
+x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **low)[0]
+x = tap("ptap1", x, Y_LOWER, "vss", "middle")
+X_RIGHT = max(x, x_pair_end) + 1000
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -455,9 +464,9 @@ for channel, entries in pins.items():
 column_span = {}
 for (channel, net), (low_x, high_x) in spans.items():
     y_track = track_y(channel, net)
-    if net in COLUMNS:
+    if net in COLUMNS + RIGHT_COLUMNS:
         via("Via3", column_x(net), y_track)
-        low_x = min(low_x, column_x(net))
+        low_x, high_x = min(low_x, column_x(net)), max(high_x, column_x(net))
         y_low, y_high = column_span.get(net, (y_track, y_track))
         column_span[net] = (min(y_low, y_track), max(y_high, y_track))
     high_x = max(high_x, low_x + 400)
