@@ -287,11 +287,11 @@ def column_x(net):
 # The devices hang from the row's top edge, so the stubs of the node and the
 # bottom plates stay short and the long stubs are the gates' and the pair's.
 Y_TOP = Y_UPPER + UPPER_HEIGHT
-up = {"above": "plates", "below": "middle", "top": Y_TOP}
+upper = {"above": "plates", "below": "middle", "top": Y_TOP}
 x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
 for bit in BITS:
-    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **up)
-    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **up)
+    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **upper)
+    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **upper)
     if bit in (2, 4):
         x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
@@ -300,9 +300,9 @@ x += WELL_MARGIN
 well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 for bit in BITS:
-    x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **up)[0]
+    x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **up)[0]
+x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 
@@ -315,7 +315,7 @@ x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True)
 for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
     gate, drain = ("vth", "x") if name == "XM1" else ("node", "m")
     x = transistor(name, x, Y_UPPER, drain, gate, "tail", flip=True,
-                   width="%gu" % (finger(name) / 1000), **up)[0]
+                   width="%gu" % (finger(name) / 1000), **upper)[0]
 x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True) - DEVICE_GAP
 box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
 x_pair_end = x + WELL_MARGIN
@@ -323,29 +323,29 @@ x_pair_end = x + WELL_MARGIN
 # ------------------------------------------------------------------------------
 # Lower row: trim inverters, mirror, second stage, bias devices
 # ------------------------------------------------------------------------------
-low = {"above": "middle", "below": "gates"}
+lower = {"above": "middle", "below": "gates"}
 x = tap("ptap1", X_ROWS, Y_LOWER, "vss", "middle")
 for bit in BITS:
-    x = transistor("XMIN", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vss", **low)[0]
+    x = transistor("XMIN", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vss", **lower)[0]
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
 
 x += WELL_MARGIN
 well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
 for bit in BITS:
-    x = transistor("XMIP", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vdd", **low)[0]
+    x = transistor("XMIP", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vdd", **lower)[0]
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
-x = transistor("XMT", x, Y_LOWER, "tail", "vbp", "vdd", **low)[0]
-x = transistor("XM6", x, Y_LOWER, "cmp", "vbp", "vdd", **low)[0]
+x = transistor("XMT", x, Y_LOWER, "tail", "vbp", "vdd", **lower)[0]
+x = transistor("XM6", x, Y_LOWER, "cmp", "vbp", "vdd", **lower)[0]
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle") - DEVICE_GAP
 box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + LOWER_HEIGHT + 400)
 
 # mirror pair side by side, then the second stage, under the input pair
 x += WELL_MARGIN + 600
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
-x = transistor("XM3", x, Y_LOWER, "m", "m", "vss", **low)[0]
-x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **low)[0]
-x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **low)[0]
+x = transistor("XM3", x, Y_LOWER, "m", "m", "vss", **lower)[0]
+x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **lower)[0]
+x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **lower)[0]
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
 X_RIGHT = max(x, x_pair_end) + 1000
 
