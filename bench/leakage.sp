@@ -10,9 +10,8 @@ Vnode node 0 {level*vdd}
 
 * every block that touches the node, idle: no input current, reset open
 XBIAS  ibias pd iref cal vcas vbp vbn node vdd 0 bias_mirror
-XINT   node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
+XCORE  node trim4 trim3 trim2 trim1 trim0 reset_n vth cmp vbp vdd 0 core
 XDIV   vth vdd 0 threshold_divider
-XCMP   vth node cmp vbp vdd 0 comparator
 XPULSE cmp reset_p spike vbn vdd 0 pulse_generator
 
 Ibias ibias 0 -2u
