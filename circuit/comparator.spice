@@ -7,26 +7,30 @@
 * First stage
 * ------------------------------------------------------------------------------
 * tail
-XMT   tail vbp  vdd  vdd  sg13_lv_pmos w=24u  l=1u   ng=2 as=8.16p  ad=4.56p  ps=49.36u pd=24.76u  $ 6 uA, six bias units
+XMT   tail vbp  vdd  vdd  sg13_lv_pmos w=24u   l=1u    ng=3 as=5.76p   ad=5.76p   ps=33.44u pd=33.44u  $ 6 uA, three fingers of the 8u/1u vbp reference
 
 * input pair
 * The pair's n-well is tied to its common source, so there is no body effect
 * with the gates at a quarter of the supply.
-XM1   x    inp  tail tail sg13_lv_pmos w=6u   l=0.4u ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u   $ 2.4 um2 for offset, small for input capacitance
-XM2   m    inn  tail tail sg13_lv_pmos w=6u   l=0.4u ng=2 as=2.04p  ad=1.14p  ps=13.36u pd=6.76u   $ matches XM1
+XM1   x    inp  tail tail sg13_lv_pmos w=6u    l=0.4u  ng=2 as=2.04p   ad=1.14p   ps=13.36u pd=6.76u   $ 2.4 um2 for offset, small for input capacitance
+XM2   m    inn  tail tail sg13_lv_pmos w=6u    l=0.4u  ng=2 as=2.04p   ad=1.14p   ps=13.36u pd=6.76u   $ matches XM1
 
 * mirror load
 * Long, narrow devices keep the mirror's share of the offset small and put its
 * gate voltage within 0.2 V of the tail, which limits the swing of x.
-XM3   m    m    vss  vss  sg13_lv_nmos w=0.8u l=4u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ strong inversion, 3.2 um2 for offset
-XM4   x    m    vss  vss  sg13_lv_nmos w=0.8u l=4u   ng=1 as=0.272p ad=0.272p ps=2.28u  pd=2.28u   $ matches XM3
+XM3   m    m    vss  vss  sg13_lv_nmos w=0.8u  l=4u    ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u   $ strong inversion, 3.2 um2 for offset
+XM4   x    m    vss  vss  sg13_lv_nmos w=0.8u  l=4u    ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u   $ matches XM3
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
-* XM5 is sized slightly weak. The trip sits about 1.5 mV above the threshold at
-* typical, but moves less than 0.5 mV from -20 to 85 C.
-XM5   out  x    vss  vss  sg13_lv_nmos w=0.26u l=0.5u ng=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u  $ small gate keeps x fast
-XM6   out  vbp  vdd  vdd  sg13_lv_pmos w=24u  l=1u   ng=2 as=8.16p  ad=4.56p  ps=49.36u pd=24.76u  $ 6 uA load, shared drain halves its area
+* XM5 is sized slightly weak, so the trip sits 0.7 to 2 mV above the threshold
+* over the corners and the output fires about 1 ns earlier at 1 uA.
+*
+* XM6 is kept to a small gate area on purpose. A 24u/1u copy of the vbp
+* reference coupled each output edge into vbp, which moved the tail current,
+* and at balance the two stages then oscillated at about 30 MHz.
+XM5   out  x    vss  vss  sg13_lv_nmos w=0.26u l=0.5u  ng=1 as=0.0884p ad=0.0884p ps=1.2u   pd=1.2u    $ small gate keeps x fast
+XM6   out  vbp  vdd  vdd  sg13_lv_pmos w=10u   l=0.25u ng=5 as=2.2p    ad=2.2p    ps=14.2u  pd=14.2u   $ about 5 uA from 2.5 um2 of gate
 
 .ends comparator

@@ -3,7 +3,6 @@
 * comparator.sp   Delay, release, kick-back and input checks
 * ==============================================================================
 .include ../../circuit/comparator.spice
-.include sg13g2_stdcell.spice
 
 .param rate  = 0.9m   span = 0.3   hold = 40   top = 60
 .param vq    = {vdd/4}
@@ -18,6 +17,12 @@ Vdd    vdd    0      {vdd}
 Ibias  vbp    0      2u
 Rbias  vbp    0      10G
 XMB    vbp    vbp    vdd    vdd   sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* vbp decoupling and wire as in the converter
+* Without them vbp is far softer than in the converter, and the output edge
+* moves the tail current through it.
+XCBP   vdd    vbp    cap_cmim w=11.5u l=11.5u
+XWBP   vbp    0      cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * Ramped comparator
@@ -34,8 +39,11 @@ Rnode  ramp   inn    100
 
 Vsense vdd    vddc   0
 XDUT   inp    inn    out    vbp   vddc   0     comparator
-XLOAD  outb   out    vdd    0     sg13g2_inv_1
-XWOUT  out    0      cparasitic c=5f
+
+* pulse generator input inverter and wire
+XLP    outb   out    vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLN    outb   out    0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XWOUT  out    0      cparasitic c=3f
 
 * ------------------------------------------------------------------------------
 * Static comparator
@@ -44,8 +52,10 @@ Vinp2  inp2   0      {vq}
 Vinn2  inn2   0      dc {vq} ac 1
 Vsense2 vdd   vddc2  0
 XDUT2  inp2   inn2   out2   vbp   vddc2  0     comparator
-XLOAD2 outb2  out2   vdd    0     sg13g2_inv_1
-XWOUT2 out2   0      cparasitic c=5f
+
+XLP2   out2b  out2   vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLN2   out2b  out2   0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XWOUT2 out2   0      cparasitic c=3f
 
 .control
 set num_threads=1
@@ -68,25 +78,36 @@ print tail_vds tail_vdsat tail_margin_mv supply_balance_ua
 let low = vq - 0.03
 let high = vq + 0.03
 dc vinn2 $&low $&high 0.1m
-let trip_v = 0
+let trip_v = -1
 meas dc trip_v when v(out2)=$vq*2 cross=1
-let offset_mv = 1000*(trip_v - $vq)
-print offset_mv
+if trip_v > 0
+  let offset_mv = 1000*(trip_v - $vq)
+  print offset_mv
+else
+  echo "error: no trip in the static sweep"
+end
 
 * input capacitance and gate leakage over the node swing
-* Ten levels spread evenly from the threshold to vdd give the swing average,
-* and one level 50 mV under the threshold is added for the largest value.
+* The swing average takes 19 levels evenly from the threshold to vdd. The
+* largest value also looks 20 and 50 mV under the threshold, where the node
+* goes at the high currents before the reset lifts it.
 set cin_ff = 0
 set cin_max_ff = 0
+set cin_max_at_v = 0
 set cin_sum = 0
 set leak_max_na = 0
-foreach step -1 0 1 2 3 4 5 6 7 8 9
-  if $step < 0
+foreach step -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  if $step = -2
     let vin = $vq - 0.05
-  else
-    let vin = $vq + $step*($vsup - $vq)/9
   end
-  alter vinn2 dc = $&vin
+  if $step = -1
+    let vin = $vq - 0.02
+  end
+  if $step >= 0
+    let vin = $vq + $step*($vsup - $vq)/18
+  end
+  set level = $&vin
+  alter vinn2 dc = $level
   op
   let leak = 1e9*abs(i(vinn2))
   if leak > $leak_max_na
@@ -103,19 +124,23 @@ foreach step -1 0 1 2 3 4 5 6 7 8 9
   end
   if cin > $cin_max_ff
     set cin_max_ff = $&cin
+    set cin_max_at_v = $level
   end
 end
 alter vinn2 dc = $vq
-let cin_swing = $cin_sum/10
+let cin_swing = $cin_sum/19
 echo "cin_ff = $cin_ff"
 echo "cin_swing_ff = $&cin_swing"
 echo "cin_max_ff = $cin_max_ff"
+echo "cin_max_at_v = $cin_max_at_v"
 echo "gate_leak_na = $leak_max_na"
 
 * ------------------------------------------------------------------------------
 * Ramps at 30 nA, 1 uA, 3 uA and 6 uA
 * ------------------------------------------------------------------------------
-* Every ramp runs three cycles and is measured on the last one.
+* Every ramp runs three cycles and is measured on the last one. A measure
+* that fails leaves its sentinel, and the figures that depend on it are not
+* printed.
 save v(inn) v(inp) v(out) i(vsense)
 set names = ( "30n" "1u"  "3u"  "6u" )
 set rates = ( 27u   0.9m  2.7m  5.5m )
@@ -145,12 +170,18 @@ foreach name $names
   let tout = -1
   meas tran tcross when v(inn)=v(inp) fall=1 td=$tlast
   meas tran tout when v(out)=$vq*2 rise=1 td=$tlast
-  let delay = 1e9*(tout - tcross)
-  echo "delay_{$name}_ns = $&delay"
-  let shift = 0
-  meas tran shift find v(inp) at=$&tcross
-  let shift_mv = 1000*(shift - $vq)
-  echo "inp_shift_{$name}_mv = $&shift_mv"
+  if tcross > 0 & tout > 0
+    let delay = 1e9*(tout - tcross)
+    echo "delay_{$name}_ns = $&delay"
+    let shift = -1
+    meas tran shift find v(inp) at=$&tcross
+    if shift > 0
+      let shift_mv = 1000*(shift - $vq)
+      echo "inp_shift_{$name}_mv = $&shift_mv"
+    end
+  else
+    echo "error: no trip at the $name ramp"
+  end
 
   * release on reset
   let tback = -1
@@ -158,8 +189,12 @@ foreach name $names
   let from = $treset - 1n
   meas tran tback when v(inn)=v(inp) rise=1 td=$&from
   meas tran tfall when v(out)=$vq*2 fall=1 td=$&from
-  let release = 1e9*(tfall - tback)
-  echo "release_{$name}_ns = $&release"
+  if tback > 0 & tfall > 0
+    let release = 1e9*(tfall - tback)
+    echo "release_{$name}_ns = $&release"
+  else
+    echo "error: no release at the $name ramp"
+  end
 
   * rising edges of out, one at the trip and none after the release
   let above = v(out) ge $vq*2
@@ -174,23 +209,31 @@ foreach name $names
   echo "release_edges_{$name} = $&edges"
 
   * kick-back on inp at the trip and at the reset
-  let from = tout - 20n
-  let to = tout + 100n
-  let to = (to + $treset - abs(to - $treset))/2
-  let high = 0
-  let low = 0
-  meas tran high max v(inp) from=$&from to=$&to
-  meas tran low min v(inp) from=$&from to=$&to
-  let up = high - $vq
-  let down = $vq - low
-  let kick = 500*(up + down + abs(up - down))
-  echo "kick_trip_{$name}_mv = $&kick"
+  if tout > 0
+    let from = tout - 20n
+    let to = tout + 100n
+    let to = (to + $treset - abs(to - $treset))/2
+    let high = -1
+    let low = -1
+    meas tran high max v(inp) from=$&from to=$&to
+    meas tran low min v(inp) from=$&from to=$&to
+    if high > 0 & low > 0
+      let up = high - $vq
+      let down = $vq - low
+      let kick = 500*(up + down + abs(up - down))
+      echo "kick_trip_{$name}_mv = $&kick"
+    end
+  end
+  let high = -1
+  let low = -1
   meas tran high max v(inp) from=$treset to=$tstop
   meas tran low min v(inp) from=$treset to=$tstop
-  let up = high - $vq
-  let down = $vq - low
-  let kick = 500*(up + down + abs(up - down))
-  echo "kick_reset_{$name}_mv = $&kick"
+  if high > 0 & low > 0
+    let up = high - $vq
+    let down = $vq - low
+    let kick = 500*(up + down + abs(up - down))
+    echo "kick_reset_{$name}_mv = $&kick"
+  end
 
   * output edge and idle supply at 30 nA
   if $index = 1
@@ -198,14 +241,18 @@ foreach name $names
     let t90 = -1
     meas tran t10 when v(out)=0.1*$vsup rise=1 td=$tlast
     meas tran t90 when v(out)=0.9*$vsup rise=1 td=$tlast
-    let rise = 1e9*(t90 - t10)
-    echo "rise_30n_ns = $&rise"
+    if t10 > 0 & t90 > 0
+      let rise = 1e9*(t90 - t10)
+      echo "rise_30n_ns = $&rise"
+    end
     let idle_from = $tlast + 20n
     let idle_to = $tlast + 55n
-    let supply = 0
+    let supply = -1
     meas tran supply avg i(vsense) from=$&idle_from to=$&idle_to
-    let supply_idle_ua = 1e6*supply
-    echo "supply_idle_ua = $&supply_idle_ua"
+    if supply > 0
+      let supply_idle_ua = 1e6*supply
+      echo "supply_idle_ua = $&supply_idle_ua"
+    end
   end
 
   let next = $index + 1

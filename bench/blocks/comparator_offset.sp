@@ -3,7 +3,6 @@
 * comparator_offset.sp   Trip point against the ideal threshold
 * ==============================================================================
 .include ../../circuit/comparator.spice
-.include sg13g2_stdcell.spice
 
 Vdd    vdd    0      {vdd}
 
@@ -15,8 +14,9 @@ XMB    vbp    vbp    vdd    vdd   sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p 
 Vinp   inp    0      {vdd/4}
 Vinn   inn    0      {vdd/4}
 XDUT   inp    inn    out    vbp   vdd    0     comparator
-XLOAD  outb   out    vdd    0     sg13g2_inv_1
-XWOUT  out    0      cparasitic c=5f
+XLP    outb   out    vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLN    outb   out    0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XWOUT  out    0      cparasitic c=3f
 
 .control
 set num_threads=1
