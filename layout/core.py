@@ -32,13 +32,13 @@ SIZES = {
     "XMTP":   ("pmos", "0.3u",  "0.35u", 1),
     "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
     "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
-    "XMT":    ("pmos", "24u",   "1u",    2),
+    "XMT":    ("pmos", "24u",   "1u",    3),
     "XM1":    ("pmos", "6u",    "0.4u",  2),
     "XM2":    ("pmos", "6u",    "0.4u",  2),
     "XM3":    ("nmos", "0.8u",  "4u",    1),
     "XM4":    ("nmos", "0.8u",  "4u",    1),
     "XM5":    ("nmos", "0.26u", "0.5u",  1),
-    "XM6":    ("pmos", "24u",   "1u",    2),
+    "XM6":    ("pmos", "10u",   "0.25u", 5),
 }
 UNIT = "3.95u"      # cap_cmim w and l of every unit
 
