@@ -2,7 +2,10 @@
 * integrator.spice   Integrating node, 5-bit cap_cmim trim and reset switch
 * ==============================================================================
 * Unit cell of the 8 x 8 array: cap_cmim 3.95u x 3.95u, about 24 fF.
-* 28 fixed units, trim bits of 16, 8, 4, 2 and 1 units, 5 dummies.
+* 26 fixed units, trim bits of 16, 8, 4, 2 and 1 units, 7 dummies. Two
+* fixed units became dummies once the drawn core added about 1 fF of fringe
+* per unit and a node floor, which had pulled the untrimmed rate at fast to
+* within 1.3% of its bound.
 * A disabled bit has its bottom plate shorted to the node by a transmission
 * gate, so no plate floats and the bit adds only its switch junctions.
 
@@ -40,8 +43,6 @@ XCF22 node vss cap_cmim w=3.95u l=3.95u
 XCF23 node vss cap_cmim w=3.95u l=3.95u
 XCF24 node vss cap_cmim w=3.95u l=3.95u
 XCF25 node vss cap_cmim w=3.95u l=3.95u
-XCF26 node vss cap_cmim w=3.95u l=3.95u
-XCF27 node vss cap_cmim w=3.95u l=3.95u
 
 * trim bit 4, 16 units
 XCT4_00 node bot4 cap_cmim w=3.95u l=3.95u
@@ -125,6 +126,8 @@ XCD1 vss vss cap_cmim w=3.95u l=3.95u
 XCD2 vss vss cap_cmim w=3.95u l=3.95u
 XCD3 vss vss cap_cmim w=3.95u l=3.95u
 XCD4 vss vss cap_cmim w=3.95u l=3.95u
+XCD5 vss vss cap_cmim w=3.95u l=3.95u
+XCD6 vss vss cap_cmim w=3.95u l=3.95u
 
 
 .ends integrator

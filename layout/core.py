@@ -56,12 +56,12 @@ UNIT = "3.95u"      # cap_cmim w and l of every unit
 # its coupling to vss or to an enabled bit adds to the node at code 16.
 ARRAY = [
     "DD4034FD",
-    "FF4134FF",
+    "DF4134FF",
     "FF4234FF",
     "FF4234FF",
     "FF4324FF",
     "FF4324FF",
-    "FF4314FF",
+    "FF4314FD",
     "DF43F4FD",
 ]
 PITCH       = 5500     # nm; TopMetal1 space of 1.64 um between plates of unlike nets
@@ -359,7 +359,7 @@ unit_size = int(float(UNIT[:-1]) * 1000)
 half = unit_size // 2
 for bit, count in zip(BITS, (1, 2, 4, 8, 16)):
     assert "".join(ARRAY).count(str(bit)) == count
-assert "".join(ARRAY).count("F") == 28 and "".join(ARRAY).count("D") == 5
+assert "".join(ARRAY).count("F") == 26 and "".join(ARRAY).count("D") == 7
 
 
 def unit_x(col):
