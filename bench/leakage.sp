@@ -29,8 +29,12 @@ Rrst  reset_n vdd 1k
 Cspk  spike 0 5f
 Crst  reset_p 0 10f
 
+* idle levels of the latch and the comparator, so the operating point converges
+.ic v(cmp)=0 v(spike)=0 v(reset_p)={vdd} v(xpulse.q)={vdd} v(xpulse.hold)=0 v(xpulse.hold_b)={vdd}
+
 * node_leak_na is positive where the node is discharged, as by photocurrent
 .control
+set num_threads=1
 save i(vnode)
 foreach share 0.25 0.5 0.97
   alterparam level = $share
