@@ -19,26 +19,39 @@ class MismatchError(Exception):
     pass
 
 
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def printed_values(log_text):
+    """Every 'name = word' line of an ngspice log, as name: [words in order]."""
+    values = {}
+    for line in log_text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values.setdefault(match[1], []).append(match[2])
+    return values
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MismatchError(f"{name}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MismatchError(f"{name}: {text} is not finite")
+    return value
+
+
 def read_figures(log_text, names):
     """The value printed as 'name = number' for each name; exactly one each."""
-    found = {}
-    for line in log_text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise MismatchError(f"{match[1]} is printed more than once")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MismatchError(f"{match[1]}: '{match[2]}' is not a number") from None
-        if not math.isfinite(value):
-            raise MismatchError(f"{match[1]}: {match[2]} is not finite")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
+    printed = printed_values(log_text)
+    missing = [name for name in names if name not in printed]
     if missing:
         raise MismatchError("not printed: " + ", ".join(missing))
-    return found
+    repeated = [name for name in names if len(printed[name]) > 1]
+    if repeated:
+        raise MismatchError(f"{', '.join(repeated)} is printed more than once")
+    return {name: number(name, printed[name][0]) for name in names}
 
 
 def statistics(values):

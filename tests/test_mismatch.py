@@ -71,3 +71,38 @@ def test_command_writes_table(tmp_path):
     assert done.returncode == 0, done.stderr
     text = out.read_text()
     assert "the test run" in text and "     - 3\n     - 2\n" in text
+
+
+# ------------------------------------------------------------------------------
+# Crossings table
+# ------------------------------------------------------------------------------
+
+import crossings  # noqa: E402
+
+
+def test_crossings_keep_every_value_in_order(tmp_path):
+    (tmp_path / "divider").mkdir()
+    (tmp_path / "divider" / "fs.log").write_text("ratio = 0.25\nleak = 2\nleak = 1\n")
+    (tmp_path / "divider" / "sf.log").write_text("ratio = 0.26\n")
+    table = crossings.collect(str(tmp_path))
+    assert table["divider"]["fs"]["leak"] == [2.0, 1.0]
+    assert table["divider"]["sf"]["ratio"] == [0.26]
+
+
+def test_crossings_fail_on_a_log_with_no_figure(tmp_path):
+    (tmp_path / "divider").mkdir()
+    (tmp_path / "divider" / "fs.log").write_text("Note: done\n")
+    with pytest.raises(mismatch.MismatchError, match="no figure"):
+        crossings.collect(str(tmp_path))
+
+
+def test_crossings_fail_on_a_missing_folder(tmp_path):
+    with pytest.raises(mismatch.MismatchError, match="absent"):
+        crossings.collect(str(tmp_path / "absent"))
+
+
+def test_crossings_fail_on_a_stopped_run(tmp_path):
+    (tmp_path / "divider").mkdir()
+    (tmp_path / "divider" / "fs.log").write_text("ratio = 0.25\ntran simulation(s) aborted\n")
+    with pytest.raises(mismatch.MismatchError, match="stopped"):
+        crossings.collect(str(tmp_path))
