@@ -5,20 +5,22 @@
 * ------------------------------------------------------------------------------
 * Steering path: regulated common gate and its two switches
 * ------------------------------------------------------------------------------
-.subckt bias_mirror_path pin inode to_node to_vdd vref vbp vdd vss
+.subckt bias_mirror_path pin sense inode to_node to_vdd vref vbp vdd vss
 
 * pin amplifier
 * The input pair is kept small because its gate current at fast flows into
 * the pin and is lost from the transfer.
 XMT  tail  vbp     vdd   vdd  sg13_lv_pmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 1 uA, half the vbp reference
 XMA  mir   vref    tail  vdd  sg13_lv_pmos w=0.4u  l=1.6u  ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u   $ small gate, high Vsg for output swing
-XMB  gate  pin     tail  vdd  sg13_lv_pmos w=0.4u  l=1.6u  ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u   $ matches XMA
+XMB  gate  sense   tail  vdd  sg13_lv_pmos w=0.4u  l=1.6u  ng=1 as=0.136p ad=0.136p ps=1.48u  pd=1.48u   $ matches XMA
 XMD  mir   mir     vss   vss  sg13_lv_nmos w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ long for output resistance
 XMO  gate  mir     vss   vss  sg13_lv_nmos w=2u    l=4u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ matches XMD
 
 * loop compensation
-XCC  gate  pin     cap_cmim w=11.5u l=11.5u                                                             $ 0.2 pF, zero near the pin pole at 30 nA
-XCG  gate  vss     cap_cmim w=8.2u  l=8.2u                                                              $ 0.1 pF, dominant pole at 6 uA
+* The dominant pole is at the gate, because the pin pole moves with the load.
+* The iref pin carries the reference sink's junction, up to 6.5 pF at 6 uA.
+XCC  gate  pin     cap_cmim w=18.3u l=18.3u                                                             $ 0.5 pF, zero near the pin pole at 30 nA
+XCG  gate  vss     cap_cmim w=36.6u l=36.6u                                                             $ 2 pF, unity gain near 0.3 MHz
 
 * common gate, never switched off
 XMC  drain gate    pin   vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ gate range 0.16 to 0.53 V over corners
@@ -48,13 +50,18 @@ XMB4 vbp   ibias   nout  vss  sg13_lv_nmos w=4u    l=0.5u  ng=1 as=1.36p  ad=1.3
 XMB5 vbp   vbp     vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  $ vbp reference device, 2 uA
 XCBP vdd   vbp     cap_cmim w=11.5u l=11.5u                                                             $ 0.2 pF against gate kick-back
 
-* pin reference
-* The reference is held near 0.09 V, low enough that the common gate keeps
-* 4 kT/q of saturation margin with inode at 0.27 V at slow.
-XMR  vcas  vbp     vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ about 0.55 uA
+* pin references
+* The pd pin is held near 0.09 V, low enough that the common gate keeps
+* 4 kT/q of saturation margin with inode at 0.27 V and 30 nA at slow. The iref
+* pin sits about twice as high, near 6 kT/q at every corner, because a
+* reference sink returned to vss is out of saturation at 0.09 V.
+XMR  vcasr vbp     vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ about 0.55 uA
+XRR3 vcasr nrr2    vss   rppd w=0.5u l=163u b=0                                                         $ 84 kOhm
+XRR4 nrr2  vcas    vss   rppd w=0.5u l=163u b=0                                                         $ 84 kOhm
 XRR1 vcas  nrr     vss   rppd w=0.5u l=155u b=0                                                         $ 80 kOhm
 XRR2 nrr   vss     vss   rppd w=0.5u l=155u b=0                                                         $ 80 kOhm
 XCR  vcas  vss     cap_cmim w=8u    l=8u                                                                $ 0.1 pF filter
+XCRR vcasr vss     cap_cmim w=8u    l=8u                                                                $ 0.1 pF filter
 
 * cal and its inverse
 XI1P caln  cal     vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u  pd=1.88u   $ drives two switch gates
@@ -63,6 +70,7 @@ XI2P calp  caln    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.2
 XI2N calp  caln    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ drives two switch gates
 
 * steering paths
-XPD   pd   inode   caln  calp vcas vbp vdd vss bias_mirror_path
-XIREF iref inode   calp  caln vcas vbp vdd vss bias_mirror_path
+* The sense input is a port of its own so that a testbench can break the loop.
+XPD   pd   pd   inode caln calp vcas  vbp vdd vss bias_mirror_path
+XIREF iref iref inode calp caln vcasr vbp vdd vss bias_mirror_path
 .ends bias_mirror

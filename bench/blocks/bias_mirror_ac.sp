@@ -21,8 +21,8 @@ Cpd     pdx     0       0.2p
 * reference sink
 Iiref   vdd     irefd   1u
 Riref   vdd     irefd   10G
-XMS1    irefd   irefd   0   0   sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ weak inversion at 1 uA
-XMS2    irefx   irefd   0   0   sg13_lv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u   $ matches XMS1
+XMS1    irefd   irefd   0   0   sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u   $ the converter benches' sink
+XMS2    irefx   irefd   0   0   sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u   $ matches XMS1
 Virm    iref    irefx   0
 
 * cal and the integrating node
@@ -50,13 +50,16 @@ set num_threads=1
 op
 let x = v(vdd)
 set vsup = $&x
+let x = v(vdd)/4
+set vbottom = $&x
 
 * capacitance at inode in both modes, 100 kHz
+* The low level is the bottom of the ramp at this corner (vdd/4).
 foreach level 0 1
   if $level = 0
     set name = low
-    alter vnode dc = 0.27
-    alter vnode2 dc = 0.27
+    alter vnode dc = $vbottom
+    alter vnode2 dc = $vbottom
   else
     set name = high
     alter vnode dc = $vsup
