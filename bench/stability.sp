@@ -38,8 +38,8 @@ XPDT  pd pds node ton tov vcas vbp vdd 0 bias_mirror_path
 * reference sink, as in the converter benches
 Iset  vdd   refg {ipin}
 Rset  vdd   refg 10g
-XMRD  refg  refg 0 0 sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u
-XMRS  iref  refg 0 0 sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u
+XMRD  refg  refg 0 0 sg13_hv_nmos w=3000u l=300u ng=1 as=1020p ad=1020p ps=6000.68u pd=6000.68u
+XMRS  iref  refg 0 0 sg13_hv_nmos w=3000u l=300u ng=1 as=1020p ad=1020p ps=6000.68u pd=6000.68u
 Vinjr irefs iref dc 0 ac 0
 Iinjr 0     irefs dc 0 ac 0
 XREFT iref irefs node ton tov xbias.vcasr vbp vdd 0 bias_mirror_path
@@ -92,11 +92,13 @@ foreach current 30n 1u 6u
       let phase = 180/pi*cph(loop)
       let fu = -1
       meas ac fu when mag=1 fall=1
-      if fu <= 0
+      let pu = 999
+      if fu > 0
+        meas ac pu find phase at=$&fu
+      end
+      if pu > 360
         set failed = 1
       else
-        let pu = 0
-        meas ac pu find phase at=$&fu
         let pm = 180 + pu
         if pm < $worst
           set worst = "$&pm"

@@ -13,7 +13,7 @@ set failed = 0
 alterparam calv = 0
 alterparam ipd = 1u
 reset
-tran 5n 14.5u
+tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = 0
 let t_last = 0
@@ -32,7 +32,7 @@ set pd_pin = "$&pd_pin_v"
 alterparam calv = 1
 alterparam ipd = 0
 reset
-tran 5n 14.5u
+tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = 0
 let t_last = 0
@@ -57,7 +57,7 @@ set iref_pin = "$&iref_pin_v"
 * reference path with the photodiode at 3 uA
 alterparam ipd = 3u
 reset
-tran 5n 14.5u
+tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = 0
 let t_last = 0

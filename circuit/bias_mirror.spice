@@ -19,11 +19,11 @@ XMO  gate  mir     vss   vss  sg13_lv_nmos w=2u    l=4u    ng=1 as=0.68p  ad=0.6
 * loop compensation
 * The dominant pole is at the gate, because the pin pole moves with the load.
 * The iref pin carries the reference sink's junction, up to 6.5 pF at 6 uA.
-XCC  gate  pin     cap_cmim w=18.3u l=18.3u                                                             $ 0.5 pF, zero near the pin pole at 30 nA
+XCC  gate  pin     cap_cmim w=18.3u l=18.3u                                                             $ 0.5 pF, zero near the pd pin pole at 30 nA
 XCG  gate  vss     cap_cmim w=36.6u l=36.6u                                                             $ 2 pF, unity gain near 0.3 MHz
 
 * common gate, never switched off
-XMC  drain gate    pin   vss  sg13_lv_nmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ gate range 0.16 to 0.53 V over corners
+XMC  drain gate    pin   vss  sg13_lv_nmos w=4u    l=1u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ wide: gate within the amplifier swing at 6 uA
 
 * steering switches
 * Both switches are narrow because the gate current of the on switch at fast
@@ -51,15 +51,25 @@ XMB5 vbp   vbp     vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=1 as=2.72p  ad=2.7
 XCBP vdd   vbp     cap_cmim w=11.5u l=11.5u                                                             $ 0.2 pF against gate kick-back
 
 * pin references
-* The pd pin is held near 0.09 V, low enough that the common gate keeps
-* 4 kT/q of saturation margin with inode at 0.27 V and 30 nA at slow. The iref
-* pin sits about twice as high, near 6 kT/q at every corner, because a
-* reference sink returned to vss is out of saturation at 0.09 V.
-XMR  vcasr vbp     vdd   vdd  sg13_lv_pmos w=2u    l=1u    ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ about 0.55 uA
-XRR3 vcasr nrr2    vss   rppd w=0.5u l=163u b=0                                                         $ 84 kOhm
-XRR4 nrr2  vcas    vss   rppd w=0.5u l=163u b=0                                                         $ 84 kOhm
-XRR1 vcas  nrr     vss   rppd w=0.5u l=155u b=0                                                         $ 80 kOhm
-XRR2 nrr   vss     vss   rppd w=0.5u l=155u b=0                                                         $ 80 kOhm
+* Both references are fractions of vdd, so that they follow the bottom of the
+* ramp (vdd/4). A copy of vbp would carry the spread of the vbn to vbp
+* mirror, about 9% sigma in weak inversion. The pd pin sits at 0.07 vdd,
+* low enough that the common gate keeps 4 kT/q of saturation margin with
+* inode at 0.27 V and 30 nA at slow. The iref pin sits near 0.16 vdd, about
+* 7 kT/q, because a reference sink returned to vss is out of saturation near
+* 0.09 V.
+XRT1  vdd   nrt1    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT2  nrt1  nrt2    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT3  nrt2  nrt3    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT4  nrt3  nrt4    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT5  nrt4  nrt5    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT6  nrt5  nrt6    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT7  nrt6  nrt7    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT8  nrt7  nrt8    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT9  nrt8  nrt9    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRT10 nrt9  vcasr   vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+XRM  vcasr vcas    vss   rppd w=0.5u l=322u b=0                                                         $ 167 kOhm
+XRB  vcas  vss     vss   rppd w=0.5u l=229u b=0                                                         $ 119 kOhm
 XCR  vcas  vss     cap_cmim w=8u    l=8u                                                                $ 0.1 pF filter
 XCRR vcasr vss     cap_cmim w=8u    l=8u                                                                $ 0.1 pF filter
 

@@ -21,8 +21,8 @@ Cpd     pdx     0       0.2p
 * reference sink
 Iiref   vdd     irefd   1u
 Riref   vdd     irefd   10G
-XMS1    irefd   irefd   0   0   sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u   $ the converter benches' sink
-XMS2    irefx   irefd   0   0   sg13_hv_nmos w=2000u l=200u ng=1 as=680p ad=680p ps=4000.68u pd=4000.68u   $ matches XMS1
+XMS1    irefd   irefd   0   0   sg13_hv_nmos w=3000u l=300u ng=1 as=1020p ad=1020p ps=6000.68u pd=6000.68u   $ the converter benches' sink
+XMS2    irefx   irefd   0   0   sg13_hv_nmos w=3000u l=300u ng=1 as=1020p ad=1020p ps=6000.68u pd=6000.68u   $ matches XMS1
 Virm    iref    irefx   0
 
 * cal and the integrating node
