@@ -18,7 +18,7 @@ XMO  gate  mir     vss   vss  sg13_lv_nmos w=2u    l=4u    ng=1 as=0.68p  ad=0.6
 
 * loop compensation
 * The dominant pole is at the gate, because the pin pole moves with the load.
-* The iref pin carries the reference sink's junction, up to 6.5 pF at 6 uA.
+* A reference sink can put several pF on iref (the bench sink 2 pF at 1 uA).
 XCC  gate  pin     cap_cmim w=18.3u l=18.3u                                                             $ 0.5 pF, zero near the pd pin pole at 30 nA
 XCG  gate  vss     cap_cmim w=36.6u l=36.6u                                                             $ 2 pF, unity gain near 0.3 MHz
 
@@ -51,14 +51,13 @@ XMB5 vbp   vbp     vdd   vdd  sg13_lv_pmos w=8u    l=1u    ng=1 as=2.72p  ad=2.7
 XCBP vdd   vbp     cap_cmim w=11.5u l=11.5u                                                             $ 0.2 pF against gate kick-back
 
 * pin references
-* Both references are fractions of vdd, so that they follow the bottom of the
-* ramp (vdd/4). A copy of vbp would carry the spread of the vbn to vbp
-* mirror, about 9% sigma in weak inversion. The pd pin sits at 0.07 vdd,
-* low enough that the common gate keeps 4 kT/q of saturation margin with
-* inode at 0.27 V and 30 nA at slow. The iref pin sits near 0.16 vdd, about
-* 7 kT/q, because a reference sink returned to vss is out of saturation near
-* 0.09 V.
-XRT1  vdd   nrt1    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
+* Both references are taps of one divider from vdd, so they follow the bottom
+* of the ramp (vdd/4). A copy of vbp would carry the spread of the vbn to vbp
+* mirror, about 9% sigma in weak inversion. The pd tap (0.07 vdd) leaves the
+* common gate 4 kT/q of saturation margin with inode at 0.27 V and 30 nA at
+* slow. The iref tap (0.16 vdd, about 7 kT/q) lets a reference sink returned
+* to vss saturate.
+XRT1  vdd   nrt1    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm, 0.7 uA through the divider
 XRT2  nrt1  nrt2    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
 XRT3  nrt2  nrt3    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
 XRT4  nrt3  nrt4    vss   rppd w=0.5u l=278u b=0                                                         $ 145 kOhm
