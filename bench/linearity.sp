@@ -3,6 +3,7 @@
 * linearity.sp   Rate against photocurrent, 30 nA to 6 uA
 * ==============================================================================
 .include fixture.sp
+.include reference_sink.sp
 .ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
 .control

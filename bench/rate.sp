@@ -3,6 +3,7 @@
 * rate.sp   Untrimmed rate, supply current and reset level
 * ==============================================================================
 .include fixture.sp
+.include reference_sink.sp
 .ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
 .control

@@ -3,6 +3,7 @@
 * startup.sp   First full spike after the supply ramps
 * ==============================================================================
 .include fixture.sp
+.include reference_sink_small.sp
 .param v_start=0
 
 .control

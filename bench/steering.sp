@@ -3,6 +3,7 @@
 * steering.sp   Reference path against photodiode path
 * ==============================================================================
 .include fixture.sp
+.include reference_sink.sp
 .ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
 .control
