@@ -24,13 +24,14 @@ XM4   x    m    vss  vss  sg13_lv_nmos w=0.8u  l=4u    ng=1 as=0.272p  ad=0.272p
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
-* XM5 is sized slightly weak, so the trip sits 0.7 to 2 mV above the threshold
-* over the corners and the output fires about 1 ns earlier at 1 uA.
+* XM5 is sized slightly weak, so the trip sits about 1 mV above the threshold
+* at typical and moves less than 0.4 mV from -20 to 85 C.
 *
 * XM6 is kept to a small gate area on purpose. A 24u/1u copy of the vbp
 * reference coupled each output edge into vbp, which moved the tail current,
-* and at balance the two stages then oscillated at about 30 MHz.
-XM5   out  x    vss  vss  sg13_lv_nmos w=0.26u l=0.5u  ng=1 as=0.0884p ad=0.0884p ps=1.2u   pd=1.2u    $ small gate keeps x fast
-XM6   out  vbp  vdd  vdd  sg13_lv_pmos w=10u   l=0.25u ng=5 as=2.2p    ad=2.2p    ps=14.2u  pd=14.2u   $ about 5 uA from 2.5 um2 of gate
+* and at balance the two stages then oscillated at about 30 MHz. Its length
+* is 0.4u because shorter fingers made the trip drift by 2.6 mV at 85 C.
+XM5   out  x    vss  vss  sg13_lv_nmos w=0.27u l=0.5u  ng=1 as=0.0918p ad=0.0918p ps=1.22u  pd=1.22u   $ small gate keeps x fast
+XM6   out  vbp  vdd  vdd  sg13_lv_pmos w=12u   l=0.4u  ng=4 as=3.18p   ad=2.28p   ps=20.12u pd=13.52u  $ about 5 uA from 4.8 um2 of gate, shared drains
 
 .ends comparator

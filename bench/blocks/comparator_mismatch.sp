@@ -135,10 +135,10 @@ let total = 0
 let squares = 0
 let found = 0
 foreach k 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
-  let trip = -1
-  meas dc trip when v(out$k)=$vq*2 cross=1
-  if trip > 0
-    let offset = 1000*(trip - $vq)
+  let trip_v = -1
+  meas dc trip_v when v(out$k)=$vq*2 cross=1
+  if trip_v > 0
+    let offset = 1000*(trip_v - $vq)
     let total = total + offset
     let squares = squares + offset^2
     let found = found + 1
