@@ -37,8 +37,8 @@ SIZES = {
     "XM2":    ("pmos", "6u",    "0.4u",  2),
     "XM3":    ("nmos", "0.8u",  "4u",    1),
     "XM4":    ("nmos", "0.8u",  "4u",    1),
-    "XM5":    ("nmos", "0.26u", "0.5u",  1),
-    "XM6":    ("pmos", "10u",   "0.25u", 5),
+    "XM5":    ("nmos", "0.27u", "0.5u",  1),
+    "XM6":    ("pmos", "12u",   "0.4u",  4),
 }
 UNIT = "3.95u"      # cap_cmim w and l of every unit
 
