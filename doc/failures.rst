@@ -177,3 +177,107 @@ Fix
    completed (2.02%, run time 6.3 minutes on one thread); gmin=1e-11 and
    abstol=1e-13 only moved the stop. maxord=1 also completed the 30 nA run
    but took about twice as long.
+
+9. Pin levels spread over mismatch samples
+==========================================
+
+Symptom
+   In the steering bench on five mismatch samples (2026-12-23) the reference
+   pin moved by about 20 mV between samples, and the delivered reference
+   current missed its setting by up to 0.33%.
+
+Cause
+   The pin references were a copy of vbp into resistors. The copy devices
+   have 4 um2 of gate in weak inversion, so their mismatch set the pins.
+
+Fix
+   Both pin references come from one rppd divider from vdd, about 0.07 vdd
+   for the photodiode pin and 0.16 vdd for the reference pin. The pin sigma
+   is now 6 to 8 mV and the compliance is within -0.17% on every sample.
+
+10. Reference pin loop at 32 degrees with the saturated sink
+============================================================
+
+Symptom
+   With the bench's large reference sink on the pin, the stability bench
+   gave 32 degrees of phase margin for the reference loop at 30 nA.
+
+Cause
+   The pin pole falls with the pin capacitance, and the 1 pF
+   gate-to-pin capacitor pulled it down to about gmb over the pin
+   capacitance, next to the amplifier's own pole.
+
+Fix
+   The dominant pole moved to the common-gate device's gate (2 pF to vss,
+   0.5 pF to the pin). The loops now cross unity near 0.1 to 0.3 MHz with
+   at least 52 degrees at every corner and current.
+
+11. Steering run with the photodiode lit stopped at slow
+========================================================
+
+Symptom
+   The lit calibration run (3 uA in the photodiode) stopped with "Timestep
+   too small" at node pd in two of five mismatch samples at slow.
+
+Cause
+   At 3 uA the photodiode path's common-gate gate reached the amplifier's
+   upper rail, so the loop had no gain left.
+
+Fix
+   The common-gate device is 4 um wide (was 2 um), which lowers its gate
+   voltage at 3 uA, and the steering bench takes a maximum step of 2 ns.
+
+12. Comparator ringing through vbp
+==================================
+
+Symptom
+   In the comparator block bench the 30 nA ramp gave 5 to 35 rising edges,
+   and the 1 uA delay jumped between -13 and +11 ns with small size changes.
+
+Cause
+   The output edge coupled into vbp through the 24 um2 gate of the second
+   stage's load and moved the tail current. With both stages at balance the
+   loop rang near 30 MHz. With an ideal vbp on either device it did not.
+
+Fix
+   The load is 12 um by 0.4 um in four fingers (4.8 um2 of gate). The
+   ringing now decays by more than 1000 times at every corner and each ramp
+   gives one edge. A 10 um by 0.25 um load was faster but moved the trip by
+   2.6 mV from 25 to 85 C.
+
+13. Trim span of the drawn core
+===============================
+
+Symptom
+   The first drawing of the core, with the trim bits spread over the whole
+   array, gave C(31)/C(16) = 1.179 at tt on the extracted core against at
+   least 1.30 (``signoff run signoff/core.toml``, 2026-12-23).
+
+Cause
+   A disabled bit's bottom plate carries the node, so every femtofarad of
+   wire between that plate and vss or an enabled bit adds to the node at
+   code 16 and not to the trim span.
+
+Fix
+   Each bit is kept to whole columns and joined on Metal5 next to its
+   switches, and a Metal3 floor on the node lies under the trim columns,
+   slit under each bottom-plate line. The ratio at slow went 1.298, 1.303,
+   then 1.3135 with the floor. Two fixed units then became dummies to
+   recentre the untrimmed rate (note 14), which brought it to 1.327.
+
+14. Untrimmed rate at fast on the drawn core
+============================================
+
+Symptom
+   With the drawn core the rate bench gave 0.760 MHz at fast against the
+   0.75 MHz bound, and 0.913 MHz at tt (2026-12-23).
+
+Cause
+   The extracted core adds about 1 fF of fringe per unit between the
+   TopMetal1 plate and the Metal5 bottom plate, plus the node floor, so
+   C(16) grew from 1080 fF to 1176 fF.
+
+Fix
+   Two fixed units at opposite corners of the array became dummies
+   (26 fixed, 7 dummies). The rate is now 0.795 MHz at fast and 1.157 MHz
+   at slow on the extracted core.
