@@ -23,7 +23,7 @@ $(VENV)/done: requirements.txt
 # Main job: the converter at typical
 # ------------------------------------------------------------------------------
 
-converter: $(VENV)/done
+converter: $(VENV)/done layout
 	signoff sim $(CONFIG) rate --corner tt
 	signoff sim $(CONFIG) linearity --corner tt
 	$(VPYTHON) bench/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
@@ -49,7 +49,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff:
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ Converter design review table
 The architecture was reviewed before design work by reading and arithmetic
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequence, budgets and CI time). A second reading of the plan added the cases
-C1 to C3. Each finding below gives the failing case, its severity, the fix
+C1 to C3, and a review of the first cut on transistors added D1 to D4. Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A finding whose covering part is not
 built yet names that part; such parts stand in ``signoff/pending``.
 
@@ -68,11 +68,13 @@ The table lists every finding with the bench or row that now covers it.
    * - R6
      - Reset switch leakage at fast near 10 nA, a third of 30 nA.
      - serious
-     - Reset switch of l = 0.35 um, long-channel transmission-gate PMOS.
-       Leakage against node voltage is a model parameter.
+     - Reset switch of l = 0.35 um. Bottom-plate switches and plate shorts
+       stacked, which removed the leakage out of the node. The reset switch
+       still leaks about 2.5 nA into the node at fast (design failure 7,
+       three attempts). Leakage against node voltage is a model parameter.
      - Row node_leakage (leakage bench, three node levels, every corner),
-       open at fast with 3.05 nA out of the node near vdd and 1.14 nA into
-       it near vdd/4. The model parameter is pending with the model.
+       open at fast with -2.46 nA. The model parameter is pending with the
+       model.
    * - R7
      - Comparator tail headroom at slow may be as little as 0.12 V.
      - minor
@@ -111,8 +113,9 @@ The table lists every finding with the bench or row that now covers it.
    * - R13
      - The core's DRC, LVS and extraction had no configuration.
      - minor
-     - ``signoff/core.toml`` of kind analog once the core is drawn.
-     - Core layout (pending).
+     - ``signoff/core.toml`` of kind analog holds the drawn core.
+     - ``signoff run signoff/core.toml``: DRC, LVS, and rows trim_low_ratio
+       and trim_high_ratio on the extracted core.
    * - C1
      - Steering gates switched to vss do not turn off at fast and 85 C,
        because the off device shares its source with the on device. A lit
@@ -126,10 +129,10 @@ The table lists every finding with the bench or row that now covers it.
      - Input pins sit at or below vss at slow, where a real reference sink
        cannot carry 1 uA and a photodiode is forward biased.
      - serious
-     - Each pin is regulated near +0.1 V by a small amplifier driving its
-       common-gate device. The bench reference is a transistor sink.
-     - Steering bench (transistor sink, ``iref_pin_ua``), bias mirror block
-       bench (pin levels, loop stability).
+     - Each pin is regulated by a small amplifier driving its common-gate
+       device. The bench reference is a transistor sink.
+     - Steering bench (transistor sink), row pin_stability (stability bench,
+       both pins at 30 nA, 1 uA and 6 uA, every corner).
    * - C3
      - No transistor bench ran the calibration path, so a broken reference
        input passed every row.
@@ -137,3 +140,38 @@ The table lists every finding with the bench or row that now covers it.
      - Transistor bench of the reference path against the photodiode path.
      - Steering bench, row path_agreement at every corner (code 16 until the
        model gives the calibrated code).
+   * - D1
+     - The pins sat at 73 to 99 mV, where the bench's transistor reference
+       sink was out of saturation and delivered 0.81 to 0.99 uA for 1 uA, so
+       calibration would trim the gain 13 to 23% high.
+     - serious
+     - The reference pin is set near 0.16 vdd (0.17 to 0.21 V) from an rppd
+       divider, and the bench sink is a saturated pair whose mismatch sigma
+       is about 0.04%. path_agreement is judged against the set currents.
+     - Own row reference_compliance (delivered against set current, within
+       0.3%) and row path_agreement, each at every corner on five mismatch
+       samples (steering bench).
+   * - D2
+     - The linearity deck's stop time assumed 0.85 MHz per uA, while fast ran
+       at 0.816 MHz per uA, and a failed measure kept the previous point's
+       value.
+     - serious
+     - Stop time from 0.70 MHz per uA. Every measure starts from a value that
+       a failed one cannot leave and is checked before its figure is printed.
+       The post script requires every point that the deck runs.
+     - Linearity bench on the extracted core at every corner; unit tests of
+       ``bench/measure.py`` (missing and failed points).
+   * - D3
+     - The top level's wire estimates described wires partly inside the core,
+       and the integrator's node wire was an ideal element that LVS refuses.
+     - minor
+     - The core's wires come from its extraction. The top level keeps 3 to
+       5 fF estimates of the wires between the blocks.
+     - LVS of the core; every converter bench simulates the extracted core.
+   * - D4
+     - The pulse generator's block bench loaded reset_n with a switch of a
+       third of the real gate area.
+     - minor
+     - The bench loads reset_n with the real integrator at code 16.
+     - Pulse generator block bench.
+

@@ -281,3 +281,56 @@ Fix
    Two fixed units at opposite corners of the array became dummies
    (26 fixed, 7 dummies). The rate is now 0.795 MHz at fast and 1.157 MHz
    at slow on the extracted core.
+
+15. Comparator delay and input capacitance
+==========================================
+
+Symptom
+   The comparator block bench gave 4.36 ns at the 1 uA ramp at tt against
+   4 ns, and 14 to 18 fF of input capacitance at the worst node level
+   against 10 fF (2026-12-23). The offset sigma over 20 samples is 2.94 mV
+   against 3 mV.
+
+Cause
+   About 1 ns of the delay is the trip sitting 1 mV above vth, and the lag
+   behind the static trip is set by the first stage's current into the
+   second stage's gate. The input capacitance peaks 50 mV below vth, where
+   the pair is half steered with Miller gain through the mirror node, and
+   near 0.8 V, where the tail runs out of headroom. The offset budget needs
+   at least about 2.3 um2 of pair, which alone gives about 12 fF.
+
+Fix
+   None within the budgets, after three attempts at each. Delay: a shorter
+   second-stage device with a 10 um by 0.25 um load gave 3.55 ns but moved
+   the trip by 2.6 mV at 85 C; 16 to 18 uA in total gave 3.7 ns but broke
+   the current budget; a 0.5 um mirror gave 3.30 ns but 22.9 fF and
+   3.19 mV. Input capacitance: a 3 um by 0.8 um pair gave 13.8 fF and
+   3.5 mV; a 3.5 um by 0.68 um pair with a 1.2 um by 6 um mirror gave
+   13.4 fF and 3.33 mV; a 4 uA tail gave 12.2 fF and 3.5 mV. Both items stay
+   on the pending list with these figures. The delay is constant over the
+   period, so it enters the dead time and the model, and the capacitance is
+   part of the calibrated node capacitance.
+
+16. Node capacitance differs between the cal modes
+==================================================
+
+Symptom
+   In the bias_mirror block bench (100 kHz, node at vdd/4) the node
+   capacitance differed by 29, 36 and 57 fF between cal = 0 and cal = 1
+   (slow, tt, fast, 2026-12-23), against 1 fF.
+
+Cause
+   The saturated reference sink needs about 6 kT/q on the reference pin and
+   the common-gate device about 8 kT/q, while the bottom of the ramp leaves
+   11 to 12 kT/q. The reference common gate therefore sits at its triode
+   edge there, and the sink's 2 pF reaches the node through the finite loop
+   gain. With equal loads on both pins 12 to 22 fF remain.
+
+Fix
+   None within the budget, after three attempts. Raising the reference pin
+   for D1 took the difference from 5 and 10 fF to 22 and 56 fF (slow, fast)
+   and was kept. Twice the amplifier gain gave 14.6 and 48.1 fF but put the
+   amplifier on its rail at 3 to 6 uA. A 12 um common gate gave 24.8 and
+   51.8 fF with too little gain for its leakage. The item stays on the
+   pending list. The transient figure that it affects, path_agreement, is
+   within 0.06% at every corner and sample.
