@@ -10,22 +10,40 @@
 save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
 set failed = 0
 
+* A path that gives fewer than 11 spikes in the run is rated from its count
+* of spikes, so a path that delivers nothing reads as -100% and not as a
+* failed measure.
+
 * photodiode path: cal = 0, 1 uA in pd, reference present and steered away
 alterparam calv = 0
 alterparam ipd = 1u
 reset
 tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
-let t_first = 0
-let t_last = 0
-meas tran t_first when v(spike)=$&half rise=3
-meas tran t_last  when v(spike)=$&half rise=11
-if t_last <= t_first
-  set failed = 1
+let t_first = -1
+let t_last = -1
+let from = 2u
+let to = 14.5u
+let gain = 0
+let high = v(spike) gt half
+let points = length(high)
+let edges = high[1,points-1] gt high[0,points-2]
+let rises = mean(edges)*length(edges)
+if rises >= 11
+  meas tran t_first when v(spike)=$&half rise=3
+  meas tran t_last  when v(spike)=$&half rise=11
+  if t_first > 0 and t_last > t_first
+    let gain = 8/(t_last - t_first)/1e-6
+    let from = t_first
+    let to = t_last
+  else
+    set failed = 1
+  end
+else
+  let gain = rises/(to - from)/1e-6
 end
 let pd_pin_v = 0
-meas tran pd_pin_v avg v(pd) from=$&t_first to=$&t_last
-let gain = 8/(t_last - t_first)/1e-6
+meas tran pd_pin_v avg v(pd) from=$&from to=$&to
 set gain_pd = "$&gain"
 set pd_pin = "$&pd_pin_v"
 
@@ -35,21 +53,35 @@ alterparam ipd = 0
 reset
 tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
-let t_first = 0
-let t_last = 0
-meas tran t_first when v(spike)=$&half rise=3
-meas tran t_last  when v(spike)=$&half rise=11
-if t_last <= t_first
-  set failed = 1
+let t_first = -1
+let t_last = -1
+let from = 2u
+let to = 14.5u
+let gain = 0
+let high = v(spike) gt half
+let points = length(high)
+let edges = high[1,points-1] gt high[0,points-2]
+let rises = mean(edges)*length(edges)
+if rises >= 11
+  meas tran t_first when v(spike)=$&half rise=3
+  meas tran t_last  when v(spike)=$&half rise=11
+  if t_first > 0 and t_last > t_first
+    let gain = 8/(t_last - t_first)/1e-6
+    let from = t_first
+    let to = t_last
+  else
+    set failed = 1
+  end
+else
+  let gain = rises/(to - from)/1e-6
 end
 let i_ref = 0
 let iref_pin_v = 0
-meas tran i_ref avg i(vrefm) from=$&t_first to=$&t_last
-meas tran iref_pin_v avg v(iref) from=$&t_first to=$&t_last
+meas tran i_ref avg i(vrefm) from=$&from to=$&to
+meas tran iref_pin_v avg v(iref) from=$&from to=$&to
 if i_ref <= 0
   set failed = 1
 end
-let gain = 8/(t_last - t_first)/1e-6
 set gain_ref = "$&gain"
 let x = 100*(i_ref/1e-6 - 1)
 set compliance = "$&x"
@@ -60,26 +92,47 @@ alterparam ipd = 3u
 reset
 tran 5n 14.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
-let t_first = 0
-let t_last = 0
-meas tran t_first when v(spike)=$&half rise=3
-meas tran t_last  when v(spike)=$&half rise=11
-if t_last <= t_first
-  set failed = 1
+let t_first = -1
+let t_last = -1
+let from = 2u
+let to = 14.5u
+let gain = 0
+let high = v(spike) gt half
+let points = length(high)
+let edges = high[1,points-1] gt high[0,points-2]
+let rises = mean(edges)*length(edges)
+if rises >= 11
+  meas tran t_first when v(spike)=$&half rise=3
+  meas tran t_last  when v(spike)=$&half rise=11
+  if t_first > 0 and t_last > t_first
+    let gain = 8/(t_last - t_first)/1e-6
+    let from = t_first
+    let to = t_last
+  else
+    set failed = 1
+  end
+else
+  let gain = rises/(to - from)/1e-6
 end
 let pd_pin_3u_v = 0
-meas tran pd_pin_3u_v avg v(pd) from=$&t_first to=$&t_last
-let gain_lit = 8/(t_last - t_first)/1e-6
+meas tran pd_pin_3u_v avg v(pd) from=$&from to=$&to
+let gain_lit = gain
 
 * figures only when every measure above succeeded
+if $gain_pd <= 0
+  set failed = 1
+end
 if $failed = 0
   let path_diff_pct = 100*($gain_ref/$gain_pd - 1)
-  let lit_shift_pct = 100*(gain_lit/$gain_ref - 1)
   let iref_compliance_pct = $compliance
   let pd_pin_mv = 1e3*$pd_pin
   let iref_pin_mv = 1e3*$iref_pin
   let pd_pin_3u_mv = 1e3*pd_pin_3u_v
-  print path_diff_pct lit_shift_pct iref_compliance_pct pd_pin_mv iref_pin_mv pd_pin_3u_mv
+  print path_diff_pct iref_compliance_pct pd_pin_mv iref_pin_mv pd_pin_3u_mv
+  if $gain_ref > 0
+    let lit_shift_pct = 100*(gain_lit/$gain_ref - 1)
+    print lit_shift_pct
+  end
 else
   echo "steering: a measure failed, no figures"
 end
