@@ -29,7 +29,7 @@ set num_threads=1
 foreach c 0 1 2 4 8 16 31
   alterparam code=$c
   reset
-  tran 0.1n 1.3u
+  tran 0.1n 2u
   let t_hi = -1
   let t_lo = -1
   meas tran t_hi when v(node)=0.9 fall=1
