@@ -2,6 +2,8 @@
 // calibration.sv   Start-up trim search against the reference
 // =============================================================================
 
+`timescale 1ns / 1ps
+
 module calibration (
     input  logic       clk,
     input  logic       rst_n,
