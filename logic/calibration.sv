@@ -115,8 +115,8 @@ module calibration (
     assign count_low  = (bit_mask == 5'd0 || keep) ? window_count   : count_kept;
     assign count_high = (bit_mask == 5'd0 || keep) ? count_rejected : window_count[7:0];
 
-    // c + 1 wins only when it is strictly nearer to the target, so a tie
-    // keeps c, whose count is at or above the target.
+    // c + 1 is nearer to the target when the two counts add to more than
+    // twice the target. A tie keeps c, whose count is at or above it.
     assign count_sum  = {1'b0, count_low} + {5'd0, count_high};
     assign take_upper = count_sum > 13'(2 * TARGET) && result_next != 5'd31;
 

@@ -26,6 +26,8 @@ module converter_model #(
     output logic       spike
 );
 
+    localparam real NS = 1e-9;
+
     // -------------------------------------------------------------------------
     // Node capacitance and current
     // -------------------------------------------------------------------------
@@ -43,7 +45,7 @@ module converter_model #(
     endfunction
 
     function automatic real dead_time(input real current);
-        return T_DEAD0 + T_DEAD1 / current;
+        return T_DEAD0 + (current > 0.0 ? T_DEAD1 / current : 0.0);
     endfunction
 
     // Spike rate, f = I / (C(code) * dV + I * t_dead)
@@ -76,7 +78,7 @@ module converter_model #(
             segment_start = $realtime;
 
             if (slope > 0.0) begin
-                step_delay = remaining / slope * 1e9;
+                step_delay = remaining / slope / NS;
                 fork : ramp
                     begin
                         #(step_delay);
@@ -85,7 +87,7 @@ module converter_model #(
                     end
                     begin
                         @(i_photo or i_reference or cal or trim);
-                        remaining = remaining - slope * ($realtime - segment_start) * 1e-9;
+                        remaining = remaining - slope * ($realtime - segment_start) * NS;
                         disable ramp;
                     end
                 join
@@ -98,9 +100,9 @@ module converter_model #(
         current = node_current();
         hold    = dead_time(current) - PULSE_WIDTH;
         spike   = 1'b1;
-        #(PULSE_WIDTH * 1e9);
+        #(PULSE_WIDTH / NS);
         spike   = 1'b0;
-        if (hold > 0.0) #(hold * 1e9);
+        if (hold > 0.0) #(hold / NS);
     end
 
 endmodule

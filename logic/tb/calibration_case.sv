@@ -8,7 +8,10 @@ module calibration_case #(
     parameter real SCALE      = 1.0,
     parameter real RELEASE_NS = 1037.0,
     parameter real RESTART_NS = 0.0,
-    parameter real END_NS     = 3.6e6
+    parameter real END_NS     = 3.6e6,
+    parameter real I_LEAK     = 0.0,
+    parameter real T_DEAD1    = 0.0,
+    parameter real GAIN_REF   = 1.0
 ) (
     input logic clk
 );
@@ -46,7 +49,10 @@ module calibration_case #(
         .C_BIT3  (8  * C_UNIT * SCALE),
         .C_BIT2  (4  * C_UNIT * SCALE),
         .C_BIT1  (2  * C_UNIT * SCALE),
-        .C_BIT0  (C_UNIT * SCALE)
+        .C_BIT0  (C_UNIT * SCALE),
+        .T_DEAD1 (T_DEAD1),
+        .I_LEAK  (I_LEAK),
+        .GAIN_REF(GAIN_REF)
     ) model (
         .i_photo     (i_photo),
         .i_reference (i_reference),
@@ -151,11 +157,30 @@ module calibration_case #(
             fail("cal is not the inverse of done");
 
     // -------------------------------------------------------------------------
+    // Model period against its equation
+    // -------------------------------------------------------------------------
+
+    // Measured on the photodiode path after done, well clear of the ramp
+    // that the change of cal bent
+    realtime first_spike;
+    real     period_error;
+
+    initial begin
+        @(posedge done);
+        #(20e3);
+        @(posedge spike) first_spike = $realtime;
+        @(posedge spike);
+        period_error = ($realtime - first_spike) * 1e-9 * model.rate(trim, I_PHOTO + I_LEAK) - 1.0;
+        if (period_error > 1e-5 || period_error < -1e-5)
+            fail($sformatf("model period off its equation by %0.2e", period_error));
+    end
+
+    // -------------------------------------------------------------------------
     // Ideal code from the model's own equation
     // -------------------------------------------------------------------------
 
     function automatic real ideal_count(input integer code);
-        return model.rate(code[4:0], I_REFERENCE) * WINDOW_S;
+        return model.rate(code[4:0], GAIN_REF * I_REFERENCE + I_LEAK) * WINDOW_S;
     endfunction
 
     function automatic real count_error(input integer code);

@@ -42,6 +42,10 @@ module calibration_tb;
     calibration_case #(.SCALE(1.60), .END_NS(END_NS)) lowest   (.clk(clk));
     calibration_case #(.SCALE(0.70), .END_NS(END_NS)) highest  (.clk(clk));
 
+    // Leakage, dead time against current and a reference path gain
+    calibration_case #(.SCALE(1.00), .I_LEAK(5e-9), .T_DEAD1(2e-15), .GAIN_REF(1.03),
+                       .END_NS(END_NS)) leaky (.clk(clk));
+
     // -------------------------------------------------------------------------
     // Reset in mid-calibration
     // -------------------------------------------------------------------------
@@ -61,6 +65,7 @@ module calibration_tb;
         #(END_NS + 1.0);
 
         failures = sweep_failures + nominal.failures + lowest.failures + highest.failures
+                 + leaky.failures
                  + restart_guard.failures + restart_window.failures
                  + restart_last.failures + restart_extra.failures;
         $display("failures = %0d", failures);
