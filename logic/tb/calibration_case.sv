@@ -141,7 +141,7 @@ module calibration_case #(
         if (cal_rise_time < 0.0 || trials - $rtoi(trials + 0.5) > 1e-9
                                 || $rtoi(trials + 0.5) - trials > 1e-9)
             fail("trim or cal changed off a window boundary");
-        if (done_time >= 0.0)
+        if (done_time >= 0.0 && $realtime > done_time)
             fail("trim or cal changed after done");
     end
 

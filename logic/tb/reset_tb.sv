@@ -22,8 +22,10 @@ module reset_tb;
     integer     unknown_outputs;
     integer     samples;
 
+    logic       clock_running;
+
     initial clk = 1'b0;
-    always #(CLOCK_NS / 2) clk = ~clk;
+    always #(CLOCK_NS / 2) if (clock_running) clk = ~clk;
 
     converter_model model (
         .i_photo     (i_photo),
@@ -49,17 +51,22 @@ module reset_tb;
     // Sequence
     // -------------------------------------------------------------------------
 
-    // Reset with the spike unknown, reset with the spike running, then
-    // release and run through done
+    // Reset without a clock and with the spike unknown, reset with the clock
+    // and the spike running, then release and run through done
     initial begin
         unknown_outputs = 0;
         samples         = 0;
         i_photo         = 0.3e-6;
         i_reference     = 1e-6;
         spike_unknown   = 1'b1;
+        clock_running   = 1'b0;
         rst_n           = 1'bx;
         #20;
         rst_n = 1'b0;
+        #480;
+        samples         = samples + 1;
+        unknown_outputs = unknown_outputs + $countbits({cal, done, trim}, 1'bx, 1'bz);
+        clock_running   = 1'b1;
         #(20 * CLOCK_NS);
         spike_unknown = 1'b0;
         #(20 * CLOCK_NS + 17);
