@@ -8,7 +8,8 @@ Converter design review table
 The architecture was reviewed before design work by reading and arithmetic
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequence, budgets and CI time). A second reading of the plan added the cases
-C1 to C3, and a review of the first cut on transistors added D1 to D4. Each finding below gives the failing case, its severity, the fix
+C1 to C3, and a review of the first cut on transistors added D1 to D4.
+Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A finding whose covering part is not
 built yet names that part; such parts stand in ``signoff/pending``.
 
@@ -103,8 +104,12 @@ The table lists every finding with the bench or row that now covers it.
    * - R11
      - Calibration took six windows where five suffice.
      - minor
-     - Five windows, six only at code 0 or 31.
-     - Logic bench and row calibration_time (logic not built yet, pending).
+     - Five windows (1.32 ms). A sixth (1.58 ms) only when every bit was
+       rejected, to measure code 0. Code 31 needs none, because it has no
+       upper neighbour.
+     - Logic bench (row logic_bench), which allows a sixth window only at a
+       final code of 0 or 1 and checks done within 2 ms. Row calibration_time waits
+       for the model bench (pending).
    * - R12
      - CI time was under-counted.
      - minor
@@ -138,8 +143,9 @@ The table lists every finding with the bench or row that now covers it.
        input passed every row.
      - serious
      - Transistor bench of the reference path against the photodiode path.
-     - Steering bench, row path_agreement at every corner (code 16 until the
-       model gives the calibrated code).
+     - Steering bench, row path_agreement at every corner on five mismatch
+       samples. The planted fault with the reference path's steering gates
+       swapped reads -100% there and is caught.
    * - D1
      - The pins sat at 73 to 99 mV, where the bench's transistor reference
        sink was out of saturation and delivered 0.81 to 0.99 uA for 1 uA, so
