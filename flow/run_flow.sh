@@ -8,6 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 export PROJECT_ROOT=$root
 export CALIBRATION_SOURCE=${CALIBRATION_SOURCE:-$root/logic/calibration.sv}
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # Yosys's abc hangs under a long TMPDIR
 export TMPDIR=/tmp
@@ -17,7 +18,7 @@ fail() {
     exit 1
 }
 
-[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
+[ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD flow under $FLOW_HOME"
 [ -f "$CALIBRATION_SOURCE" ] || fail "no source at $CALIBRATION_SOURCE"
 
 # ------------------------------------------------------------------------------
