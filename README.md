@@ -12,7 +12,9 @@ closes the PMOS reset switch and the same pulse leaves as the spike, so
 f = I / (C(code) * 0.75 * vdd + I * t_dead). The photodiode and the reference
 never sit on the node. Each feeds a regulated common-gate device whose drain
 is steered to the node or to vdd, so the node carries the same capacitance in
-both modes and each pin is held between about +0.07 and +0.10 V.
+both modes. The photodiode pin is held near 0.07 vdd and the reference pin
+near 0.16 vdd (0.17 to 0.21 V), where a reference sink returned to vss is
+saturated.
 
 ## 1. Block diagram
 
@@ -37,8 +39,11 @@ both modes and each pin is held between about +0.07 and +0.10 V.
                                 +------------------------ reset_n --------------------+
 ```
 
-The calibration logic (cal, trim4..trim0 and done from spike counts in
-256 us windows of the bench clock) is not built yet.
+The calibration logic (`logic/calibration.sv`) drives cal, trim4..trim0 and
+done from spike counts in 256 us windows of the 8 MHz bench clock. Its
+self-checking bench runs it against the first real-number model
+(`model/converter_model.sv`), whose parameters are not yet taken from block
+simulations.
 
 ## 2. Results
 
