@@ -39,9 +39,11 @@ The table lists every finding with the bench or row that now covers it.
      - Model characterisation left out about 10 fF of node wire and the reset
        release kick, so it read about 1.8% fast.
      - serious
-     - Node wire load inside the integrator cell. Charge per period taken
-       over the real swing with the switch driven by the pulse generator.
-     - Integrator cell holds the 10 fF node wire. Model bench (pending).
+     - The node's wiring comes from the drawn core's extraction (D3).
+       Charge per period taken over the real swing with the switch driven by
+       the pulse generator.
+     - Every converter bench simulates the extracted core. Model bench
+       (pending).
    * - R3
      - The reset ended on the comparator's release, leaving the node 3 to
        150 mV short of vdd.
@@ -86,10 +88,12 @@ The table lists every finding with the bench or row that now covers it.
    * - R8
      - Trim reached only +28.6% at code 31.
      - minor
-     - 28 fixed units of about 24 fF, 5 dummies. C(0) at most 0.70 C(16),
-       C(31) at least 1.30 C(16).
-     - Integrator block bench (capacitance per code). Row calibrated_code
-       with the model (pending).
+     - Units of about 24 fF, 26 fixed and 7 dummies once the core was drawn
+       (design failures 13 and 14). C(0) at most 0.70 C(16), C(31) at least
+       1.30 C(16) after extraction.
+     - Rows trim_low_ratio and trim_high_ratio on the extracted core
+       (``signoff/core.toml``). Row calibrated_code with the model bench
+       (pending).
    * - R9
      - The 6 uA stretch row failed at slow with 15 ns of dead time.
      - minor

@@ -47,34 +47,67 @@ simulations.
 
 ## 2. Results
 
-No layout is drawn yet. Rows that the table marks open stand in
+The integrator and the comparator are drawn as one core cell
+(`layout/core.py`, 63.9 by 89.1 um), which is DRC clean and matches its
+schematic. Every converter bench simulates that core from its extraction
+(capacitance only), while the bias mirror, divider and pulse generator are
+simulated from their schematics. signoff therefore labels the converter's
+rows "on the schematic", although the core in them is extracted.
+
+![Core layout](doc/plots/core_layout.png)
+
+The table below gives each transistor row at the three corners (tt: 1.20 V,
+25 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C). The schematic figures
+come from `signoff sim signoff/converter.toml BENCH --schematic --samples 0`
+on the circuits of commit caac504 (2026-12-23), where the core has none of
+its wiring. The extracted figures come from `.ci/run` (`make test`) on a
+clean clone of commit caac504 (2026-12-23). Rows marked open stand in
 `signoff/pending` with their reason.
 
-The table below gives each row at the three corners (tt: 1.20 V, 25 C;
-slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C). All figures are from the
-schematic, from `signoff run signoff/converter.toml` run on 2026-12-22 on
-the sources of this commit.
+| Row | Limit | Schematic, tt / slow / fast | Extracted core, tt / slow / fast | Status |
+|---|---|---|---|---|
+| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 1.032 | 0.951 | met |
+| rate_mid (MHz) | 0.75 to 1.25 | 1.032 / 1.268 / 0.854 | 0.951 / 1.159 / 0.793 | met on the extracted core, which CI judges; the schematic lacks the core's wiring, about 90 fF on the node, and reads 1.268 at slow |
+| supply_current (uA) | at most 50, tt | 22.10 | 22.12 | met |
+| linearity (%), 30 nA to 3 uA | at most 4 | 1.67 / 2.02 / 1.50 | 2.02 / 2.38 / 1.83 | met |
+| linearity_6u (%), stretch | at most 5 | 3.16 / 3.85 / 2.83 | 3.70 / 4.40 / 3.35 | met |
+| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.05 / 0.89 / 1.22 | 1.13 / 0.97 / 1.31 | met |
+| pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | 55.1 / 52.6 / 58.0 | met |
+| path_agreement (%), own row | -0.2 to 0.2 | -0.035 / -0.058 / -0.027 | -0.029 to 0.014 / -0.051 to -0.006 / -0.020 to 0.016 (5 samples each) | met |
+| reference_compliance (%), own row | -0.3 to 0.3 | -0.079 / -0.122 / -0.049 | -0.106 to -0.091 / -0.153 to -0.134 / -0.073 to -0.059 (5 samples each) | met |
+| lit_calibration (%), own row | -0.1 to 0.1 | 0.0000 / -0.0004 / 0.0000 | 0.0000 / -0.0001 / 0.0000 | met |
+| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.03 to 0.04 / 0.01 / -2.48 to -0.67 | -0.03 to 0.03 / 0.01 / -2.46 to -0.70 | open at fast after three attempts (design failure 7) |
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| rate_mid_typical (MHz) | 0.85 to 1.15 | 0.984 | | | met |
-| rate_mid (MHz) | 0.75 to 1.25 | 0.984 | 1.209 | 0.816 | met |
-| supply_current (uA) | at most 50 | 21.96 | | | met |
-| startup (us), step / 20 us / 200 us ramp | at most 5 | 1.02 / 0.64 / 0.69 | 0.84 / 0.36 / 0.65 | 1.22 / 0.93 / 0.22 | met |
-| linearity (%), 30 nA to 3 uA | at most 4 (extracted) | 1.68 | 2.01 | 1.52 | met on the schematic; extracted core not drawn yet |
-| linearity_6u (%), stretch | at most 5 (extracted) | 3.18 | 3.84 | 2.88 | met on the schematic; extracted core not drawn yet |
-| path_agreement (%), own row | -0.2 to 0.2 | 0.168 | 0.301 | 0.038 | open at slow |
-| lit_calibration (%), own row | -0.1 to 0.1 | 0.0001 | -0.005 | -0.0003 | met |
-| node_leakage (nA), own row, at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.01 / 0.01 / 0.08 | 0.01 / 0.01 / 0.01 | -1.14 / 0.03 / 3.05 | open at fast |
-| calibrated_gain, calibrated_code, calibration_time, model_agreement, trimmed_gain, gain_drift | as locked | | | | open: model not built |
-| logic_bench, logic_unknown, flow_setup, flow_hold, flow_violations | as locked | | | | open: logic not built |
+The core's own rows are judged on its extraction alone
+(`signoff run signoff/core.toml`, same CI run).
 
-The own rows come from the plan's budgets and the second review (steering
-bench, leakage bench).
+| Row | Limit | tt / slow / fast | Status |
+|---|---|---|---|
+| trim_low_ratio, C(0)/C(16) | at most 0.70 | 0.650 / 0.653 / 0.647 | met |
+| trim_high_ratio, C(31)/C(16) | at least 1.30 | 1.329 / 1.327 / 1.332 | met |
 
-The plots below were made by `make converter` (schematic, tt): spike rate
-against photocurrent with its deviation from the line fitted over 30 nA to
-3 uA, and the node and spike at 1 uA.
+The logic rows come from the same CI run. The logic bench runs once, and the
+flow times its own slow and fast corners with a 5% derate.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| logic_bench, failures | 0 | 0 | met |
+| logic_unknown, outputs x or z after reset | 0 | 0 | met |
+| flow_setup (ns) | at least 0 | 98.92 | met |
+| flow_hold (ns) | at least 0 | 0.118 | met |
+| flow_violations, routing and antenna | 0 | 0 | met |
+| calibrated_gain, calibrated_code, calibration_time, model_agreement, trimmed_gain, gain_drift | as locked | | open: the model bench is not built |
+
+Three planted faults are caught in the same run: the reference path's
+steering gates swapped (path_agreement reads -100%), a trim unit's bottom
+plate joined to the neighbouring bit in the layout (LVS of the core), and the
+search keeping a bit below 256 counts (logic_bench). The fault that must move
+a model figure waits for the model bench.
+
+That CI run took 21 minutes 49 seconds on 8 cores, part of it beside another
+simulation job. The plots below were made by `make converter` (extracted
+core, tt): spike rate against photocurrent with its deviation from the line
+fitted over 30 nA to 3 uA, and the node and spike at 1 uA.
 
 ![Rate against current](doc/plots/rate_vs_current.png)
 ![Node and spike](doc/plots/node_and_spike.png)
@@ -82,29 +115,39 @@ against photocurrent with its deviation from the line fitted over 30 nA to
 ## 3. Use
 
 The project needs `signoff` (the sign-off command installed on this machine),
-ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3.
-Both commands below do their own set-up (a Python virtual environment in
-`build/venv` with pytest, numpy and matplotlib).
+ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3. Both
+commands below do their own set-up (a Python virtual environment in
+`build/venv` with pytest, numpy and matplotlib, and the core's GDS in
+`build/layout`).
 
 | Command | What it does |
 |---|---|
-| `make converter` | The main job: the converter at typical, rate against input current and node and spike waveforms, written to `doc/plots/` |
-| `make test` | Unit tests of the bench measurement code, the open-item list, then `signoff run signoff/converter.toml` whole |
+| `make converter` | The main job: draws the core, then runs the converter at typical on the extracted core, rate against input current and node and spike waveforms, written to `doc/plots/` |
+| `make test` | Unit tests of the bench measurement code, the open-item list, the core's layout, then `signoff run` whole on `signoff/core.toml` and on `signoff/converter.toml` |
+| `make mismatch`, `make crossings` | Longer block runs outside CI, recorded in `doc/mismatch.rst` and `doc/crossings.rst` |
 
 `.ci/run` installs the system packages and calls `make test`. The last line
-of the run is signoff's verdict. Only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list,
-which the run prints before it.
+of the run is signoff's verdict on the converter. Only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, which the run prints before it.
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One hand-written SPICE subcircuit per block, and the converter top level |
-| `bench/` | ngspice decks of the sign-off benches, block decks in `bench/blocks/`, and the measurement and plot scripts |
-| `signoff/` | Sign-off configuration, the locked limits copy and the pending list |
-| `tests/` | Unit tests of the measurement code |
-| `doc/` | Design review table, design failures, plots |
+| `circuit/` | One hand-written SPICE subcircuit per block, the core (integrator and comparator) and the converter top level |
+| `layout/` | The klayout.db script that draws the core |
+| `logic/` | Calibration logic in SystemVerilog, its self-checking bench and reset test |
+| `model/` | Real-number SystemVerilog model of the converter |
+| `flow/` | The script that takes the logic through the kit's stock OpenROAD flow |
+| `bench/` | ngspice decks of the sign-off benches, block decks in `bench/blocks/`, and the measurement, table and plot scripts |
+| `signoff/` | Sign-off configurations, the locked limits copy and the pending list |
+| `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design failures, mismatch and crossing runs, plots |
 
-The PNG files in `doc/plots/` are generated by `bench/plot_converter.py`
-through `make converter`.
+The PNG files in `doc/plots/` are generated: the rate and waveform plots by
+`bench/plot_converter.py` through `make converter`, the layout picture by
+`layout/core.py` through `make layout`. `doc/mismatch_table.rst` and
+`doc/crossings_table.rst` are generated by `bench/mismatch.py` and
+`bench/crossings.py`.
