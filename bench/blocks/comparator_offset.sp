@@ -26,9 +26,13 @@ set vq = $&vq
 let low = vq - 0.03
 let high = vq + 0.03
 dc vinn $&low $&high 0.05m
-let trip_v = 0
+let trip_v = -1
 meas dc trip_v when v(out)=$vq*2 cross=1
-let offset_mv = 1000*(trip_v - $vq)
-print offset_mv
+if trip_v > 0
+  let offset_mv = 1000*(trip_v - $vq)
+  print offset_mv
+else
+  echo "offset_failed = 1"
+end
 .endc
 .end

@@ -12,8 +12,12 @@ XW  vth 0 cparasitic c=10f
 tran 10p 40n
 let ratio = v(vth)[0]/v(vdd)[0]
 let divider_ua = -1e6*i(vdd)[0]
+let vth_step = -1
 meas tran vth_step find v(vth) at=12n
-let step_ratio = vth_step/v(vdd)[length(v(vdd))-1]
-print ratio divider_ua step_ratio
+print ratio divider_ua
+if vth_step > 0
+  let step_ratio = vth_step/v(vdd)[length(v(vdd))-1]
+  print step_ratio
+end
 .endc
 .end
