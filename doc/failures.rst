@@ -334,3 +334,41 @@ Fix
    51.8 fF with too little gain for its leakage. The item stays on the
    pending list. The transient figure that it affects, path_agreement, is
    within 0.06% at every corner and sample.
+
+17. Start-up runs stopped with the large reference sink
+=======================================================
+
+Symptom
+   After the bench's reference sink became a large thick-oxide pair (D1),
+   the start-up bench stopped with "Timestep too small" at slow (node
+   ibias, 10 us) and at fast (node pd, 88 us). tt completed.
+
+Cause
+   The pair has about 4.5 nF of gate, which 1 uA charges over
+   milliseconds after the supply ramp, so the reference pin's loop sat at
+   its rail for the whole run.
+
+Fix
+   The start-up bench keeps cal low, so the reference is only a load steered
+   to vdd there. It uses the thin-oxide 10 um by 2 um sink
+   (``bench/reference_sink_small.sp``), and the benches that measure the
+   reference path keep the large one (``bench/reference_sink.sp``). The row
+   then met at every corner (1.31 us at worst, CI run of commit caac504).
+
+18. Flow routing time and slack read as zero
+============================================
+
+Symptom
+   The first flow run took 5 minutes 17 seconds, 209 seconds of it in
+   detailed routing, and the first slack figures read 0.0000 ns.
+
+Cause
+   The platform's routing tracks miss the cells' pin grid. The slack was
+   read with a call that returns 0 in this OpenROAD.
+
+Fix
+   Tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a layer
+   adjustment of 0.3, written by ``flow/run_flow.sh`` at run time, bring the
+   run to about 2 minutes. The slack is read with ``sta::worst_slack`` and
+   checked against ``report_worst_slack``, and a design with no timed path
+   fails the bench.
