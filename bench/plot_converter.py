@@ -18,7 +18,7 @@ def rate_plot(log_path, out_path):
     slope, intercept = measure.fit_line(measure.core_points(points))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True, height_ratios=[2, 1])
     currents = [i for i, _ in points]
-    upper.loglog(currents, [f for _, f in points], "o-", label="schematic, tt")
+    upper.loglog(currents, [f for _, f in points], "o-", label="extracted core, tt")
     upper.loglog(currents, currents, ":", label="1.00 MHz/uA")
     upper.set_ylabel("spike rate (MHz)")
     upper.legend()
@@ -42,7 +42,7 @@ def wave_plot(wave_path, out_path):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(loc="upper right")
-    axis.set_title("1 uA, code 16, tt (schematic)")
+    axis.set_title("1 uA, code 16, tt (extracted core)")
     figure.tight_layout()
     figure.savefig(out_path, dpi=80)
 
