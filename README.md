@@ -104,8 +104,9 @@ plate joined to the neighbouring bit in the layout (LVS of the core), and the
 search keeping a bit below 256 counts (logic_bench). The fault that must move
 a model figure waits for the model bench.
 
-That CI run took 21 minutes 49 seconds on 8 cores, part of it beside another
-simulation job. The plots below were made by `make converter` (extracted
+A second clean-clone run of `.ci/run`, on commit f156add (documents and plots
+changed only), gave the same figures and took 17 minutes 57 seconds on
+8 cores with no other load. The plots below were made by `make converter` (extracted
 core, tt): spike rate against photocurrent with its deviation from the line
 fitted over 30 nA to 3 uA, and the node and spike at 1 uA.
 
