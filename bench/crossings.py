@@ -10,7 +10,8 @@ FOLDER holds BENCH/CORNER.log files, the run logs that `make crossings` keeps.
 import os
 import sys
 
-from mismatch import MismatchError, number, printed_values
+from measure import parse_number
+from mismatch import MismatchError, printed_values
 
 
 def collect(folder):
@@ -32,7 +33,7 @@ def collect(folder):
             if not printed:
                 raise MismatchError(f"{bench}/{log}: no figure printed")
             table.setdefault(bench, {})[log[:-4]] = {
-                name: [number(name, word) for word in words] for name, words in printed.items()}
+                name: [parse_number(word, name) for word in words] for name, words in printed.items()}
     if not table:
         raise MismatchError(f"{folder}: no bench folders")
     return table

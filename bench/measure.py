@@ -19,7 +19,7 @@ class MeasureError(Exception):
     pass
 
 
-def _number(text, what):
+def parse_number(text, what):
     try:
         value = float(text)
     except ValueError:
@@ -36,9 +36,9 @@ def read_points(log_text):
         match = POINT.match(line)
         if match:
             target = currents if match[1] == "lin_i_ua" else rates
-            target.append(_number(match[2], match[1]))
+            target.append(parse_number(match[2], match[1]))
         elif EXPECTED.match(line):
-            expected = _number(EXPECTED.match(line)[1], "lin_points")
+            expected = parse_number(EXPECTED.match(line)[1], "lin_points")
         elif FAILED.match(line):
             raise MeasureError(f"the deck could not measure the point at {FAILED.match(line)[1]} A")
     if expected is None:
@@ -119,7 +119,7 @@ def read_wrdata(path, columns):
             continue
         if len(words) != 2 * columns:
             raise MeasureError(f"{path}:{number}: expected {2 * columns} columns, found {len(words)}")
-        row = [_number(word, f"{path}:{number}") for word in words]
+        row = [parse_number(word, f"{path}:{number}") for word in words]
         time.append(row[0])
         for index in range(columns):
             values[index].append(row[2 * index + 1])
@@ -178,7 +178,7 @@ def main(arguments):
         for name, value in linearity(text).items():
             print(f"{name} = {value:.6g}")
     elif len(arguments) >= 3 and arguments[0] == "startup":
-        for value in startup(_number(arguments[1], "vdd"), arguments[2:]):
+        for value in startup(parse_number(arguments[1], "vdd"), arguments[2:]):
             print(f"first_spike_us = {value:.6g}")
     else:
         raise MeasureError("usage: measure.py linearity RUN_LOG | startup VDD FILE...")

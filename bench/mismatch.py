@@ -12,11 +12,12 @@ import os
 import re
 import sys
 
+from measure import MeasureError, parse_number
+
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<index>\d+)$")
 
 
-class MismatchError(Exception):
-    pass
+MismatchError = MeasureError
 
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -32,16 +33,6 @@ def printed_values(log_text):
     return values
 
 
-def number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MismatchError(f"{name}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise MismatchError(f"{name}: {text} is not finite")
-    return value
-
-
 def read_figures(log_text, names):
     """The value printed as 'name = number' for each name; exactly one each."""
     printed = printed_values(log_text)
@@ -51,7 +42,7 @@ def read_figures(log_text, names):
     repeated = [name for name in names if len(printed[name]) > 1]
     if repeated:
         raise MismatchError(f"{', '.join(repeated)} is printed more than once")
-    return {name: number(name, printed[name][0]) for name in names}
+    return {name: parse_number(printed[name][0], name) for name in names}
 
 
 def statistics(values):
