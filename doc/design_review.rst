@@ -82,9 +82,11 @@ The table lists every finding with the bench or row that now covers it.
      - Comparator tail headroom at slow may be as little as 0.12 V.
      - minor
      - Pair's well tied to its sources, single long and wide tail.
-     - Comparator block bench: at slow the tail's Vds is 221 mV above its
-       Vdsat, against 50 mV required. Its offset sigma is 2.95 mV from 20
-       samples, under the 3 mV budget with no margin.
+     - Comparator block bench (schematic, ``signoff sim`` at slow,
+       2026-12-23): the tail's Vds is 220 mV above its Vdsat, against 50 mV
+       required. Its offset sigma is 2.94 to 2.95 mV over 20 samples at each
+       corner (``make mismatch``, 2026-12-23, doc/mismatch.rst), under the
+       3 mV budget with little margin.
    * - R8
      - Trim reached only +28.6% at code 31.
      - minor
