@@ -6,7 +6,7 @@ VENV    := build/venv
 VPYTHON := $(VENV)/bin/python
 CONFIG  := signoff/converter.toml
 
-.PHONY: all converter layout test unit signoff pending mismatch crossings clean
+.PHONY: all converter layout test unit signoff pending plots mismatch crossings clean
 
 all: converter
 
@@ -26,6 +26,7 @@ $(VENV)/done: requirements.txt
 converter: $(VENV)/done layout
 	signoff sim $(CONFIG) rate --corner tt
 	signoff sim $(CONFIG) linearity --corner tt
+	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(VPYTHON) bench/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
 
 # ------------------------------------------------------------------------------
@@ -52,6 +53,10 @@ pending:
 signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+
+# datasheet curves from the last sign-off run of the converter
+plots: $(VENV)/done
+	$(VPYTHON) bench/plot_datasheet.py build/signoff/converter/spec doc/plots
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI, recorded in doc/

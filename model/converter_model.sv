@@ -4,20 +4,62 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the tt figures of one model bench run (bench/model.py at
+// tt on the extracted core). The logic bench runs on them. The model bench
+// passes the figures of its own block simulations instead.
 module converter_model #(
-    parameter real C_FIXED     = 766e-15,
-    parameter real C_BIT4      = 384e-15,
-    parameter real C_BIT3      = 192e-15,
-    parameter real C_BIT2      = 96e-15,
-    parameter real C_BIT1      = 48e-15,
-    parameter real C_BIT0      = 24e-15,
-    parameter real SWING       = 0.9,
-    parameter real T_DEAD0     = 10e-9,
-    parameter real T_DEAD1     = 0.0,
-    parameter real I_LEAK      = 0.0,
-    parameter real GAIN_REF    = 1.0,
-    parameter real GAIN_PHOTO  = 1.0,
-    parameter real PULSE_WIDTH = 3e-9
+    // node capacitance at code 0 and per trim bit, each bit alone
+    parameter real C_FIXED         = 739.6e-15,
+    parameter real C_BIT4          = 392.0e-15,
+    parameter real C_BIT3          = 202.6e-15,
+    parameter real C_BIT2          = 89.9e-15,
+    parameter real C_BIT1          = 48.4e-15,
+    parameter real C_BIT0          = 23.7e-15,
+
+    // coupling between the bottom plates of two bits, which adds to the
+    // node only while one of the two is on
+    parameter real C_COUPLE_01     = 5.03e-15,
+    parameter real C_COUPLE_02     = 0.92e-15,
+    parameter real C_COUPLE_03     = 2.49e-15,
+    parameter real C_COUPLE_04     = 0.23e-15,
+    parameter real C_COUPLE_12     = 6.22e-15,
+    parameter real C_COUPLE_13     = 3.31e-15,
+    parameter real C_COUPLE_14     = 0.40e-15,
+    parameter real C_COUPLE_23     = 9.27e-15,
+    parameter real C_COUPLE_24     = 0.74e-15,
+    parameter real C_COUPLE_34     = 1.40e-15,
+
+    // start level after the reset switch opens at code 0 and code 16, and vth
+    parameter real V_START_LOW     = 1.2180,
+    parameter real V_START_HIGH    = 1.2106,
+    parameter real V_THRESHOLD     = 0.300,
+
+    parameter real I_TRIP_LOW      = 30e-9,
+    parameter real I_TRIP_MID      = 1e-6,
+    parameter real I_TRIP_HIGH     = 3e-6,
+    parameter real T_TRIP_LOW      = -17.8e-9,
+    parameter real T_TRIP_MID      = 11.6e-9,
+    parameter real T_TRIP_HIGH     = 9.1e-9,
+
+    // cmp to reset switch open, at code 0 and code 16
+    parameter real T_RESET_LOW     = 6.40e-9,
+    parameter real T_RESET_HIGH    = 6.46e-9,
+
+    // node current against node voltage at three levels
+    parameter real V_LOW           = 0.300,
+    parameter real V_MID           = 0.744,
+    parameter real V_HIGH          = 1.164,
+    parameter real LEAK_LOW        = -0.03e-9,
+    parameter real LEAK_MID        = -0.01e-9,
+    parameter real LEAK_HIGH       = 0.03e-9,
+    parameter real GAIN_PHOTO_LOW  = 1.0000,
+    parameter real GAIN_PHOTO_MID  = 1.0000,
+    parameter real GAIN_PHOTO_HIGH = 1.0000,
+    parameter real GAIN_REF_LOW    = 0.9992,
+    parameter real GAIN_REF_MID    = 0.9992,
+    parameter real GAIN_REF_HIGH   = 0.9992,
+
+    parameter real PULSE_WIDTH     = 5.4e-9
 ) (
     input  real        i_photo,
     input  real        i_reference,
@@ -26,44 +68,132 @@ module converter_model #(
     output logic       spike
 );
 
-    localparam real NS = 1e-9;
+    localparam real NS       = 1e-9;
+    localparam int  SEGMENTS = 16;
+
+    // every bit off, and bit 4 alone
+    localparam real C_CODE0  = C_FIXED;
+    localparam real C_CODE16 = C_FIXED + C_BIT4 + C_COUPLE_04 + C_COUPLE_14 + C_COUPLE_24 + C_COUPLE_34;
 
     // -------------------------------------------------------------------------
-    // Node capacitance and current
+    // Capacitance, swing and charge per period
     // -------------------------------------------------------------------------
+
+    function automatic real couple(input logic first, input logic second, input real c);
+        return first != second ? c : 0.0;
+    endfunction
 
     function automatic real capacitance(input logic [4:0] code);
         return C_FIXED
              + (code[4] ? C_BIT4 : 0.0) + (code[3] ? C_BIT3 : 0.0)
              + (code[2] ? C_BIT2 : 0.0) + (code[1] ? C_BIT1 : 0.0)
-             + (code[0] ? C_BIT0 : 0.0);
+             + (code[0] ? C_BIT0 : 0.0)
+             + couple(code[0], code[1], C_COUPLE_01) + couple(code[0], code[2], C_COUPLE_02)
+             + couple(code[0], code[3], C_COUPLE_03) + couple(code[0], code[4], C_COUPLE_04)
+             + couple(code[1], code[2], C_COUPLE_12) + couple(code[1], code[3], C_COUPLE_13)
+             + couple(code[1], code[4], C_COUPLE_14) + couple(code[2], code[3], C_COUPLE_23)
+             + couple(code[2], code[4], C_COUPLE_24) + couple(code[3], code[4], C_COUPLE_34);
     endfunction
 
-    // Steered current plus leakage out of the node
-    function automatic real node_current();
-        return (cal === 1'b1 ? GAIN_REF * i_reference : GAIN_PHOTO * i_photo) + I_LEAK;
+    // The release kick and the reset's last millivolts shrink as C grows
+    function automatic real start_level(input logic [4:0] code);
+        return V_START_LOW + (V_START_HIGH - V_START_LOW)
+             * (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
     endfunction
 
-    function automatic real dead_time(input real current);
-        return T_DEAD0 + (current > 0.0 ? T_DEAD1 / current : 0.0);
+    function automatic real charge(input logic [4:0] code);
+        return capacitance(code) * (start_level(code) - V_THRESHOLD);
     endfunction
 
-    // Spike rate, f = I / (C(code) * dV + I * t_dead)
-    function automatic real rate(input logic [4:0] code, input real current);
-        if (current <= 0.0) return 0.0;
-        return current / (capacitance(code) * SWING + current * dead_time(current));
+    // -------------------------------------------------------------------------
+    // Node current
+    // -------------------------------------------------------------------------
+
+    function automatic real between(input real v, input real low, input real mid, input real high);
+        if (v <= V_LOW) return low;
+        if (v <= V_MID) return low + (mid - low) * (v - V_LOW) / (V_MID - V_LOW);
+        if (v <= V_HIGH) return mid + (high - mid) * (v - V_MID) / (V_HIGH - V_MID);
+        return high;
+    endfunction
+
+    // Current out of the node at node voltage v, I = g(v) * Iin + Ileak(v)
+    function automatic real node_current(input real v, input real current, input logic path);
+        real gain;
+        gain = path ? between(v, GAIN_REF_LOW, GAIN_REF_MID, GAIN_REF_HIGH)
+                    : between(v, GAIN_PHOTO_LOW, GAIN_PHOTO_MID, GAIN_PHOTO_HIGH);
+        return gain * current + between(v, LEAK_LOW, LEAK_MID, LEAK_HIGH);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Period
+    // -------------------------------------------------------------------------
+
+    // Ramp time, t = Q * mean over the swing of 1 / I(v), with v falling
+    // linearly in charge from the start level to vth. Zero when the node
+    // current does not discharge the node.
+    function automatic real ramp_time(input logic [4:0] code, input real current, input logic path);
+        real start;
+        real v;
+        real node;
+        real sum;
+        start = start_level(code);
+        sum   = 0.0;
+        for (int segment = 0; segment < SEGMENTS; segment++) begin
+            v    = start - (segment + 0.5) / SEGMENTS * (start - V_THRESHOLD);
+            node = node_current(v, current, path);
+            if (node <= 0.0) return 0.0;
+            sum  = sum + 1.0 / node;
+        end
+        return charge(code) * sum / SEGMENTS;
+    endfunction
+
+    // Trip delay interpolated in log current, at the slope of code 16
+    function automatic real trip_delay(input logic [4:0] code, input real current);
+        real equivalent;
+        equivalent = current * C_CODE16 / capacitance(code);
+        if (equivalent <= I_TRIP_LOW) return T_TRIP_LOW;
+        if (equivalent <= I_TRIP_MID)
+            return T_TRIP_LOW + (T_TRIP_MID - T_TRIP_LOW)
+                 * $ln(equivalent / I_TRIP_LOW) / $ln(I_TRIP_MID / I_TRIP_LOW);
+        if (equivalent <= I_TRIP_HIGH)
+            return T_TRIP_MID + (T_TRIP_HIGH - T_TRIP_MID)
+                 * $ln(equivalent / I_TRIP_MID) / $ln(I_TRIP_HIGH / I_TRIP_MID);
+        return T_TRIP_HIGH;
+    endfunction
+
+    // Reset time grows with the capacitance the switch must restore
+    function automatic real reset_time(input logic [4:0] code);
+        return T_RESET_LOW + (T_RESET_HIGH - T_RESET_LOW)
+             * (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
+    endfunction
+
+    function automatic real dead_time(input logic [4:0] code, input real current);
+        return trip_delay(code, current) + reset_time(code);
+    endfunction
+
+    // Spike rate, f = 1 / (t_ramp + t_dead)
+    function automatic real rate(input logic [4:0] code, input real current, input logic path);
+        real ramp;
+        ramp = ramp_time(code, current, path);
+        if (ramp <= 0.0) return 0.0;
+        return 1.0 / (ramp + dead_time(code, current));
     endfunction
 
     // -------------------------------------------------------------------------
     // Ramp, trip and reset
     // -------------------------------------------------------------------------
 
-    // The ramp is kept as the fraction of the swing still to go, so a change
-    // of current or code in mid-ramp bends it instead of restarting it.
+    function automatic real input_current();
+        return cal === 1'b1 ? i_reference : i_photo;
+    endfunction
+
+    // The wait to the trip is kept as the fraction still to go, so a change
+    // of current or code in mid-ramp bends it instead of restarting it. The
+    // trip delay joins the ramp because it is negative where the comparator
+    // offset fires it above vth.
     real     remaining;
-    real     slope;
-    real     current;
-    real     hold;
+    real     to_trip;
+    real     width;
     realtime segment_start;
     realtime step_delay;
 
@@ -73,22 +203,22 @@ module converter_model #(
         remaining = 1.0;
 
         while (remaining > 0.0) begin
-            current       = node_current();
-            slope         = current / (capacitance(trim) * SWING);
+            to_trip = ramp_time(trim, input_current(), cal === 1'b1);
+            if (to_trip > 0.0) to_trip = to_trip + trip_delay(trim, input_current());
             segment_start = $realtime;
 
-            if (slope > 0.0) begin
-                step_delay = remaining / slope / NS;
-                fork : ramp
+            if (to_trip > 0.0) begin
+                step_delay = remaining * to_trip / NS;
+                fork : ramp_wait
                     begin
                         #(step_delay);
                         remaining = 0.0;
-                        disable ramp;
+                        disable ramp_wait;
                     end
                     begin
                         @(i_photo or i_reference or cal or trim);
-                        remaining = remaining - slope * ($realtime - segment_start) * NS;
-                        disable ramp;
+                        remaining = remaining - ($realtime - segment_start) * NS / to_trip;
+                        disable ramp_wait;
                     end
                 join
             end else begin
@@ -96,13 +226,12 @@ module converter_model #(
             end
         end
 
-        // Spike and node reset
-        current = node_current();
-        hold    = dead_time(current) - PULSE_WIDTH;
-        spike   = 1'b1;
-        #(PULSE_WIDTH / NS);
-        spike   = 1'b0;
-        if (hold > 0.0) #(hold / NS);
+        // Spike, with the node in reset until the switch opens
+        width = reset_time(trim) < PULSE_WIDTH ? reset_time(trim) : PULSE_WIDTH;
+        spike = 1'b1;
+        #(width / NS);
+        spike = 1'b0;
+        #((reset_time(trim) - width) / NS);
     end
 
 endmodule

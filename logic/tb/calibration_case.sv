@@ -10,7 +10,7 @@ module calibration_case #(
     parameter real RESTART_NS = 0.0,
     parameter real END_NS     = 3.6e6,
     parameter real I_LEAK     = 0.0,
-    parameter real T_DEAD1    = 0.0,
+    parameter real T_TRIP_LOW = 10e-9,
     parameter real GAIN_REF   = 1.0
 ) (
     input logic clk
@@ -43,16 +43,23 @@ module calibration_case #(
     real        i_photo;
     real        i_reference;
 
+    // A plain binary array: the drawn array's bit coupling is the model
+    // bench's concern, not the logic's.
     converter_model #(
-        .C_FIXED (C_FIXED * SCALE),
-        .C_BIT4  (16 * C_UNIT * SCALE),
-        .C_BIT3  (8  * C_UNIT * SCALE),
-        .C_BIT2  (4  * C_UNIT * SCALE),
-        .C_BIT1  (2  * C_UNIT * SCALE),
-        .C_BIT0  (C_UNIT * SCALE),
-        .T_DEAD1 (T_DEAD1),
-        .I_LEAK  (I_LEAK),
-        .GAIN_REF(GAIN_REF)
+        .C_FIXED       (C_FIXED * SCALE),
+        .C_BIT4        (16 * C_UNIT * SCALE),
+        .C_BIT3        (8  * C_UNIT * SCALE),
+        .C_BIT2        (4  * C_UNIT * SCALE),
+        .C_BIT1        (2  * C_UNIT * SCALE),
+        .C_BIT0        (C_UNIT * SCALE),
+        .C_COUPLE_01   (0.0), .C_COUPLE_02 (0.0), .C_COUPLE_03 (0.0), .C_COUPLE_04 (0.0),
+        .C_COUPLE_12   (0.0), .C_COUPLE_13 (0.0), .C_COUPLE_14 (0.0), .C_COUPLE_23 (0.0),
+        .C_COUPLE_24   (0.0), .C_COUPLE_34 (0.0),
+        .T_TRIP_LOW    (T_TRIP_LOW),
+        .T_TRIP_MID    (10e-9),
+        .T_TRIP_HIGH   (10e-9),
+        .LEAK_LOW      (I_LEAK), .LEAK_MID (I_LEAK), .LEAK_HIGH (I_LEAK),
+        .GAIN_REF_LOW  (GAIN_REF), .GAIN_REF_MID (GAIN_REF), .GAIN_REF_HIGH (GAIN_REF)
     ) model (
         .i_photo     (i_photo),
         .i_reference (i_reference),
@@ -170,7 +177,7 @@ module calibration_case #(
         #(20e3);
         @(posedge spike) first_spike = $realtime;
         @(posedge spike);
-        period_error = ($realtime - first_spike) * 1e-9 * model.rate(trim, I_PHOTO + I_LEAK) - 1.0;
+        period_error = ($realtime - first_spike) * 1e-9 * model.rate(trim, I_PHOTO, 1'b0) - 1.0;
         if (period_error > 1e-5 || period_error < -1e-5)
             fail($sformatf("model period off its equation by %0.2e", period_error));
     end
@@ -180,7 +187,7 @@ module calibration_case #(
     // -------------------------------------------------------------------------
 
     function automatic real ideal_count(input integer code);
-        return model.rate(code[4:0], GAIN_REF * I_REFERENCE + I_LEAK) * WINDOW_S;
+        return model.rate(code[4:0], I_REFERENCE, 1'b1) * WINDOW_S;
     endfunction
 
     function automatic real count_error(input integer code);

@@ -42,8 +42,8 @@ module calibration_tb;
     calibration_case #(.SCALE(1.60), .END_NS(END_NS)) lowest   (.clk(clk));
     calibration_case #(.SCALE(0.70), .END_NS(END_NS)) highest  (.clk(clk));
 
-    // Leakage, dead time against current and a reference path gain
-    calibration_case #(.SCALE(1.00), .I_LEAK(5e-9), .T_DEAD1(2e-15), .GAIN_REF(1.03),
+    // Leakage, trip delay against current and a reference path gain
+    calibration_case #(.SCALE(1.00), .I_LEAK(5e-9), .T_TRIP_LOW(60e-9), .GAIN_REF(1.03),
                        .END_NS(END_NS)) leaky (.clk(clk));
 
     // -------------------------------------------------------------------------

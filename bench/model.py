@@ -1,0 +1,338 @@
+# ==============================================================================
+# model.py   Model bench: block characterisation, calibration, comparison
+# ==============================================================================
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, parse_number  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "bench", "model")
+BENCH_CURRENT = 1e-6
+SEGMENTS = 16
+DRIFT_TEMPS = (-20.0, 25.0, 85.0)
+CALIBRATION_TEMP = 25.0
+
+COUPLING = re.compile(r"^C\S*\s+(\S*bot([0-4]))\s+(\S*bot([0-4]))\s+(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
+# A failed operating point that ngspice replaced by a transient one fails too,
+# because it can leave the pulse generator's latch in a wrong state.
+FAILED = re.compile(r"a measure failed|Error:|Simulation interrupted|[Tt]imestep too small|"
+                    r"Transient op")
+DRIFT_NAMES = {-20.0: "cold", 25.0: "room", 85.0: "hot"}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def read_figures(text, where):
+    """Every 'name = number' line of a log. A failed measure or a simulator error fails."""
+    figures = {}
+    for line in text.splitlines():
+        if FAILED.search(line):
+            raise MeasureError(f"{where}: {line.strip()}")
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = match[2]
+    return figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise MeasureError(f"{where}: no figure {name}")
+    return parse_number(figures[name], f"{where} {name}")
+
+
+def write_deck(template, out_path, includes, codes=None):
+    lines = open(os.path.join(DECKS, template)).read().splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if include and not os.path.isabs(include[1]):
+            target = os.path.normpath(os.path.join(DECKS, include[1]))
+            if os.path.exists(target):
+                line = f".include {target}"
+        if codes is not None and re.match(r"^set codes = \(", line):
+            line = "set codes = ( " + " ".join(str(code) for code in codes) + " )"
+        body.append(line)
+    head = [lines[0]] + [f".include {path}" for path in includes]
+    with open(out_path, "w") as deck:
+        deck.write("\n".join(head + body) + "\n")
+
+
+def simulate(run_dir, name, template, header, netlist, codes=None):
+    deck = os.path.join(run_dir, f"{name}.sp")
+    log = os.path.join(run_dir, f"{name}.log")
+    write_deck(template, deck, [header, netlist], codes)
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"{name}: ngspice exited with {status}, see {log}")
+    return read_figures(open(log).read(), name)
+
+
+def temperature_header(header, run_dir, temp):
+    """Copy of the run's header at another temperature."""
+    text = open(header).read()
+    if not re.search(r"^\.temp\s+\S+\s*$", text, re.MULTILINE):
+        raise MeasureError(f"{header}: no .temp line")
+    path = os.path.join(run_dir, f"header_{temp:+.0f}.spice")
+    with open(path, "w") as out:
+        out.write(re.sub(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.MULTILINE))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Model parameters from the block decks
+# ------------------------------------------------------------------------------
+
+def between(v, levels, values):
+    """Piecewise-linear in node voltage, flat outside the three levels, as in the model."""
+    if v <= levels[0]:
+        return values[0]
+    for index in (1, 2):
+        if v <= levels[index]:
+            low, high = levels[index - 1], levels[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (v - low) / (high - low)
+    return values[2]
+
+
+def mean_current(current, start, threshold, levels, leaks):
+    """Current that gives the ramp time over the swing, 1 / mean(1 / I(v))."""
+    total = 0.0
+    for segment in range(SEGMENTS):
+        v = start - (segment + 0.5) / SEGMENTS * (start - threshold)
+        total += 1.0 / (current + between(v, levels, leaks))
+    return SEGMENTS / total
+
+
+def couplings(netlist):
+    """Capacitance between the bottom plates of two trim bits, from the netlist's own capacitors."""
+    values = {f"C_COUPLE_{low}{high}": 0.0 for low in range(5) for high in range(low + 1, 5)}
+    for line in open(netlist):
+        match = COUPLING.match(line)
+        if match and match[2] != match[4]:
+            low, high = sorted((int(match[2]), int(match[4])))
+            values[f"C_COUPLE_{low}{high}"] += parse_capacitance(match[5])
+    return values
+
+
+def parse_capacitance(text):
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    if text[-1:].lower() in scale:
+        return parse_number(text[:-1], "capacitor") * scale[text[-1:].lower()]
+    return parse_number(text, "capacitor")
+
+
+def parameters(node, charge, trip, vdd, coupling):
+    """Model parameters from the figures of the node, charge and trip decks."""
+    levels = [vdd * need(node, f"level_{index}", "node") for index in range(3)]
+    leaks = [need(node, f"leak_{index}", "node") for index in range(3)]
+    photo = [(need(node, f"photo_{index}", "node") - leaks[index]) / BENCH_CURRENT for index in range(3)]
+    reference = [(need(node, f"reference_{index}", "node") - leaks[index]) / BENCH_CURRENT
+                 for index in range(3)]
+
+    # C = Q / (start - vth), with Q the bench current over the ramp time
+    def capacitance_at(code):
+        start = need(charge, f"start_{code}", "charge")
+        threshold = need(charge, f"threshold_{code}", "charge")
+        ramp = need(charge, f"ramp_{code}", "charge")
+        return ramp * mean_current(BENCH_CURRENT, start, threshold, levels, leaks) / (start - threshold)
+
+    # A bit switched on alone also adds its coupling to every other bit
+    fixed = capacitance_at(0)
+    values = dict(coupling)
+    values["C_FIXED"] = fixed
+    for bit in range(5):
+        shared = sum(value for key, value in coupling.items() if str(bit) in key[-2:])
+        values[f"C_BIT{bit}"] = capacitance_at(1 << bit) - fixed - shared
+    values.update({
+        "V_START_LOW": need(charge, "start_0", "charge"),
+        "V_START_HIGH": need(charge, "start_16", "charge"),
+        "V_THRESHOLD": need(charge, "threshold_16", "charge"),
+        "T_RESET_LOW": need(charge, "reset_0", "charge"),
+        "T_RESET_HIGH": need(charge, "reset_16", "charge"),
+        "PULSE_WIDTH": need(charge, "width_16", "charge"),
+        "V_LOW": levels[0], "V_MID": levels[1], "V_HIGH": levels[2],
+        "LEAK_LOW": leaks[0], "LEAK_MID": leaks[1], "LEAK_HIGH": leaks[2],
+        "GAIN_PHOTO_LOW": photo[0], "GAIN_PHOTO_MID": photo[1], "GAIN_PHOTO_HIGH": photo[2],
+        "GAIN_REF_LOW": reference[0], "GAIN_REF_MID": reference[1], "GAIN_REF_HIGH": reference[2],
+    })
+    for index, name in enumerate(("LOW", "MID", "HIGH")):
+        values[f"I_TRIP_{name}"] = need(trip, f"trip_current_{index}", "trip")
+        values[f"T_TRIP_{name}"] = need(trip, f"trip_delay_{index}", "trip")
+    for bit in range(5):
+        if values[f"C_BIT{bit}"] <= 0:
+            raise MeasureError(f"charge: C_BIT{bit} is {values[f'C_BIT{bit}']:.4g} F, not positive")
+    return values
+
+
+def model_charge(values, code):
+    """Charge per period of the model's equations, for the checks printed here."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+
+    def capacitance(bits):
+        total = values["C_FIXED"] + sum(values[f"C_BIT{bit}"] for bit in range(5) if bits[bit])
+        for low in range(5):
+            for high in range(low + 1, 5):
+                if bits[low] != bits[high]:
+                    total += values[f"C_COUPLE_{low}{high}"]
+        return total
+
+    low, mid = capacitance([0] * 5), capacitance([0, 0, 0, 0, 1])
+    c = capacitance(bits)
+    start = values["V_START_LOW"] + (values["V_START_HIGH"] - values["V_START_LOW"]) * (c - low) / (mid - low)
+    return c * (start - values["V_THRESHOLD"])
+
+
+def characterise(run_dir, tag, header, netlist, codes):
+    node = simulate(run_dir, f"node{tag}", "node.sp", header, netlist)
+    trip = simulate(run_dir, f"trip{tag}", "trip.sp", header, netlist)
+    charge = simulate(run_dir, f"charge{tag}", "charge.sp", header, netlist, codes)
+    return node, charge, trip
+
+
+def deviation_pct(value, reference):
+    if reference <= 0:
+        raise MeasureError(f"reference rate {reference:g} is not positive")
+    return 100 * (value / reference - 1)
+
+
+def drift_pct(rates, room):
+    """Spread of the gain over temperature, against the gain at the calibration temperature."""
+    if len(rates) < 2 or room not in rates:
+        raise MeasureError("drift needs the calibration temperature and one more")
+    return 100 * (max(rates.values()) - min(rates.values())) / rates[room]
+
+
+# ------------------------------------------------------------------------------
+# Calibration in Icarus
+# ------------------------------------------------------------------------------
+
+def calibrate(run_dir, name, values, force_code=-1):
+    sources = [os.path.join(ROOT, "model", "converter_model.sv"),
+               os.path.join(ROOT, "logic", "calibration.sv"),
+               os.path.join(ROOT, "model", "model_tb.sv")]
+    defparams = os.path.join(run_dir, f"{name}_parameters.sv")
+    with open(defparams, "w") as out:
+        out.write("// Written by bench/model.py from this run's block simulations\n")
+        out.write("module model_parameters;\n")
+        for key, value in sorted(values.items()):
+            for copy in ("model", "mid_code"):
+                out.write(f"    defparam model_tb.{copy}.{key} = {value:.9e};\n")
+        out.write("endmodule\n")
+    sources.append(defparams)
+    overrides = [f"-Pmodel_tb.FORCE_CODE={force_code}"]
+    binary = os.path.join(run_dir, f"{name}.vvp")
+    log = os.path.join(run_dir, f"{name}.log")
+    with open(log, "w") as out:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + overrides + sources,
+                                  stdout=out, stderr=subprocess.STDOUT).returncode
+        if compiled != 0:
+            raise MeasureError(f"{name}: iverilog exited with {compiled}, see {log}")
+        status = subprocess.run(["vvp", "-n", binary], cwd=run_dir, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = open(log).read()
+    if status != 0 or re.search(r"^FAIL", text, re.MULTILINE):
+        raise MeasureError(f"{name}: the calibration run failed, see {log}")
+    return read_figures(text, name)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    temp = parse_number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+    # the kit's .spiceinit finds its device models through PDK
+    os.environ["PDK"] = "ihp-sg13g2"
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
+                run_dir)
+
+    # Code 31 only in the plain runs, for reset completion and the check on
+    # adding up the bits
+    codes = [0, 1, 2, 4, 8, 16] + ([] if sampled else [31])
+    coupling = couplings(netlist)
+    node, charge, trip = characterise(run_dir, "", header, netlist, codes)
+    values = parameters(node, charge, trip, vdd, coupling)
+
+    for key in sorted(values):
+        print(f"# {key} = {values[key]:.6e}")
+    print(f"capacitance_code16_pf = {1e12 * (values['C_FIXED'] + values['C_BIT4']):.5f}")
+    print(f"trip_1u_ns = {1e9 * values['T_TRIP_MID']:.4f}")
+    print(f"trip_loop_1u_ns = {1e9 * need(charge, 'trip_16', 'charge'):.4f}")
+    print(f"reference_gain = {values['GAIN_REF_MID']:.6f}")
+
+    result = calibrate(run_dir, "calibration", values)
+    code = int(need(result, "code", "calibration"))
+    print(f"code = {code}")
+    print(f"cal_time_ms = {need(result, 'cal_time_ms', 'calibration'):.4f}")
+    print(f"gain_error_pct = {need(result, 'gain_error_pct', 'calibration'):.4f}")
+    model_mid = need(result, "rate_code16_mhz", "calibration")
+    model_calibrated = need(result, "rate_mhz", "calibration")
+    print(f"model_rate_code16_mhz = {model_mid:.6f}")
+
+    if sampled:
+        return 0
+
+    # Reset completion at the largest code, and the model's charge there
+    measured = need(charge, "ramp_31", "charge") * mean_current(
+        BENCH_CURRENT, need(charge, "start_31", "charge"), need(charge, "threshold_31", "charge"),
+        [values["V_LOW"], values["V_MID"], values["V_HIGH"]],
+        [values["LEAK_LOW"], values["LEAK_MID"], values["LEAK_HIGH"]])
+    print(f"charge_code31_error_pct = {100 * (model_charge(values, 31) / measured - 1):.4f}")
+    print(f"start_below_vdd_code31_mv = {1e3 * (vdd - need(charge, 'start_31', 'charge')):.2f}")
+
+    # Whole converter on transistors, and the other temperatures for drift
+    other_temps = [t for t in DRIFT_TEMPS if abs(t - temp) > 0.5]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        converter = pool.submit(simulate, run_dir, "converter", "converter.sp", header, netlist,
+                                sorted({16, code}))
+        drift_runs = {t: pool.submit(characterise, run_dir, f"_{t:+.0f}",
+                                     temperature_header(header, run_dir, t), netlist, codes[:-1])
+                      for t in other_temps}
+        transistor = converter.result()
+        drift_values = {t: parameters(*run.result(), vdd, coupling) for t, run in drift_runs.items()}
+    drift_values[temp] = values
+
+    transistor_mid = need(transistor, "rate_16", "converter") / 1e6
+    transistor_calibrated = need(transistor, f"rate_{code}", "converter") / 1e6
+    print(f"transistor_rate_code16_mhz = {transistor_mid:.6f}")
+    print(f"transistor_rate_calibrated_mhz = {transistor_calibrated:.6f}")
+    print(f"agreement_pct = {deviation_pct(model_mid, transistor_mid):.4f}")
+    print(f"agreement_calibrated_pct = {deviation_pct(model_calibrated, transistor_calibrated):.4f}")
+    print(f"trimmed_gain_error_pct = {deviation_pct(transistor_calibrated, BENCH_CURRENT * 1e6):.4f}")
+
+    # Drift: one calibration at 25 C, then the same code at every temperature
+    drift_code = code
+    if abs(temp - CALIBRATION_TEMP) > 0.5:
+        drift_code = int(need(calibrate(run_dir, "calibration_25", drift_values[CALIBRATION_TEMP]),
+                              "code", "calibration_25"))
+    rates = {}
+    for t in DRIFT_TEMPS:
+        forced = calibrate(run_dir, f"drift_{t:+.0f}", drift_values[t], drift_code)
+        rates[t] = need(forced, "rate_mhz", f"drift {t:g} C")
+        print(f"drift_rate_{DRIFT_NAMES[t]}_mhz = {rates[t]:.6f}")
+    print(f"drift_code = {drift_code}")
+    print(f"drift_pct = {drift_pct(rates, CALIBRATION_TEMP):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+# ==============================================================================
+# test_model.py   Known answers for the model bench's own arithmetic
+# ==============================================================================
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "model")
+VDD = 1.2
+LEVELS = (0.25, 0.62, 0.97)
+
+
+def node_figures(leak=0.0, photo=1.0, reference=0.99):
+    figures = {}
+    for index, share in enumerate(LEVELS):
+        figures[f"level_{index}"] = str(share)
+        figures[f"leak_{index}"] = str(leak)
+        figures[f"photo_{index}"] = str(leak + photo * 1e-6)
+        figures[f"reference_{index}"] = str(leak + reference * 1e-6)
+    return figures
+
+
+def charge_figures(capacitances, start=1.21, threshold=0.3):
+    """Ramp times that a node of these capacitances gives at 1 uA."""
+    figures = {}
+    for code, c in capacitances.items():
+        figures[f"ramp_{code}"] = repr(c * (start - threshold) / 1e-6)
+        figures[f"start_{code}"] = str(start)
+        figures[f"threshold_{code}"] = str(threshold)
+        figures[f"trip_{code}"] = "1.2e-08"
+        figures[f"reset_{code}"] = "6.4e-09"
+        figures[f"width_{code}"] = "5.4e-09"
+    return figures
+
+
+TRIP = {"trip_current_0": "3e-08", "trip_delay_0": "-1.8e-08",
+        "trip_current_1": "1e-06", "trip_delay_1": "1.16e-08",
+        "trip_current_2": "3e-06", "trip_delay_2": "9.1e-09"}
+NO_COUPLING = {f"C_COUPLE_{low}{high}": 0.0 for low in range(5) for high in range(low + 1, 5)}
+UNIT = 25e-15
+BINARY = {0: 750e-15, 1: 750e-15 + UNIT, 2: 750e-15 + 2 * UNIT, 4: 750e-15 + 4 * UNIT,
+          8: 750e-15 + 8 * UNIT, 16: 750e-15 + 16 * UNIT}
+
+
+# ------------------------------------------------------------------------------
+# Figures from logs
+# ------------------------------------------------------------------------------
+
+def test_figures_are_read():
+    figures = model.read_figures("ramp_0 = 6.79E-07\nnoise line\ncode = 13\n", "deck")
+    assert figures == {"ramp_0": "6.79E-07", "code": "13"}
+
+
+@pytest.mark.parametrize("line", ["charge: a measure failed at code 16",
+                                  "Reference value : 1e-07Error: &share: no such variable.",
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "Transient op finished successfully"])
+def test_a_failed_run_is_refused(line):
+    with pytest.raises(MeasureError):
+        model.read_figures(f"ramp_0 = 1e-06\n{line}\n", "deck")
+
+
+def test_missing_and_garbled_figures_fail():
+    with pytest.raises(MeasureError):
+        model.need({"ramp_0": "1e-6"}, "ramp_1", "charge")
+    with pytest.raises(MeasureError):
+        model.need({"ramp_0": "nan"}, "ramp_0", "charge")
+    with pytest.raises(MeasureError):
+        model.need({"ramp_0": "1e-6x"}, "ramp_0", "charge")
+
+
+# ------------------------------------------------------------------------------
+# Couplings from the netlist
+# ------------------------------------------------------------------------------
+
+def test_couplings_add_up_per_pair_in_either_order():
+    values = model.couplings(os.path.join(CASES, "couplings.spice"))
+    assert values["C_COUPLE_01"] == pytest.approx(6e-15)
+    assert values["C_COUPLE_23"] == pytest.approx(9.5e-15)
+    assert values["C_COUPLE_04"] == pytest.approx(0.25e-15)
+    assert values["C_COUPLE_34"] == 0.0
+    assert len(values) == 10
+
+
+def test_a_garbled_capacitor_fails():
+    with pytest.raises(MeasureError):
+        model.parse_capacitance("5q")
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the block decks
+# ------------------------------------------------------------------------------
+
+def test_binary_array_is_recovered():
+    values = model.parameters(node_figures(), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
+    assert values["C_FIXED"] == pytest.approx(750e-15, rel=1e-9)
+    for bit in range(5):
+        assert values[f"C_BIT{bit}"] == pytest.approx((1 << bit) * UNIT, rel=1e-9)
+    assert values["V_MID"] == pytest.approx(0.62 * VDD)
+    assert values["GAIN_REF_MID"] == pytest.approx(0.99)
+    assert values["T_TRIP_LOW"] == pytest.approx(-1.8e-8)
+
+
+def test_coupling_is_taken_off_each_bit_alone():
+    # bits 0 and 1 coupled by 5 fF: each alone reads 5 fF more than its own
+    coupled = dict(BINARY)
+    coupled[1] += 5e-15
+    coupled[2] += 5e-15
+    coupling = dict(NO_COUPLING, C_COUPLE_01=5e-15)
+    values = model.parameters(node_figures(), charge_figures(coupled), TRIP, VDD, coupling)
+    assert values["C_BIT0"] == pytest.approx(UNIT, rel=1e-9)
+    assert values["C_BIT1"] == pytest.approx(2 * UNIT, rel=1e-9)
+    # both on: the coupling is gone, so code 3 has exactly three units
+    assert model.model_charge(values, 3) == pytest.approx((750e-15 + 3 * UNIT) * 0.91, rel=1e-9)
+    assert model.model_charge(values, 1) == pytest.approx((750e-15 + UNIT + 5e-15) * 0.91, rel=1e-9)
+
+
+def test_discharge_leakage_counts_in_the_charge_of_a_ramp():
+    # 10 nA of discharge leakage on top of 1 uA: the same ramp holds 1% more charge
+    plain = model.parameters(node_figures(), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
+    leaky = model.parameters(node_figures(leak=10e-9), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
+    assert leaky["C_FIXED"] / plain["C_FIXED"] == pytest.approx(1.01, rel=1e-9)
+    assert leaky["GAIN_PHOTO_LOW"] == pytest.approx(1.0)
+
+
+def test_a_bit_that_adds_nothing_fails():
+    dead = dict(BINARY)
+    dead[4] = BINARY[0]
+    with pytest.raises(MeasureError):
+        model.parameters(node_figures(), charge_figures(dead), TRIP, VDD, NO_COUPLING)
+
+
+def test_mean_current_is_harmonic():
+    # half the swing at 1 uA and half at 3 uA: 1 / mean(1, 1/3) = 1.5 uA
+    levels, leaks = (0.3, 0.75, 1.2), (0.0, 0.0, 0.0)
+    current = model.mean_current(1e-6, 1.2, 0.3, levels, leaks)
+    assert current == pytest.approx(1e-6)
+    stepped = model.mean_current(2e-6, 1.2, 0.3, (0.74, 0.75, 0.76), (-1e-6, 0.0, 1e-6))
+    assert stepped == pytest.approx(1.5e-6, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Figures of the rows
+# ------------------------------------------------------------------------------
+
+def test_deviation_has_its_sign():
+    assert model.deviation_pct(1.02, 1.0) == pytest.approx(2.0)
+    assert model.deviation_pct(1.0, 1.02) == pytest.approx(-1.9607843, rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.deviation_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [(-20.0, 25.0, 85.0), (85.0, 25.0, -20.0)])
+def test_drift_is_the_spread_in_either_order(order):
+    rates = {-20.0: 0.99, 25.0: 1.00, 85.0: 1.02}
+    assert model.drift_pct({t: rates[t] for t in order}, 25.0) == pytest.approx(3.0)
+
+
+def test_drift_needs_the_room_temperature():
+    with pytest.raises(MeasureError):
+        model.drift_pct({-20.0: 1.0, 85.0: 1.01}, 25.0)
