@@ -6,7 +6,7 @@ VENV    := build/venv
 VPYTHON := $(VENV)/bin/python
 CONFIG  := signoff/converter.toml
 
-.PHONY: all converter layout test unit signoff pending plots mismatch crossings clean
+.PHONY: all converter layout test unit signoff pending datasheet mismatch crossings clean
 
 all: converter
 
@@ -54,9 +54,14 @@ signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-# datasheet curves from the last sign-off run of the converter
-plots: $(VENV)/done
+# Datasheet curves and tables from the last sign-off run, named by RUN
+# (for example RUN="clean-clone CI run of commit 1234abc, 2026-12-23").
+datasheet: $(VENV)/done
+	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=..."; exit 1; }
 	$(VPYTHON) bench/plot_datasheet.py build/signoff/converter/spec doc/plots
+	$(VPYTHON) bench/datasheet_table.py doc/datasheet_table.rst "$(RUN)" \
+	  signoff/converter.limits.toml signoff/converter.toml signoff/core.toml \
+	  build/signoff/converter/spec/values.csv build/signoff/core/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI, recorded in doc/

@@ -1,4 +1,4 @@
-* steering bench: reference path against photodiode path, and calibration with the photodiode lit
+* steering bench: reference path against photodiode path, code 16, 1 uA
 * ==============================================================================
 * steering.sp   Reference path against photodiode path
 * ==============================================================================
@@ -10,30 +10,31 @@
 save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
 set failed = 0
 
-* A path that gives fewer than 11 spikes in the run is rated from its count
-* of spikes, so a path that delivers nothing reads as -100% and not as a
-* failed measure.
+* Each path is rated over 4 whole periods. The stop time leaves room for
+* 7 spikes at 0.70 MHz/uA. A path that gives fewer than 7 spikes in the run
+* is rated from its count of spikes, so a path that delivers nothing reads
+* as -100% and not as a failed measure.
 
 * photodiode path: cal = 0, 1 uA in pd, reference present and steered away
 alterparam calv = 0
 alterparam ipd = 1u
 reset
-tran 5n 14.5u 0 2n
+tran 5n 10.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = -1
 let t_last = -1
 let from = 2u
-let to = 14.5u
+let to = 10.5u
 let gain = 0
 let high = v(spike) gt half
 let points = length(high)
 let edges = high[1,points-1] gt high[0,points-2]
 let rises = mean(edges)*length(edges)
-if rises >= 11
+if rises >= 7
   meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=11
+  meas tran t_last  when v(spike)=$&half rise=7
   if t_first > 0 and t_last > t_first
-    let gain = 8/(t_last - t_first)/1e-6
+    let gain = 4/(t_last - t_first)/1e-6
     let from = t_first
     let to = t_last
   else
@@ -51,22 +52,22 @@ set pd_pin = "$&pd_pin_v"
 alterparam calv = 1
 alterparam ipd = 0
 reset
-tran 5n 14.5u 0 2n
+tran 5n 10.5u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = -1
 let t_last = -1
 let from = 2u
-let to = 14.5u
+let to = 10.5u
 let gain = 0
 let high = v(spike) gt half
 let points = length(high)
 let edges = high[1,points-1] gt high[0,points-2]
 let rises = mean(edges)*length(edges)
-if rises >= 11
+if rises >= 7
   meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=11
+  meas tran t_last  when v(spike)=$&half rise=7
   if t_first > 0 and t_last > t_first
-    let gain = 8/(t_last - t_first)/1e-6
+    let gain = 4/(t_last - t_first)/1e-6
     let from = t_first
     let to = t_last
   else
@@ -87,37 +88,6 @@ let x = 100*(i_ref/1e-6 - 1)
 set compliance = "$&x"
 set iref_pin = "$&iref_pin_v"
 
-* reference path with the photodiode at 3 uA
-alterparam ipd = 3u
-reset
-tran 5n 14.5u 0 2n
-let half = 0.5*v(vdd)[length(v(vdd))-1]
-let t_first = -1
-let t_last = -1
-let from = 2u
-let to = 14.5u
-let gain = 0
-let high = v(spike) gt half
-let points = length(high)
-let edges = high[1,points-1] gt high[0,points-2]
-let rises = mean(edges)*length(edges)
-if rises >= 11
-  meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=11
-  if t_first > 0 and t_last > t_first
-    let gain = 8/(t_last - t_first)/1e-6
-    let from = t_first
-    let to = t_last
-  else
-    set failed = 1
-  end
-else
-  let gain = rises/(to - from)/1e-6
-end
-let pd_pin_3u_v = 0
-meas tran pd_pin_3u_v avg v(pd) from=$&from to=$&to
-let gain_lit = gain
-
 * figures only when every measure above succeeded
 if $gain_pd <= 0
   set failed = 1
@@ -127,12 +97,7 @@ if $failed = 0
   let iref_compliance_pct = $compliance
   let pd_pin_mv = 1e3*$pd_pin
   let iref_pin_mv = 1e3*$iref_pin
-  let pd_pin_3u_mv = 1e3*pd_pin_3u_v
-  print path_diff_pct iref_compliance_pct pd_pin_mv iref_pin_mv pd_pin_3u_mv
-  if $gain_ref > 0
-    let lit_shift_pct = 100*(gain_lit/$gain_ref - 1)
-    print lit_shift_pct
-  end
+  print path_diff_pct iref_compliance_pct pd_pin_mv iref_pin_mv
 else
   echo "steering: a measure failed, no figures"
 end

@@ -33,8 +33,10 @@ The table lists every finding with the bench or row that now covers it.
      - serious
      - 1.0% budget line for model against transistors. Steering gm*ro of at
        least 90.
-     - Model bench rows trimmed_gain and model_agreement (model not built
-       yet, pending).
+     - Model bench rows trimmed_gain and model_agreement at every corner,
+       with the agreement at the calibrated code printed beside them
+       (``agreement_calibrated_pct``, 0.03 to 0.29% in the CI run of commit
+       24d221e).
    * - R2
      - Model characterisation left out about 10 fF of node wire and the reset
        release kick, so it read about 1.8% fast.
@@ -43,7 +45,10 @@ The table lists every finding with the bench or row that now covers it.
        Charge per period taken over the real swing with the switch driven by
        the pulse generator.
      - Every converter bench simulates the extracted core. Model bench
-       (pending).
+       charge deck (bench/model/charge.sp), row model_agreement. The
+       extracted array's coupling between bit plates, which the bits
+       measured alone did not add up to, is read from the extracted
+       netlist (design failure 19).
    * - R3
      - The reset ended on the comparator's release, leaving the node 3 to
        150 mV short of vdd.
@@ -52,8 +57,9 @@ The table lists every finding with the bench or row that now covers it.
        generator also holds it for at least the starved delay (about 5.4 ns
        at tt) from its start, so a reset that starts on a slow cmp edge
        still completes (design failure 1).
-     - Rate bench prints ``start_below_vdd_mv``. Reset completion at code 31
-       at slow and fast belongs to the model bench (pending).
+     - Rate bench prints ``start_below_vdd_mv``. The model bench prints
+       ``start_below_vdd_code31_mv`` in its plain runs (-2.1 / -1.6 / -3.6 mV
+       at tt / slow / fast, the node above vdd by the release kick).
    * - R4
      - An edge-triggered one-shot could power up with the node below
        threshold and never spike.
@@ -67,7 +73,9 @@ The table lists every finding with the bench or row that now covers it.
      - serious
      - Reset completion and absence of lock-up at 30 nA.
      - Linearity bench at 30 nA at every corner, which prints
-       ``start_below_vdd_30n_mv``.
+       ``start_below_vdd_30n_mv``. The model bench's trip deck ramps the node
+       at 30 nA, 1 uA and 3 uA, and the model interpolates the trip delay in
+       log current.
    * - R6
      - Reset switch leakage at fast near 10 nA, a third of 30 nA.
      - serious
@@ -76,8 +84,9 @@ The table lists every finding with the bench or row that now covers it.
        still leaks about 2.5 nA into the node at fast (design failure 7,
        three attempts). Leakage against node voltage is a model parameter.
      - Row node_leakage (leakage bench, three node levels, every corner),
-       open at fast with -2.46 nA. The model parameter is pending with the
-       model.
+       open at fast with -2.46 nA. The model bench's node deck measures the
+       leakage at three node levels, and the model integrates the ramp
+       against it.
    * - R7
      - Comparator tail headroom at slow may be as little as 0.12 V.
      - minor
@@ -94,8 +103,9 @@ The table lists every finding with the bench or row that now covers it.
        (design failures 13 and 14). C(0) at most 0.70 C(16), C(31) at least
        1.30 C(16) after extraction.
      - Rows trim_low_ratio and trim_high_ratio on the extracted core
-       (``signoff/core.toml``). Row calibrated_code with the model bench
-       (pending).
+       (``signoff/core.toml``). Row calibrated_code: 13 at tt, 23 to 24 at
+       slow and 5 to 6 at fast over 20 samples each (CI run of commit
+       24d221e).
    * - R9
      - The 6 uA stretch row failed at slow with 15 ns of dead time.
      - minor
@@ -114,13 +124,15 @@ The table lists every finding with the bench or row that now covers it.
        rejected, to measure code 0. Code 31 needs none, because it has no
        upper neighbour.
      - Logic bench (row logic_bench), which allows a sixth window only at a
-       final code of 0 or 1 and checks done within 2 ms. Row calibration_time waits
-       for the model bench (pending).
+       final code of 0 or 1 and checks done within 2 ms. Row
+       calibration_time on the characterised model: 1.320 ms at every
+       corner.
    * - R12
      - CI time was under-counted.
      - minor
      - Budget of about 90 CPU minutes.
-     - CI run time, recorded in the README.
+     - CI run time, recorded in the README. The model's fault is aimed at
+       model_agreement, which runs at the plain corners only.
    * - R13
      - The core's DRC, LVS and extraction had no configuration.
      - minor
@@ -151,7 +163,9 @@ The table lists every finding with the bench or row that now covers it.
      - Transistor bench of the reference path against the photodiode path.
      - Steering bench, row path_agreement at every corner on five mismatch
        samples. The planted fault with the reference path's steering gates
-       swapped reads -100% there and is caught.
+       swapped reads -100% there and is caught. The model calibrates against
+       the reference path's own transfer, measured in the model bench's node
+       deck.
    * - D1
      - The pins sat at 73 to 99 mV, where the bench's transistor reference
        sink was out of saturation and delivered 0.81 to 0.99 uA for 1 uA, so
@@ -162,7 +176,9 @@ The table lists every finding with the bench or row that now covers it.
        is about 0.04%. path_agreement is judged against the set currents.
      - Own row reference_compliance (delivered against set current, within
        0.3%) and row path_agreement, each at every corner on five mismatch
-       samples (steering bench).
+       samples (steering bench). The model bench's node deck takes the
+       reference path's transfer through the same transistor sink, so the
+       model calibrates against the current that the sink delivers.
    * - D2
      - The linearity deck's stop time assumed 0.85 MHz per uA, while fast ran
        at 0.816 MHz per uA, and a failed measure kept the previous point's

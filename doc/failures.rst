@@ -372,3 +372,89 @@ Fix
    run to about 2 minutes. The slack is read with ``sta::worst_slack`` and
    checked against ``report_worst_slack``, and a design with no timed path
    fails the bench.
+
+19. Model capacitance per bit did not add up
+============================================
+
+Symptom
+   The first model bench run characterised each trim bit alone. At tt it
+   agreed with the transistors within 0.08% at code 16, but read 1.6% slow
+   at the calibrated code 12, and its charge at code 31 was 4.5% above the
+   charge measured there.
+
+Cause
+   The extracted array has 2 to 9 fF between the bottom-plate nets of the
+   trim bits (bits 0 to 3 share about 27 fF in all). A plate of a bit that
+   is off follows the node and a plate of a bit that is on sits at vss, so a
+   pair adds its coupling to the node only while exactly one of the two is
+   on. A bit measured alone carries the coupling to every other bit, and
+   the bits no longer add up. The steps of the trim range from 15 to 32 fF
+   (mean 24.7 fF) at tt, still monotonic.
+
+Fix
+   The model holds a coupling term per pair of bits, read from the
+   capacitors of the extracted netlist, and each bit's own capacitance is
+   its measured increment less its couplings. The start level is modelled
+   against the node capacitance, because the release kick and the end of
+   the reset shrink as C grows. Agreement at the calibrated code came to
+   0.03% at tt and the code 31 charge to within 0.15% (model bench, tt).
+   The coupling itself is left in the layout. It widens the largest step,
+   and so the worst half step of the calibration, by about 30%.
+
+20. Charge deck measure failed at ss, 85 C
+==========================================
+
+Symptom
+   The model bench's drift run at the slow corner's process and supply at
+   85 C stopped with "a measure failed at code 16" in the charge deck.
+
+Cause
+   The deck required the comparator to fire after the node crossed vth. At
+   ss, 1.08 V and 85 C the comparator trips about 0.5 mV above vth, so cmp
+   rose 0.5 ns before the crossing. The trip deck sees the same at 30 nA at
+   tt (-17.8 ns).
+
+Fix
+   The trip time may be negative in both decks, and the model joins the
+   trip delay to the ramp, so a negative delay shortens the wait to the
+   spike. The deck still requires each edge to fall in the second period.
+
+21. Logic bench eight times slower on the new model
+===================================================
+
+Symptom
+   The logic bench took 4 minutes 24 seconds instead of about half a
+   minute once the model integrated the ramp over 16 segments.
+
+Cause
+   Every segment recomputed the node capacitance at codes 0 and 16, each
+   with its ten coupling terms.
+
+Fix
+   The two capacitances are local parameters of the model, and the start
+   level is taken once per ramp. The bench took 33 seconds again, with the
+   same figures.
+
+22. CI over 30 minutes with the model bench
+===========================================
+
+Symptom
+   The first clean-clone CI run with the model bench (commit 24d221e) took
+   36 minutes. The converter's rows took 22 minutes and its three planted
+   faults 14, of which the steering fault alone took 13.7 minutes.
+
+Cause
+   signoff gives each fault a share of the cores, so the steering fault ran
+   its 15 sampled steering runs two at a time, about 105 s each. The 60
+   sampled model runs took about 50 s each, 35 s of it in the charge deck.
+
+Fix
+   A relaxed reltol of 1e-3 halved the steering and charge decks and moved
+   their figures by under 0.02%, but stopped with "Timestep too small" at
+   slow (steering sample 4 at node pd, charge deck sample 5 at node vbn), so
+   every deck keeps the configuration's 1e-4. The calibration run with the
+   photodiode lit moved to a bench of its own (``bench/lit.sp``) that runs
+   at the plain corners only, and each path is now rated over 4 periods in
+   10.5 us instead of 8 periods in 14.5 us. A sampled steering run takes
+   about half as long, with the same figures to 0.001% at slow. The charge
+   and trip decks stop nearer their last edge.

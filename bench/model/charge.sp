@@ -65,7 +65,8 @@ set codes = ( 0 1 2 4 8 16 )
 foreach code $codes
   alterparam code = $code
   reset
-  let stop = 0.4u + 1.5u*(0.7 + 0.6*$code/31)
+  * at least 12% beyond the second reset at fast, the longest ramps
+  let stop = 0.3u + 1.2u*(0.75 + 0.6*$code/31)
   tran 5n $&stop
   let half = 0.5*v(vdd)[0]
   let vth_level = v(vth)[0]

@@ -41,8 +41,8 @@ Crst  reset_p 0 10f
 set num_threads=1
 save v(node) v(vth) v(cmp) v(vdd)
 compose currents values 30n 1u 3u
-compose starts values 0.015 0.06 0.12
-compose stops values 1.2u 0.4u 0.3u
+compose starts values 0.010 0.06 0.12
+compose stops values 0.8u 0.4u 0.3u
 let index = 0
 repeat 3
   let now = currents[index]

@@ -1,0 +1,285 @@
+===========================================================
+Self-calibrating photocurrent-to-frequency converter, SG13G2
+===========================================================
+
+1. Description
+==============
+
+The converter turns the current of the monitor photodiode of an optical-link
+transceiver into a spike rate of 1.00 MHz per uA, from 30 nA to 3 uA. At
+start-up it trims its own gain against a 1 uA reference current, so the
+laser-power reading holds over process and temperature with no tester step.
+It is built on IHP SG13G2 with sg13_lv transistors, cap_cmim capacitors and
+rppd resistors, and runs from one supply of 1.08 to 1.32 V over -20 to 85 C.
+
+The photocurrent discharges an integrating node that was reset to vdd. When
+the node falls to vdd/4 a two-stage comparator fires, a pulse generator
+closes the PMOS reset switch, and the same pulse leaves the block as the
+spike. The rate is
+
+    f = I / (C(code) * (Vstart - vdd/4) + I * t_dead)
+
+where C(code) is the node capacitance at the trim code, Vstart the node level
+once the reset switch has opened, and t_dead the comparator delay plus the
+reset. The photodiode and the reference never sit on the node. Each feeds a
+regulated common-gate device whose drain is steered to the node or to vdd,
+so the node carries the same capacitance in both modes and the photodiode
+cathode stays at a fixed bias.
+
+2. Features
+===========
+
+- 1.00 MHz/uA after calibration, within 3% at 1 uA over process, supply,
+  temperature and mismatch (model with logic, 20 samples per corner).
+- 30 nA to 3 uA within 4% of a straight line, usable to 6 uA.
+- Self-calibration in 1.32 ms (1.59 ms at code 0) against a 1 uA reference,
+  from an 8 MHz clock.
+- 5-bit binary capacitor trim over -35% to +33% of mid-code.
+- Level-sensitive reset: no lock-up at power-up with the node at 0.
+- 22 uA from the supply at 1 uA input (typical).
+- Analog core of 63.9 by 89.1 um, drawn with a common-centroid capacitor
+  array and a common-centroid input pair.
+
+3. Block diagram
+================
+
+The analog blocks and the calibration logic are connected as shown below.
+The calibration logic is synthesised and routed separately through the
+kit's stock OpenROAD flow.
+
+::
+
+                                ibias
+                                  |
+   pd   ---------------->+------------------+--- vbp ---> comparator
+   iref ---------------->|   bias_mirror    |--- vbn ---> pulse_generator
+                  cal -->|  regulated pins, |
+                         |  drain steering  |
+                         +------------------+
+                                  | node: pd when cal = 0, iref when cal = 1
+                                  v
+                         +------------------+  node  +------------+  cmp  +-----------------+
+   trim4..trim0 -------->|    integrator    |------->| comparator |------>| pulse_generator |--+--> spike
+                         | 64-unit cap_cmim |        +------------+       +-----------------+  |
+                         | PMOS reset       |              ^ vth                   |           |
+                         +------------------+              |                       |           |
+                                  ^               +-------------------+            |           |
+                                  |               | threshold_divider |            |           |
+                                  |               +-------------------+            |           |
+                                  +----------------------- reset_n ----------------+           |
+                                                                                               |
+   clk, rst_n ------------------>+-------------------+<----------------------------------------+
+                                 | calibration logic |---> cal, trim4..trim0 (to the blocks above)
+                                 +-------------------+---> done
+
+4. Pins
+=======
+
+The table lists the pins of the converter with its calibration logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Pin
+     - Direction
+     - Description
+   * - pd
+     - input
+     - Photodiode cathode, current into the pin's common-gate device. The pin
+       is regulated near 0.07 vdd (85 mV at tt), so the photodiode sees a
+       fixed reverse bias whatever cal selects.
+   * - iref
+     - input
+     - Reference current, 1 uA drawn out of the chip by a sink returned to
+       vss. The pin is regulated at 0.16 vdd (0.17 to 0.21 V over the
+       corners). A thick-oxide sink saturated from 0.14 V delivers its
+       setting within 0.16% there (row reference_compliance). Calibration
+       counts against the current that arrives, so the sink's own accuracy
+       sets the gain.
+   * - ibias
+     - input
+     - Bias current, 2 uA into the pin.
+   * - clk
+     - input
+     - Calibration clock, 8 MHz. Windows and guard times scale with its period.
+   * - rst_n
+     - input
+     - Active-low reset of the logic. Its release starts the calibration, and
+       a reset during calibration restarts it.
+   * - spike
+     - output
+     - Spike train, one pulse of about 5.4 ns per period, rail to rail.
+       Specified with one kit flip-flop as load.
+   * - done
+     - output
+     - High once calibration has ended and the photodiode is on the node.
+   * - cal, trim4..trim0
+     - internal
+     - Steering and trim code from the logic to the analog blocks, observable
+       for test.
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V.
+
+5. Operating conditions
+=======================
+
+The figures of section 7 hold under the conditions in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 25
+     - 85
+     - C
+   * - Photocurrent, specified range
+     - 0.03
+     -
+     - 3
+     - uA
+   * - Photocurrent, extended range (5% linearity)
+     - 0.03
+     -
+     - 6
+     - uA
+   * - Photodiode capacitance
+     -
+     - 0.2
+     -
+     - pF
+   * - Reference current during calibration
+     -
+     - 1.00
+     -
+     - uA
+   * - Bias current into ibias
+     -
+     - 2
+     -
+     - uA
+   * - Clock
+     -
+     - 8
+     -
+     - MHz
+
+The supply must hold the value it had during calibration, because the
+untrimmed gain follows vdd (about 1.6% per 20 mV at tt).
+
+6. Calibration sequence
+=======================
+
+After rst_n is released, cal rises within three clock cycles and the
+reference is steered onto the node. Each trial code gets 64 guard cycles
+(8 us), which let the node settle after a code change, and a counting window
+of 2048 cycles (256 us). A successive approximation over the five bits,
+starting at code 16, keeps a bit while the window counts at least 256 spikes.
+The code nearer to 256 counts of the last kept and the last rejected codes is
+chosen, cal falls, the photodiode returns to the node and done rises. The
+codes change only at window boundaries.
+
+The next table gives the duration of the sequence from the release of rst_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Final code
+     - Windows
+     - Time to done
+   * - 1 to 31
+     - 5
+     - 1.320 ms
+   * - 0
+     - 6
+     - 1.584 ms
+
+Code 31 needs no sixth window because it has no upper neighbour. The logic
+bench checks the chosen code, the window boundaries and the restart on
+reset over a sweep of gain from 0.60 to 1.70 times nominal, beyond the
+trim's reach at both ends.
+
+7. Electrical characteristics
+=============================
+
+The tables below are generated from the sign-off run named in their first
+line. Min and max are taken over the three corners (tt: 1.20 V, 25 C; slow:
+ss, 1.08 V, -20 C, passives bcs; fast: ff, 1.32 V, 85 C, passives wcs) and,
+where the row has them, over its fixed-seed mismatch samples. Typ is the tt
+figure. In every transistor figure the core (integrator and comparator) is
+simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics with estimated wire loads. The model figures come from
+the real-number model whose parameters the model bench takes from block
+simulations of the extracted core at the same corner and sample.
+
+.. include:: datasheet_table.rst
+
+The specification states the untrimmed rate on the schematic. On the
+schematic of the core, which lacks about 90 fF of wiring on the node, the
+untrimmed rate reads 1.032 / 1.268 / 0.854 MHz at tt / slow / fast
+(``signoff sim signoff/converter.toml rate --schematic --samples 0`` on
+commit caac504), above the 1.25 MHz bound at slow. The drawn core is the
+product, and its figure is the one in the table.
+
+Two own rows are not met. node_leakage reaches -2.46 nA at fast near vdd/4
+against 1 nA, set by the reset switch's leakage at ff and 85 C. The stretch
+row gain_drift reaches 2.95% at slow, because the comparator's trip point at
+ss and 1.08 V moves about 8 mV between -20 and 85 C. Both stand in
+``signoff/pending`` with their analysis.
+
+8. Typical curves
+=================
+
+The untrimmed rate against photocurrent at code 16 is shown at each corner
+on the extracted core, with its deviation from the line fitted from 30 nA
+to 3 uA.
+
+.. image:: plots/rate_vs_current_corners.png
+
+The calibrated gain error at 1 uA and the calibrated code are shown for the
+20 mismatch samples of each corner (model with logic).
+
+.. image:: plots/calibrated_gain.png
+
+.. image:: plots/calibrated_code.png
+
+The node and spike at 1 uA, code 16, tt, on the extracted core:
+
+.. image:: plots/node_and_spike.png
+
+9. Period jitter
+================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the period jitter is an estimate from .noise analyses of the
+blocks and is not a simulated or measured jitter. The method and its figures
+are in the jitter estimate document (section 2 and its table).
+
+10. Layout
+==========
+
+The core holds the 64-unit capacitor array (26 fixed units, trim bits of 16,
+8, 4, 2 and 1 units, 7 dummies) in an 8 by 8 common-centroid arrangement,
+the reset switch, the trim switches and the comparator with its input pair
+as a common-centroid quad. It measures 63.9 by 89.1 um, is DRC clean and
+matches its schematic (``signoff run signoff/core.toml``).
+
+.. image:: plots/core_layout.png
+
+The bottom-plate wires of the trim bits couple to each other by 2 to 9 fF in
+the extracted array. Because a pair adds its coupling to the node only while
+one of its bits is on, the trim steps range from 15 to 32 fF around their
+mean of 24.7 fF at tt and stay monotonic. The model holds these couplings,
+and the calibrated gain includes their effect.
