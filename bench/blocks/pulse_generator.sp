@@ -63,6 +63,13 @@ let v90   = vsup*0.9
 * ------------------------------------------------------------------------------
 * Fast edges
 * ------------------------------------------------------------------------------
+* each meas starts from a value that a failed one cannot leave
+let cmp_rise = -1
+let cmp_fall = -1
+let reset_fall = -1
+let reset_rise = -1
+let spike_rise = -1
+let spike_fall = -1
 meas tran cmp_rise    when v(cmp)=$&vhalf     rise=1  td=50n
 meas tran cmp_fall    when v(cmp)=$&vhalf     fall=1  td=50n
 meas tran reset_fall  when v(reset_n)=$&vhalf fall=1  td=50n
@@ -70,36 +77,54 @@ meas tran reset_rise  when v(reset_n)=$&vhalf rise=1  td=50n
 meas tran spike_rise  when v(spike)=$&vhalf   rise=1  td=50n
 meas tran spike_fall  when v(spike)=$&vhalf   fall=1  td=50n
 
-let rise_delay_ns    = (reset_fall - cmp_rise)*1e9
-let starved_delay_ns = (reset_rise - cmp_fall)*1e9
-let spike_delay_ns   = (spike_rise - cmp_rise)*1e9
-let spike_width_ns   = (spike_fall - spike_rise)*1e9
-echo "rise_delay_ns = $&rise_delay_ns"
-echo "starved_delay_ns = $&starved_delay_ns"
-echo "spike_delay_ns = $&spike_delay_ns"
-echo "spike_width_ns = $&spike_width_ns"
+if cmp_rise > 0 and cmp_fall > cmp_rise and reset_fall > cmp_rise and reset_rise > reset_fall and spike_rise > 0 and spike_fall > spike_rise
+  let rise_delay_ns    = (reset_fall - cmp_rise)*1e9
+  let starved_delay_ns = (reset_rise - cmp_fall)*1e9
+  let spike_delay_ns   = (spike_rise - cmp_rise)*1e9
+  let spike_width_ns   = (spike_fall - spike_rise)*1e9
+  echo "rise_delay_ns = $&rise_delay_ns"
+  echo "starved_delay_ns = $&starved_delay_ns"
+  echo "spike_delay_ns = $&spike_delay_ns"
+  echo "spike_width_ns = $&spike_width_ns"
 
-let low_from  = reset_fall + 0.5n
-let low_to    = reset_rise - 0.5n
-let high_from = reset_rise + 0.5n
-meas tran low_max   max v(reset_n) from=$&low_from  to=$&low_to
-meas tran high_min  min v(reset_n) from=$&high_from to=1095n
-meas tran idle_min  min v(reset_n) from=10n         to=95n
-let lowest             = (high_min lt idle_min)*high_min + (high_min ge idle_min)*idle_min
-let reset_low_mv       = low_max*1e3
-let reset_high_drop_mv = (vsup - lowest)*1e3
-echo "reset_low_mv = $&reset_low_mv"
-echo "reset_high_drop_mv = $&reset_high_drop_mv"
+  let low_max = -1
+  let high_min = -1
+  let idle_min = -1
+  let low_from  = reset_fall + 0.5n
+  let low_to    = reset_rise - 0.5n
+  let high_from = reset_rise + 0.5n
+  meas tran low_max   max v(reset_n) from=$&low_from  to=$&low_to
+  meas tran high_min  min v(reset_n) from=$&high_from to=1095n
+  meas tran idle_min  min v(reset_n) from=10n         to=95n
+  if low_max > -1 and high_min > -1 and idle_min > -1
+    let lowest             = (high_min lt idle_min)*high_min + (high_min ge idle_min)*idle_min
+    let reset_low_mv       = low_max*1e3
+    let reset_high_drop_mv = (vsup - lowest)*1e3
+    echo "reset_low_mv = $&reset_low_mv"
+    echo "reset_high_drop_mv = $&reset_high_drop_mv"
+  else
+    echo "pulse_generator: a reset level measure failed"
+  end
+else
+  echo "pulse_generator: an edge measure failed"
+end
 
 * ------------------------------------------------------------------------------
 * Supply current
 * ------------------------------------------------------------------------------
+* a current of 1 A cannot come from the block, so it marks a failed measure
+let idle_current = 1
+let pulse_current = 1
 meas tran idle_current  avg i(vblock) from=600n  to=1095n
 meas tran pulse_current avg i(vblock) from=1050n to=2050n
-let idle_current_ua = idle_current*1e6
-let supply_1mhz_ua  = pulse_current*1e6
-echo "idle_current_ua = $&idle_current_ua"
-echo "supply_1mhz_ua = $&supply_1mhz_ua"
+if abs(idle_current) < 1m and abs(pulse_current) < 1m
+  let idle_current_ua = idle_current*1e6
+  let supply_1mhz_ua  = pulse_current*1e6
+  echo "idle_current_ua = $&idle_current_ua"
+  echo "supply_1mhz_ua = $&supply_1mhz_ua"
+else
+  echo "pulse_generator: a supply current measure failed"
+end
 
 * ------------------------------------------------------------------------------
 * Edge counts
@@ -132,45 +157,73 @@ echo "slowcmp_spike_rises = $&slowcmp_spike_rises"
 * ------------------------------------------------------------------------------
 * 40 ns source edges
 * ------------------------------------------------------------------------------
+let s40_cmp_rise = -1
+let s40_cmp_fall = -1
+let s40_rst_fall = -1
+let s40_rst_rise = -1
+let s40_spk_rise = -1
+let s40_spk_fall = -1
 meas tran s40_cmp_rise  when v(cmp)=$&vhalf     rise=1  td=2900n
 meas tran s40_cmp_fall  when v(cmp)=$&vhalf     fall=1  td=2900n
 meas tran s40_rst_fall  when v(reset_n)=$&vhalf fall=1  td=2900n
 meas tran s40_rst_rise  when v(reset_n)=$&vhalf rise=1  td=2900n
 meas tran s40_spk_rise  when v(spike)=$&vhalf   rise=1  td=2900n
 meas tran s40_spk_fall  when v(spike)=$&vhalf   fall=1  td=2900n
-let slow40_rise_delay_ns    = (s40_rst_fall - s40_cmp_rise)*1e9
-let slow40_starved_delay_ns = (s40_rst_rise - s40_cmp_fall)*1e9
-echo "slow40_rise_delay_ns = $&slow40_rise_delay_ns"
-echo "slow40_starved_delay_ns = $&slow40_starved_delay_ns"
+if s40_cmp_rise > 0 and s40_cmp_fall > s40_cmp_rise and s40_rst_fall > 0 and s40_rst_rise > s40_rst_fall and s40_spk_rise > 0 and s40_spk_fall > s40_spk_rise
+  let slow40_rise_delay_ns    = (s40_rst_fall - s40_cmp_rise)*1e9
+  let slow40_starved_delay_ns = (s40_rst_rise - s40_cmp_fall)*1e9
+  echo "slow40_rise_delay_ns = $&slow40_rise_delay_ns"
+  echo "slow40_starved_delay_ns = $&slow40_starved_delay_ns"
 
-let before = s40_rst_fall - 0.5n
-let inside = s40_rst_fall + 0.5n
-let ending = s40_rst_rise - 0.5n
-let after  = s40_rst_rise + 0.5n
-meas tran s40_rst_low    max v(reset_n) from=$&inside to=$&ending
-meas tran s40_rst_before min v(reset_n) from=2900n    to=$&before
-meas tran s40_rst_after  min v(reset_n) from=$&after  to=3450n
-let before = s40_spk_rise - 0.5n
-let inside = s40_spk_rise + 0.5n
-let ending = s40_spk_fall - 0.5n
-let after  = s40_spk_fall + 0.5n
-meas tran s40_spk_high   min v(spike)   from=$&inside to=$&ending
-meas tran s40_spk_before max v(spike)   from=2900n    to=$&before
-meas tran s40_spk_after  max v(spike)   from=$&after  to=3450n
-let lowest   = (s40_rst_before lt s40_rst_after)*s40_rst_before + (s40_rst_before ge s40_rst_after)*s40_rst_after
-let highest  = (s40_spk_before gt s40_spk_after)*s40_spk_before + (s40_spk_before le s40_spk_after)*s40_spk_after
-let slow40_reset_low_mv       = s40_rst_low*1e3
-let slow40_reset_high_drop_mv = (vsup - lowest)*1e3
-let slow40_spike_high_drop_mv = (vsup - s40_spk_high)*1e3
-let slow40_spike_low_mv       = highest*1e3
-echo "slow40_reset_low_mv = $&slow40_reset_low_mv"
-echo "slow40_reset_high_drop_mv = $&slow40_reset_high_drop_mv"
-echo "slow40_spike_high_drop_mv = $&slow40_spike_high_drop_mv"
-echo "slow40_spike_low_mv = $&slow40_spike_low_mv"
+  let s40_rst_low = -1
+  let s40_rst_before = -1
+  let s40_rst_after = -1
+  let s40_spk_high = -1
+  let s40_spk_before = -1
+  let s40_spk_after = -1
+  let before = s40_rst_fall - 0.5n
+  let inside = s40_rst_fall + 0.5n
+  let ending = s40_rst_rise - 0.5n
+  let after  = s40_rst_rise + 0.5n
+  meas tran s40_rst_low    max v(reset_n) from=$&inside to=$&ending
+  meas tran s40_rst_before min v(reset_n) from=2900n    to=$&before
+  meas tran s40_rst_after  min v(reset_n) from=$&after  to=3450n
+  let before = s40_spk_rise - 0.5n
+  let inside = s40_spk_rise + 0.5n
+  let ending = s40_spk_fall - 0.5n
+  let after  = s40_spk_fall + 0.5n
+  meas tran s40_spk_high   min v(spike)   from=$&inside to=$&ending
+  meas tran s40_spk_before max v(spike)   from=2900n    to=$&before
+  meas tran s40_spk_after  max v(spike)   from=$&after  to=3450n
+  if s40_rst_low > -1 and s40_rst_before > -1 and s40_rst_after > -1 and s40_spk_high > -1 and s40_spk_before > -1 and s40_spk_after > -1
+    let lowest   = (s40_rst_before lt s40_rst_after)*s40_rst_before + (s40_rst_before ge s40_rst_after)*s40_rst_after
+    let highest  = (s40_spk_before gt s40_spk_after)*s40_spk_before + (s40_spk_before le s40_spk_after)*s40_spk_after
+    let slow40_reset_low_mv       = s40_rst_low*1e3
+    let slow40_reset_high_drop_mv = (vsup - lowest)*1e3
+    let slow40_spike_high_drop_mv = (vsup - s40_spk_high)*1e3
+    let slow40_spike_low_mv       = highest*1e3
+    echo "slow40_reset_low_mv = $&slow40_reset_low_mv"
+    echo "slow40_reset_high_drop_mv = $&slow40_reset_high_drop_mv"
+    echo "slow40_spike_high_drop_mv = $&slow40_spike_high_drop_mv"
+    echo "slow40_spike_low_mv = $&slow40_spike_low_mv"
+  else
+    echo "pulse_generator: a 40 ns edge level measure failed"
+  end
+else
+  echo "pulse_generator: a 40 ns edge measure failed"
+end
 
 * ------------------------------------------------------------------------------
 * Slow cmp edges
 * ------------------------------------------------------------------------------
+let sc_cmp_10 = -1
+let sc_cmp_90 = -1
+let sc_cmp_fall = -1
+let sc_rst_fall = -1
+let sc_rst_rise = -1
+let sc_spk_rise = -1
+let sc_spk_fall = -1
+let sc_cmp_trip = -1
 meas tran sc_cmp_10     when v(cmp)=$&v10       rise=1  td=3450n
 meas tran sc_cmp_90     when v(cmp)=$&v90       rise=1  td=3450n
 meas tran sc_cmp_fall   when v(cmp)=$&vhalf     fall=1  td=3450n
@@ -178,14 +231,28 @@ meas tran sc_rst_fall   when v(reset_n)=$&vhalf fall=1  td=3450n
 meas tran sc_rst_rise   when v(reset_n)=$&vhalf rise=1  td=3450n
 meas tran sc_spk_rise   when v(spike)=$&vhalf   rise=1  td=3450n
 meas tran sc_spk_fall   when v(spike)=$&vhalf   fall=1  td=3450n
-meas tran sc_cmp_trip   find v(cmp) at=$&sc_rst_fall
-let slowcmp_cmp_rise_ns      = (sc_cmp_90 - sc_cmp_10)*1e9
-let slowcmp_trip_mv          = sc_cmp_trip*1e3
-let slowcmp_starved_delay_ns = (sc_rst_rise - sc_cmp_fall)*1e9
-echo "slowcmp_cmp_rise_ns = $&slowcmp_cmp_rise_ns"
-echo "slowcmp_trip_mv = $&slowcmp_trip_mv"
-echo "slowcmp_starved_delay_ns = $&slowcmp_starved_delay_ns"
+if sc_cmp_10 > 0 and sc_cmp_90 > sc_cmp_10 and sc_cmp_fall > 0 and sc_rst_fall > 0 and sc_rst_rise > sc_rst_fall and sc_spk_rise > 0 and sc_spk_fall > sc_spk_rise
+  meas tran sc_cmp_trip   find v(cmp) at=$&sc_rst_fall
+  let slowcmp_cmp_rise_ns      = (sc_cmp_90 - sc_cmp_10)*1e9
+  let slowcmp_trip_mv          = sc_cmp_trip*1e3
+  let slowcmp_starved_delay_ns = (sc_rst_rise - sc_cmp_fall)*1e9
+  if sc_cmp_trip > -1
+    echo "slowcmp_cmp_rise_ns = $&slowcmp_cmp_rise_ns"
+    echo "slowcmp_trip_mv = $&slowcmp_trip_mv"
+    echo "slowcmp_starved_delay_ns = $&slowcmp_starved_delay_ns"
+  else
+    echo "pulse_generator: the slow cmp trip measure failed"
+  end
+else
+  echo "pulse_generator: a slow cmp edge measure failed"
+end
 
+let sc_rst_low = -1
+let sc_rst_before = -1
+let sc_rst_after = -1
+let sc_spk_high = -1
+let sc_spk_before = -1
+let sc_spk_after = -1
 let before = sc_rst_fall - 0.5n
 let inside = sc_rst_fall + 0.5n
 let ending = sc_rst_rise - 0.5n
@@ -200,15 +267,19 @@ let after  = sc_spk_fall + 0.5n
 meas tran sc_spk_high    min v(spike)   from=$&inside to=$&ending
 meas tran sc_spk_before  max v(spike)   from=3450n    to=$&before
 meas tran sc_spk_after   max v(spike)   from=$&after  to=6000n
-let lowest   = (sc_rst_before lt sc_rst_after)*sc_rst_before + (sc_rst_before ge sc_rst_after)*sc_rst_after
-let highest  = (sc_spk_before gt sc_spk_after)*sc_spk_before + (sc_spk_before le sc_spk_after)*sc_spk_after
-let slowcmp_reset_low_mv       = sc_rst_low*1e3
-let slowcmp_reset_high_drop_mv = (vsup - lowest)*1e3
-let slowcmp_spike_high_drop_mv = (vsup - sc_spk_high)*1e3
-let slowcmp_spike_low_mv       = highest*1e3
-echo "slowcmp_reset_low_mv = $&slowcmp_reset_low_mv"
-echo "slowcmp_reset_high_drop_mv = $&slowcmp_reset_high_drop_mv"
-echo "slowcmp_spike_high_drop_mv = $&slowcmp_spike_high_drop_mv"
-echo "slowcmp_spike_low_mv = $&slowcmp_spike_low_mv"
+if sc_rst_low > -1 and sc_rst_before > -1 and sc_rst_after > -1 and sc_spk_high > -1 and sc_spk_before > -1 and sc_spk_after > -1
+  let lowest   = (sc_rst_before lt sc_rst_after)*sc_rst_before + (sc_rst_before ge sc_rst_after)*sc_rst_after
+  let highest  = (sc_spk_before gt sc_spk_after)*sc_spk_before + (sc_spk_before le sc_spk_after)*sc_spk_after
+  let slowcmp_reset_low_mv       = sc_rst_low*1e3
+  let slowcmp_reset_high_drop_mv = (vsup - lowest)*1e3
+  let slowcmp_spike_high_drop_mv = (vsup - sc_spk_high)*1e3
+  let slowcmp_spike_low_mv       = highest*1e3
+  echo "slowcmp_reset_low_mv = $&slowcmp_reset_low_mv"
+  echo "slowcmp_reset_high_drop_mv = $&slowcmp_reset_high_drop_mv"
+  echo "slowcmp_spike_high_drop_mv = $&slowcmp_spike_high_drop_mv"
+  echo "slowcmp_spike_low_mv = $&slowcmp_spike_low_mv"
+else
+  echo "pulse_generator: a slow cmp level measure failed"
+end
 .endc
 .end

@@ -50,6 +50,14 @@ let vhalf = vsup/2
 * ------------------------------------------------------------------------------
 * Reset during the ramp
 * ------------------------------------------------------------------------------
+* each meas starts from a value that a failed one cannot leave
+let early_reset_max = -1
+let ramp_reset_max = -1
+let ramp_spike_min = -1
+let end_reset = -1
+let end_spike = -1
+let cmp_fall = -1
+let reset_rise = -1
 meas tran early_reset_max max v(reset_n) from=0    to=100n
 
 * From the end of the ramp until the release, reset_n must stay low and spike
@@ -58,23 +66,31 @@ meas tran ramp_reset_max  max v(reset_n) from=100n to=395n
 meas tran ramp_spike_min  min v(spike)   from=100n to=395n
 meas tran end_reset       find v(reset_n) at=395n
 meas tran end_spike       find v(spike)   at=395n
-let powerup_ramp_max_mv   = early_reset_max*1e3
-let powerup_reset_max_mv  = ramp_reset_max*1e3
-let powerup_spike_drop_mv = (vsup - ramp_spike_min)*1e3
-let powerup_reset_n_mv    = end_reset*1e3
-let powerup_spike_mv      = end_spike*1e3
-echo "powerup_ramp_max_mv = $&powerup_ramp_max_mv"
-echo "powerup_reset_max_mv = $&powerup_reset_max_mv"
-echo "powerup_spike_drop_mv = $&powerup_spike_drop_mv"
-echo "powerup_reset_n_mv = $&powerup_reset_n_mv"
-echo "powerup_spike_mv = $&powerup_spike_mv"
+if early_reset_max > -1 and ramp_reset_max > -1 and ramp_spike_min > -1 and end_reset > -1 and end_spike > -1
+  let powerup_ramp_max_mv   = early_reset_max*1e3
+  let powerup_reset_max_mv  = ramp_reset_max*1e3
+  let powerup_spike_drop_mv = (vsup - ramp_spike_min)*1e3
+  let powerup_reset_n_mv    = end_reset*1e3
+  let powerup_spike_mv      = end_spike*1e3
+  echo "powerup_ramp_max_mv = $&powerup_ramp_max_mv"
+  echo "powerup_reset_max_mv = $&powerup_reset_max_mv"
+  echo "powerup_spike_drop_mv = $&powerup_spike_drop_mv"
+  echo "powerup_reset_n_mv = $&powerup_reset_n_mv"
+  echo "powerup_spike_mv = $&powerup_spike_mv"
+else
+  echo "pulse_generator_powerup: a level measure failed"
+end
 
 * ------------------------------------------------------------------------------
 * Release
 * ------------------------------------------------------------------------------
 meas tran cmp_fall    when v(cmp)=$&vhalf     fall=1  td=300n
 meas tran reset_rise  when v(reset_n)=$&vhalf rise=1  td=300n
-let powerup_release_ns = (reset_rise - cmp_fall)*1e9
-echo "powerup_release_ns = $&powerup_release_ns"
+if cmp_fall > 0 and reset_rise > cmp_fall
+  let powerup_release_ns = (reset_rise - cmp_fall)*1e9
+  echo "powerup_release_ns = $&powerup_release_ns"
+else
+  echo "pulse_generator_powerup: a release measure failed"
+end
 .endc
 .end

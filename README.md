@@ -3,8 +3,9 @@
 This IP converts the monitor photodiode current of an optical-link transceiver
 (30 nA to 3 uA) into spikes at 1.00 MHz per uA. It is built on IHP SG13G2 with
 sg13_lv transistors, cap_cmim capacitors and rppd resistors, and runs from
-1.08 to 1.32 V over -20 to 85 C. A 5-bit capacitor trim sets the gain; at
-start-up the converter is meant to trim itself against a 1 uA reference.
+1.08 to 1.32 V over -20 to 85 C. A 5-bit capacitor trim sets the gain, and at
+start-up the converter trims itself against a 1 uA reference. The datasheet
+is `doc/datasheet.rst`.
 
 The photocurrent discharges an integrating node that was reset to vdd. When
 the node falls to vdd/4 a two-stage comparator fires, the pulse generator
@@ -40,10 +41,15 @@ saturated.
 ```
 
 The calibration logic (`logic/calibration.sv`) drives cal, trim4..trim0 and
-done from spike counts in 256 us windows of the 8 MHz bench clock. Its
-self-checking bench runs it against the first real-number model
-(`model/converter_model.sv`), whose parameters are not yet taken from block
-simulations.
+done from spike counts in 256 us windows of the 8 MHz bench clock, with a
+successive approximation over the five bits. The real-number model
+(`model/converter_model.sv`) computes each period from the node capacitance
+per trim bit, the start level and threshold, the node current against node
+voltage for each steering path, the comparator's trip delay against current
+and the reset time. The model bench (`bench/model.py`) takes these figures
+from block simulations of the extracted core at the run's corner and
+mismatch sample, then runs the calibration on the model with the logic in
+Icarus.
 
 ## 2. Results
 
