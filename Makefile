@@ -6,7 +6,7 @@ VENV    := build/venv
 VPYTHON := $(VENV)/bin/python
 CONFIG  := signoff/converter.toml
 
-.PHONY: all converter layout test unit signoff pending mismatch crossings clean
+.PHONY: all converter layout test unit signoff pending mismatch crossings jitter clean
 
 all: converter
 
@@ -63,6 +63,8 @@ CROSSINGS      := ss_cold_low_wcs ff_hot_low ss_cold_high ff_cold_high sf fs
 CROSSING_BENCH := integrator threshold_divider comparator pulse_generator bias_mirror
 CROSSING_RUN    = make crossings, $(shell date -u +%Y-%m-%d), one run of each block bench per corner (schematic)
 MISMATCH_RUN    = make mismatch, $(shell date -u +%Y-%m-%d), 20 fixed-seed samples per corner (schematic)
+JITTER_BENCH   := jitter_path jitter_comparator jitter_reset
+JITTER_RUN      = make jitter, $(shell date -u +%Y-%m-%d), one run of each jitter bench per corner (schematic, .noise estimate)
 
 mismatch: $(VENV)/done
 	rm -rf build/mismatch
@@ -87,6 +89,17 @@ crossings:
 	  done; \
 	done
 	$(PYTHON) bench/crossings.py doc/crossings_table.rst "$(CROSSING_RUN)" build/crossings
+
+jitter:
+	rm -rf build/jitter
+	set -e; for bench in $(JITTER_BENCH); do \
+	  for corner in $(CORNERS); do \
+	    mkdir -p build/jitter/$$bench; \
+	    signoff sim $(BLOCKS) $$bench --corner $$corner; \
+	    cp build/signoff/blocks.sim.$$bench/spec/$$bench/$$corner/run.log build/jitter/$$bench/$$corner.log; \
+	  done; \
+	done
+	$(PYTHON) bench/jitter.py doc/jitter_table.rst "$(JITTER_RUN)" build/jitter
 
 clean:
 	rm -rf build
