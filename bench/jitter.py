@@ -117,7 +117,8 @@ def corner_rows(folder, corner):
 JITTER_HEADER = ["Corner", "Current", "T (ns)", "Path (ns)", "Rest of node (ns)", "Comparator (ns)",
                  "Reset (ns)", "Circuit (ns)", "Circuit (ppm)", "Shot (ns)", "With shot (ns)", "With shot (ppm)"]
 INPUT_HEADER = ["Corner", "Current", "Path (fA/rtHz)", "Rest of node (fA/rtHz)", "1/(2 lag) (MHz)",
-                "Noisy ramps (MHz)", "Comparator (uV)", "Comparator, whole band (uV)", "Reset (uV)", "kT/C (uV)", "C at vdd/4 (fF)", "C at vdd (fF)"]
+                "Noisy ramps (MHz)", "Comparator, wider band (uV)", "Comparator, whole band (uV)", "Reset (uV)",
+                "kT/C (uV)", "C at vdd/4 (fF)", "C at vdd (fF)"]
 
 
 def list_table(header, rows):
@@ -137,10 +138,9 @@ def jitter_cells(row):
 
 
 def input_cells(row):
-    return [row["corner"], SHOWN[row["label"]], f"{row['path_fa']:.1f}", f"{row['core_fa']:.1f}",
-            f"{row['lag_band_mhz']:.1f}", f"{row['ramp_band_mhz']:.1f}", f"{row['comparator_uv']:.1f}", f"{row['whole_band_uv']:.1f}",
-            f"{row['reset_uv']:.1f}",
-            f"{row['kt_over_c_uv']:.1f}", f"{row['cap_trip_ff']:.1f}", f"{row['cap_top_ff']:.1f}"]
+    names = ("path_fa", "core_fa", "lag_band_mhz", "ramp_band_mhz", "comparator_uv", "whole_band_uv", "reset_uv",
+             "kt_over_c_uv", "cap_trip_ff", "cap_top_ff")
+    return [row["corner"], SHOWN[row["label"]]] + [f"{row[name]:.1f}" for name in names]
 
 
 def write_table(out, run, folder):

@@ -166,7 +166,8 @@ The estimate rests on these assumptions:
   gain, so the figure leans high.
 - The reset figure of .noise is 1.6 times kT/C at every corner. The excess
   lies above about 300 MHz, past the switch's own corner, and part of it may
-  not be held when the switch opens. The whole .noise figure is used.
+  not be held when the switch opens, while part of it overlaps the fast
+  charge noise of the rest of the node. The whole .noise figure is used.
 - T is the ramp alone. The dead time (about 10 ns) is left out, which
   overstates the ppm figures by up to 3% at 3 uA.
 - The comparator's ramp uses C = 1.1 pF at every corner, while the node
