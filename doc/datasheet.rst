@@ -1,6 +1,6 @@
-===========================================================
+============================================================
 Self-calibrating photocurrent-to-frequency converter, SG13G2
-===========================================================
+============================================================
 
 1. Description
 ==============
@@ -29,8 +29,9 @@ cathode stays at a fixed bias.
 2. Features
 ===========
 
-- 1.00 MHz/uA after calibration, within 3% at 1 uA over process, supply,
-  temperature and mismatch (model with logic, 20 samples per corner).
+- 1.00 MHz/uA after calibration, within 1.4% at 1 uA over process, supply,
+  temperature and mismatch (model with logic, 20 samples per corner), and
+  within 1% on the transistors at the calibrated code.
 - 30 nA to 3 uA within 4% of a straight line, usable to 6 uA.
 - Self-calibration in 1.32 ms (1.59 ms at code 0) against a 1 uA reference,
   from an 8 MHz clock.
@@ -214,14 +215,14 @@ trim's reach at both ends.
 7. Electrical characteristics
 =============================
 
-The tables below are generated from the sign-off run named in their first
-line. Min and max are taken over the three corners (tt: 1.20 V, 25 C; slow:
-ss, 1.08 V, -20 C, passives bcs; fast: ff, 1.32 V, 85 C, passives wcs) and,
-where the row has them, over its fixed-seed mismatch samples. Typ is the tt
-figure. In every transistor figure the core (integrator and comparator) is
-simulated from its extracted layout (capacitance only) and the other blocks
-from their schematics with estimated wire loads. The model figures come from
-the real-number model whose parameters the model bench takes from block
+The tables below are generated from the sign-off run that they name. Min and
+max are taken over the three corners (tt: 1.20 V, 25 C; slow: ss, 1.08 V,
+-20 C, passives bcs; fast: ff, 1.32 V, 85 C, passives wcs) and, where the row
+has them, over its fixed-seed mismatch samples. Typ is the tt figure. In
+every transistor figure the core (integrator and comparator) is simulated
+from its extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. The model figures come from the
+real-number model whose parameters the model bench takes from block
 simulations of the extracted core at the same corner and sample.
 
 .. include:: datasheet_table.rst
@@ -233,11 +234,11 @@ untrimmed rate reads 1.032 / 1.268 / 0.854 MHz at tt / slow / fast
 commit caac504), above the 1.25 MHz bound at slow. The drawn core is the
 product, and its figure is the one in the table.
 
-Two own rows are not met. node_leakage reaches -2.46 nA at fast near vdd/4
-against 1 nA, set by the reset switch's leakage at ff and 85 C. The stretch
-row gain_drift reaches 2.95% at slow, because the comparator's trip point at
-ss and 1.08 V moves about 8 mV between -20 and 85 C. Both stand in
-``signoff/pending`` with their analysis.
+Two rows are not met. The design's own row node_leakage reaches -2.46 nA at
+fast near vdd/4 against 1 nA, set by the reset switch's leakage at ff and
+85 C. The stretch row gain_drift reaches 2.88% at slow, because the
+comparator's trip point at ss and 1.08 V moves about 8 mV between -20 and
+85 C. Both stand in ``signoff/pending`` with their analysis.
 
 8. Typical curves
 =================
@@ -264,8 +265,34 @@ The node and spike at 1 uA, code 16, tt, on the extracted core:
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the period jitter is an estimate from .noise analyses of the
-blocks and is not a simulated or measured jitter. The method and its figures
-are in the jitter estimate document (section 2 and its table).
+blocks (schematic) and is not a simulated or measured jitter. The next table
+gives the estimated sigma of one period, from ``make jitter`` (2026-12-23).
+The circuit's figure sums the photodiode path, the node, the comparator with
+its divider and the reset noise. The photocurrent's own shot noise belongs to
+the signal and is added in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Circuit, tt / slow / fast
+     - With shot noise, tt / slow / fast
+   * - 30 nA
+     - 9.2 / 7.5 / 15.0 ns (292 / 294 / 394 ppm)
+     - 15.9 / 13.9 / 20.7 ns (505 / 543 / 544 ppm)
+   * - 1 uA
+     - 0.41 / 0.29 / 0.46 ns (433 / 374 / 404 ppm)
+     - 0.57 / 0.45 / 0.63 ns (597 / 590 / 551 ppm)
+   * - 3 uA
+     - 0.22 / 0.14 / 0.22 ns (711 / 551 / 573 ppm)
+     - 0.26 / 0.18 / 0.26 ns (822 / 716 / 684 ppm)
+
+The comparator gives 64 to 96% of the circuit's variance. Its noise band is
+the least certain input of the estimate, and two runs that differed only in
+their seeded noise moved the comparator's share by about a third. A count
+over a 256 us window averages the period jitter, so it adds well under one
+count to the calibration. The method and the whole table are in the jitter
+estimate document (sections 1 to 3).
 
 10. Layout
 ==========

@@ -36,7 +36,7 @@ The table lists every finding with the bench or row that now covers it.
      - Model bench rows trimmed_gain and model_agreement at every corner,
        with the agreement at the calibrated code printed beside them
        (``agreement_calibrated_pct``, 0.03 to 0.29% in the CI run of commit
-       24d221e).
+       2b002a1).
    * - R2
      - Model characterisation left out about 10 fF of node wire and the reset
        release kick, so it read about 1.8% fast.
@@ -105,7 +105,7 @@ The table lists every finding with the bench or row that now covers it.
      - Rows trim_low_ratio and trim_high_ratio on the extracted core
        (``signoff/core.toml``). Row calibrated_code: 13 at tt, 23 to 24 at
        slow and 5 to 6 at fast over 20 samples each (CI run of commit
-       24d221e).
+       2b002a1).
    * - R9
      - The 6 uA stretch row failed at slow with 15 ns of dead time.
      - minor

@@ -1,6 +1,6 @@
-========================
+=========================
 Converter design failures
-========================
+=========================
 
 Each note gives the symptom, the cause and the fix of a design failure met
 while the converter was built.

@@ -62,61 +62,65 @@ rows "on the schematic", although the core in them is extracted.
 
 ![Core layout](doc/plots/core_layout.png)
 
-The table below gives each transistor row at the three corners (tt: 1.20 V,
-25 C; slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C). The schematic figures
-come from `signoff sim signoff/converter.toml BENCH --schematic --samples 0`
-on the circuits of commit caac504 (2026-12-23), where the core has none of
-its wiring. The extracted figures come from `.ci/run` (`make test`) on a
-clean clone of commit caac504 (2026-12-23). Rows marked open stand in
-`signoff/pending` with their reason.
+The table below gives every row at the three corners (tt: 1.20 V, 25 C;
+slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), following the datasheet's
+electrical characteristics (`doc/datasheet.rst`, section 7). All figures
+come from `.ci/run` (`make test`) on a clean clone of commit 2b002a1
+(2026-12-23). Rows marked open stand in `signoff/pending` with their reason.
 
-| Row | Limit | Schematic, tt / slow / fast | Extracted core, tt / slow / fast | Status |
+| Row | Limit | tt / slow / fast | Source | Status |
 |---|---|---|---|---|
-| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 1.032 | 0.951 | met |
-| rate_mid (MHz) | 0.75 to 1.25 | 1.032 / 1.268 / 0.854 | 0.951 / 1.159 / 0.793 | met on the extracted core, which CI judges; the schematic lacks the core's wiring, about 90 fF on the node, and reads 1.268 at slow |
-| supply_current (uA) | at most 50, tt | 22.10 | 22.12 | met |
-| linearity (%), 30 nA to 3 uA | at most 4 | 1.67 / 2.02 / 1.50 | 2.02 / 2.38 / 1.83 | met |
-| linearity_6u (%), stretch | at most 5 | 3.16 / 3.85 / 2.83 | 3.70 / 4.40 / 3.35 | met |
-| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.05 / 0.89 / 1.22 | 1.13 / 0.97 / 1.31 | met |
-| pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | 55.1 / 52.6 / 58.0 | met |
-| path_agreement (%), own row | -0.2 to 0.2 | -0.035 / -0.058 / -0.027 | -0.029 to 0.014 / -0.051 to -0.006 / -0.020 to 0.016 (5 samples each) | met |
-| reference_compliance (%), own row | -0.3 to 0.3 | -0.079 / -0.122 / -0.049 | -0.106 to -0.091 / -0.153 to -0.134 / -0.073 to -0.059 (5 samples each) | met |
-| lit_calibration (%), own row | -0.1 to 0.1 | 0.0000 / -0.0004 / 0.0000 | 0.0000 / -0.0001 / 0.0000 | met |
-| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.03 to 0.04 / 0.01 / -2.48 to -0.67 | -0.03 to 0.03 / 0.01 / -2.46 to -0.70 | open at fast after three attempts (design failure 7) |
+| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.951 | transistors | met |
+| rate_mid (MHz) | 0.75 to 1.25 | 0.951 / 1.159 / 0.793 | transistors | met |
+| supply_current (uA) | at most 50, tt | 22.12 | transistors | met |
+| linearity (%), 30 nA to 3 uA | at most 4 | 2.02 / 2.38 / 1.83 | transistors | met |
+| linearity_6u (%), stretch | at most 5 | 3.70 / 4.40 / 3.35 | transistors | met |
+| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.13 / 0.97 / 1.31 | transistors | met |
+| pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | transistors | met |
+| calibrated_gain (%), 20 samples | -3 to 3 | -0.91 to 0.29 / -0.65 to 0.95 / -1.03 to 1.33 | model with logic | met |
+| calibrated_code, 20 samples | 1 to 30 | 13 / 23 to 24 / 5 to 6 | model with logic | met |
+| calibration_time (ms) | at most 2 | 1.320 / 1.320 / 1.320 | model with logic | met |
+| model_agreement (%), code 16 | -2 to 2 | 0.078 / 0.043 / 0.103 | model against transistors | met |
+| trimmed_gain (%), calibrated code | -3 to 3 | -0.48 / 0.14 / 0.95 | transistors | met |
+| gain_drift (%), stretch | at most 1 | 0.39 / 2.88 / 0.11 | model | unmet at slow, listed |
+| path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.029 to 0.015 / -0.051 to -0.006 / -0.019 to 0.016 | transistors | met |
+| reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.106 to -0.091 / -0.153 to -0.134 / -0.073 to -0.059 | transistors | met |
+| lit_calibration (%), own row | -0.1 to 0.1 | -0.0001 / -0.0001 / -0.0001 | transistors | met |
+| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.03 to 0.03 / 0.01 / -2.46 to -0.70 | transistors | open at fast after three attempts (design failure 7) |
+| trim_low_ratio, C(0)/C(16), core alone | at most 0.70 | 0.650 / 0.653 / 0.647 | extracted core | met |
+| trim_high_ratio, C(31)/C(16), core alone | at least 1.30 | 1.329 / 1.327 / 1.332 | extracted core | met |
+| logic_bench, failures | 0 | 0 | logic in Icarus | met |
+| logic_unknown, outputs x or z after reset | 0 | 0 | logic in Icarus | met |
+| flow_setup (ns), slow and fast, 5% derate | at least 0 | 98.92 | OpenROAD flow | met |
+| flow_hold (ns) | at least 0 | 0.118 | OpenROAD flow | met |
+| flow_violations, routing and antenna | 0 | 0 | OpenROAD flow | met |
 
-The core's own rows are judged on its extraction alone
-(`signoff run signoff/core.toml`, same CI run).
+The model rows come from the model bench, whose block decks characterise
+the extracted core at each corner and mismatch sample. The model agrees
+with the transistors within 0.11% at code 16 and within 0.29% at the
+calibrated code. The specification states the untrimmed rate on the
+schematic. There the core lacks about 90 fF of wiring on the node and reads
+1.032 / 1.268 / 0.854 MHz (`signoff sim signoff/converter.toml rate
+--schematic --samples 0` on commit caac504), above 1.25 MHz at slow. The
+drawn core is the product and CI judges it.
 
-| Row | Limit | tt / slow / fast | Status |
-|---|---|---|---|
-| trim_low_ratio, C(0)/C(16) | at most 0.70 | 0.650 / 0.653 / 0.647 | met |
-| trim_high_ratio, C(31)/C(16) | at least 1.30 | 1.329 / 1.327 / 1.332 | met |
+Four planted faults are caught in the same run: the reference path's
+steering gates swapped (path_agreement reads -100%), trim bits 3 and 4
+swapped at the top level (model_agreement), a trim unit's bottom plate
+joined to the neighbouring bit in the layout (LVS of the core), and the
+search keeping a bit below 256 counts (logic_bench).
 
-The logic rows come from the same CI run. The logic bench runs once, and the
-flow times its own slow and fast corners with a 5% derate.
+That run of `.ci/run` took 23 minutes 27 seconds on 8 cores, with two other
+ngspice runs sharing the machine for its first 9 minutes. The converter's
+rows took 15 minutes and its three planted faults 8.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| logic_bench, failures | 0 | 0 | met |
-| logic_unknown, outputs x or z after reset | 0 | 0 | met |
-| flow_setup (ns) | at least 0 | 98.92 | met |
-| flow_hold (ns) | at least 0 | 0.118 | met |
-| flow_violations, routing and antenna | 0 | 0 | met |
-| calibrated_gain, calibrated_code, calibration_time, model_agreement, trimmed_gain, gain_drift | as locked | | open: the model bench is not built |
+The plots below were made by `make converter` (extracted core, tt) and by
+`make datasheet` from the CI run above: spike rate against photocurrent at
+each corner with its deviation from the line fitted over 30 nA to 3 uA, the
+calibrated gain over the mismatch samples, and the node and spike at 1 uA.
 
-Three planted faults are caught in the same run: the reference path's
-steering gates swapped (path_agreement reads -100%), a trim unit's bottom
-plate joined to the neighbouring bit in the layout (LVS of the core), and the
-search keeping a bit below 256 counts (logic_bench). The fault that must move
-a model figure waits for the model bench.
-
-A second clean-clone run of `.ci/run`, on commit f156add (documents and plots
-changed only), gave the same figures and took 17 minutes 57 seconds on
-8 cores with no other load. The plots below were made by `make converter` (extracted
-core, tt): spike rate against photocurrent with its deviation from the line
-fitted over 30 nA to 3 uA, and the node and spike at 1 uA.
-
-![Rate against current](doc/plots/rate_vs_current.png)
+![Rate against current](doc/plots/rate_vs_current_corners.png)
+![Calibrated gain](doc/plots/calibrated_gain.png)
 ![Node and spike](doc/plots/node_and_spike.png)
 
 ## 3. Use
@@ -130,9 +134,10 @@ commands below do their own set-up (a Python virtual environment in
 
 | Command | What it does |
 |---|---|
-| `make converter` | The main job: draws the core, then runs the converter at typical on the extracted core, rate against input current and node and spike waveforms, written to `doc/plots/` |
+| `make converter` | The main job: draws the core, then runs the converter at typical on the extracted core (rate against input current, node and spike waveforms, written to `doc/plots/`) and the calibration on the model at typical, whose code and gain error it prints |
 | `make test` | Unit tests of the bench measurement code, the open-item list, the core's layout, then `signoff run` whole on `signoff/core.toml` and on `signoff/converter.toml` |
-| `make mismatch`, `make crossings` | Longer block runs outside CI, recorded in `doc/mismatch.rst` and `doc/crossings.rst` |
+| `make datasheet RUN="..."` | The datasheet's plots and tables from the last `make test`, named by the run given |
+| `make mismatch`, `make crossings`, `make jitter` | Longer block runs outside CI, recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/jitter.rst` |
 
 `.ci/run` installs the system packages and calls `make test`. The last line
 of the run is signoff's verdict on the converter. Only `SIGNOFF PASS` is
@@ -148,13 +153,16 @@ pending list, which the run prints before it.
 | `logic/` | Calibration logic in SystemVerilog, its self-checking bench and reset test |
 | `model/` | Real-number SystemVerilog model of the converter |
 | `flow/` | The script that takes the logic through the kit's stock OpenROAD flow |
-| `bench/` | ngspice decks of the sign-off benches, block decks in `bench/blocks/`, and the measurement, table and plot scripts |
+| `bench/` | ngspice decks of the sign-off benches, block decks in `bench/blocks/`, the model bench and its decks in `bench/model/`, and the measurement, table and plot scripts |
 | `signoff/` | Sign-off configurations, the locked limits copy and the pending list |
 | `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design failures, mismatch and crossing runs, plots |
+| `doc/` | Datasheet, design review table, design failures, mismatch, crossing and jitter runs, plots |
 
-The PNG files in `doc/plots/` are generated: the rate and waveform plots by
-`bench/plot_converter.py` through `make converter`, the layout picture by
-`layout/core.py` through `make layout`. `doc/mismatch_table.rst` and
-`doc/crossings_table.rst` are generated by `bench/mismatch.py` and
-`bench/crossings.py`.
+The PNG files in `doc/plots/` are generated: the typical rate and waveform
+plots by `bench/plot_converter.py` through `make converter`, the corner and
+calibration plots by `bench/plot_datasheet.py` through `make datasheet`, the
+layout picture by `layout/core.py` through `make layout`.
+`doc/datasheet_table.rst`, `doc/mismatch_table.rst`,
+`doc/crossings_table.rst` and `doc/jitter_table.rst` are generated by
+`bench/datasheet_table.py`, `bench/mismatch.py`, `bench/crossings.py` and
+`bench/jitter.py`.
