@@ -131,7 +131,10 @@ The table lists every finding with the bench or row that now covers it.
      - CI time was under-counted.
      - minor
      - Budget of about 90 CPU minutes.
-     - CI run time, recorded in the README. The model's fault is aimed at
+     - CI run time, recorded in the README. In the clean-clone CI run of
+       commit 2b002a1 the model bench's 60 sampled runs took 30 to 45 s each
+       (38 CPU minutes) and its three plain runs 145 to 172 s, and the whole
+       run took 23 minutes 27 seconds. The model's fault is aimed at
        model_agreement, which runs at the plain corners only.
    * - R13
      - The core's DRC, LVS and extraction had no configuration.
