@@ -32,7 +32,8 @@ cathode stays at a fixed bias.
 - 1.00 MHz/uA after calibration, within 1.4% at 1 uA over process, supply,
   temperature and mismatch (model with logic, 20 samples per corner), and
   within 1% on the transistors at the calibrated code.
-- 30 nA to 3 uA within 4% of a straight line, usable to 6 uA.
+- 30 nA to 3 uA within 2.4% of a straight line, and 6 uA within 4.4%
+  (extracted core, every corner).
 - Self-calibration in 1.32 ms (1.59 ms at code 0) against a 1 uA reference,
   from an 8 MHz clock.
 - 5-bit binary capacitor trim over -35% to +33% of mid-code.
@@ -197,17 +198,21 @@ The next table gives the duration of the sequence from the release of rst_n.
 .. list-table::
    :header-rows: 1
 
-   * - Final code
+   * - Search
+     - Final code
      - Windows
      - Time to done
-   * - 1 to 31
+   * - at least one bit kept
+     - 1 to 31
      - 5
      - 1.320 ms
-   * - 0
+   * - every bit rejected
+     - 0 or 1
      - 6
      - 1.584 ms
 
-Code 31 needs no sixth window because it has no upper neighbour. The logic
+A sixth window measures code 0 when every trial was rejected. Code 31 needs
+none, because it has no upper neighbour. The logic
 bench checks the chosen code, the window boundaries and the restart on
 reset over a sweep of gain from 0.60 to 1.70 times nominal, beyond the
 trim's reach at both ends.
