@@ -114,10 +114,12 @@ That run of `.ci/run` took 23 minutes 27 seconds on 8 cores, with two other
 ngspice runs sharing the machine for its first 9 minutes. The converter's
 rows took 15 minutes and its three planted faults 8.
 
-The plots below were made by `make converter` (extracted core, tt) and by
-`make datasheet` from the CI run above: spike rate against photocurrent at
-each corner with its deviation from the line fitted over 30 nA to 3 uA, the
-calibrated gain over the mismatch samples, and the node and spike at 1 uA.
+The first two plots below were made by `make datasheet` from the CI run
+above: spike rate against photocurrent at each corner with its deviation
+from the line fitted over 30 nA to 3 uA, and the calibrated gain over the
+mismatch samples. The node and spike at 1 uA (extracted core, tt) were made
+by `make converter` on commit f156add, whose circuits are those of the run
+above.
 
 ![Rate against current](doc/plots/rate_vs_current_corners.png)
 ![Calibrated gain](doc/plots/calibrated_gain.png)
