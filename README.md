@@ -112,7 +112,9 @@ search keeping a bit below 256 counts (logic_bench).
 
 That run of `.ci/run` took 23 minutes 27 seconds on 8 cores, with two other
 ngspice runs sharing the machine for its first 9 minutes. The converter's
-rows took 15 minutes and its three planted faults 8.
+rows took 15 minutes and its three planted faults 8. A second clean-clone run,
+on commit 4ef6322 (documents changed only), gave the same figures and took
+21 minutes 25 seconds with no other load.
 
 The first two plots below were made by `make datasheet` from the CI run
 above: spike rate against photocurrent at each corner with its deviation
