@@ -25,6 +25,9 @@ foreach current 0 3u
   meas tran t_last  when v(spike)=$&half rise=7
   if t_first > 0 and t_last > t_first
     meas tran pd_level avg v(pd) from=$&t_first to=$&t_last
+    if pd_level <= -1
+      set failed = 1
+    end
     let gain = 4/(t_last - t_first)/1e-6
   else
     let gain = 0

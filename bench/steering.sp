@@ -43,8 +43,11 @@ if rises >= 7
 else
   let gain = rises/(to - from)/1e-6
 end
-let pd_pin_v = 0
+let pd_pin_v = -1
 meas tran pd_pin_v avg v(pd) from=$&from to=$&to
+if pd_pin_v <= -1
+  set failed = 1
+end
 set gain_pd = "$&gain"
 set pd_pin = "$&pd_pin_v"
 
@@ -77,10 +80,10 @@ else
   let gain = rises/(to - from)/1e-6
 end
 let i_ref = 0
-let iref_pin_v = 0
+let iref_pin_v = -1
 meas tran i_ref avg i(vrefm) from=$&from to=$&to
 meas tran iref_pin_v avg v(iref) from=$&from to=$&to
-if i_ref <= 0
+if i_ref <= 0 or iref_pin_v <= -1
   set failed = 1
 end
 set gain_ref = "$&gain"
