@@ -139,12 +139,10 @@ def parameters(node, charge, trip, vdd, coupling):
     reference = [(need(node, f"reference_{index}", "node") - leaks[index]) / BENCH_CURRENT
                  for index in range(3)]
 
-    # C = Q / (start - vth), with Q the bench current over the ramp time
+    # C = Q / (start - vth)
     def capacitance_at(code):
-        start = need(charge, f"start_{code}", "charge")
-        threshold = need(charge, f"threshold_{code}", "charge")
-        ramp = need(charge, f"ramp_{code}", "charge")
-        return ramp * mean_current(BENCH_CURRENT, start, threshold, levels, leaks) / (start - threshold)
+        swing = need(charge, f"start_{code}", "charge") - need(charge, f"threshold_{code}", "charge")
+        return measured_charge(charge, code, levels, leaks) / swing
 
     # A bit switched on alone also adds its coupling to every other bit
     fixed = capacitance_at(0)
@@ -172,6 +170,13 @@ def parameters(node, charge, trip, vdd, coupling):
         if values[f"C_BIT{bit}"] <= 0:
             raise MeasureError(f"charge: C_BIT{bit} is {values[f'C_BIT{bit}']:.4g} F, not positive")
     return values
+
+
+def measured_charge(charge, code, levels, leaks):
+    """Charge of one ramp in the charge deck: the bench current, with the leakage, over the ramp time."""
+    start = need(charge, f"start_{code}", "charge")
+    threshold = need(charge, f"threshold_{code}", "charge")
+    return need(charge, f"ramp_{code}", "charge") * mean_current(BENCH_CURRENT, start, threshold, levels, leaks)
 
 
 def model_charge(values, code):
@@ -288,10 +293,8 @@ def main():
         return 0
 
     # Reset completion at the largest code, and the model's charge there
-    measured = need(charge, "ramp_31", "charge") * mean_current(
-        BENCH_CURRENT, need(charge, "start_31", "charge"), need(charge, "threshold_31", "charge"),
-        [values["V_LOW"], values["V_MID"], values["V_HIGH"]],
-        [values["LEAK_LOW"], values["LEAK_MID"], values["LEAK_HIGH"]])
+    measured = measured_charge(charge, 31, [values["V_LOW"], values["V_MID"], values["V_HIGH"]],
+                               [values["LEAK_LOW"], values["LEAK_MID"], values["LEAK_HIGH"]])
     print(f"charge_code31_error_pct = {100 * (model_charge(values, 31) / measured - 1):.4f}")
     print(f"start_below_vdd_code31_mv = {1e3 * (vdd - need(charge, 'start_31', 'charge')):.2f}")
 

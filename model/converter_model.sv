@@ -95,14 +95,14 @@ module converter_model #(
              + couple(code[2], code[4], C_COUPLE_24) + couple(code[3], code[4], C_COUPLE_34);
     endfunction
 
-    // The release kick and the reset's last millivolts shrink as C grows
-    function automatic real start_level(input logic [4:0] code);
-        return V_START_LOW + (V_START_HIGH - V_START_LOW)
-             * (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
+    // Where the code's capacitance lies between code 0 (0) and code 16 (1)
+    function automatic real position(input logic [4:0] code);
+        return (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
     endfunction
 
-    function automatic real charge(input logic [4:0] code);
-        return capacitance(code) * (start_level(code) - V_THRESHOLD);
+    // The release kick and the reset's last millivolts shrink as C grows
+    function automatic real start_level(input logic [4:0] code);
+        return V_START_LOW + (V_START_HIGH - V_START_LOW) * position(code);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -133,6 +133,7 @@ module converter_model #(
     // current does not discharge the node.
     function automatic real ramp_time(input logic [4:0] code, input real current, input logic path);
         real start;
+        real charge;
         real v;
         real node;
         real sum;
@@ -144,7 +145,8 @@ module converter_model #(
             if (node <= 0.0) return 0.0;
             sum  = sum + 1.0 / node;
         end
-        return charge(code) * sum / SEGMENTS;
+        charge = capacitance(code) * (start - V_THRESHOLD);
+        return charge * sum / SEGMENTS;
     endfunction
 
     // Trip delay interpolated in log current, at the slope of code 16
@@ -163,8 +165,7 @@ module converter_model #(
 
     // Reset time grows with the capacitance the switch must restore
     function automatic real reset_time(input logic [4:0] code);
-        return T_RESET_LOW + (T_RESET_HIGH - T_RESET_LOW)
-             * (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
+        return T_RESET_LOW + (T_RESET_HIGH - T_RESET_LOW) * position(code);
     endfunction
 
     function automatic real dead_time(input logic [4:0] code, input real current);
