@@ -29,6 +29,10 @@ cathode stays at a fixed bias.
 2. Features
 ===========
 
+The figures in this section and in section 4 come from the clean-clone CI
+run of commit 79ad580 (2026-12-23), on the extracted core unless marked as
+the model's.
+
 - 1.00 MHz/uA after calibration, within 1.4% at 1 uA over process, supply,
   temperature and mismatch (model with logic, 20 samples per corner), and
   within 1% on the transistors at the calibrated code.
@@ -89,13 +93,15 @@ The table lists the pins of the converter with its calibration logic.
    * - pd
      - input
      - Photodiode cathode, current into the pin's common-gate device. The pin
-       is regulated near 0.07 vdd (85 mV at tt), so the photodiode sees a
-       fixed reverse bias whatever cal selects.
+       is regulated near 0.07 vdd (71 to 100 mV over five mismatch samples at
+       each corner, 1 uA), so the photodiode sees a fixed reverse bias
+       whatever cal selects.
    * - iref
      - input
      - Reference current, 1 uA drawn out of the chip by a sink returned to
-       vss. The pin is regulated at 0.16 vdd (0.17 to 0.21 V over the
-       corners). A thick-oxide sink saturated from 0.14 V delivers its
+       vss. The pin is regulated near 0.16 vdd (0.16 to 0.21 V over five
+       mismatch samples at each corner). A thick-oxide sink saturated from
+       0.14 V delivers its
        setting within 0.16% there (row reference_compliance). Calibration
        counts against the current that arrives, so the sink's own accuracy
        sets the gain.
@@ -313,5 +319,6 @@ matches its schematic (``signoff run signoff/core.toml``).
 The bottom-plate wires of the trim bits couple to each other by 2 to 9 fF in
 the extracted array. Because a pair adds its coupling to the node only while
 one of its bits is on, the trim steps range from 15 to 32 fF around their
-mean of 24.7 fF at tt and stay monotonic. The model holds these couplings,
+mean of 24.7 fF at tt (model bench parameters at tt, 2026-12-23) and stay
+monotonic. The model holds these couplings,
 and the calibrated gain includes their effect.

@@ -14,7 +14,8 @@ f = I / (C(code) * 0.75 * vdd + I * t_dead). The photodiode and the reference
 never sit on the node. Each feeds a regulated common-gate device whose drain
 is steered to the node or to vdd, so the node carries the same capacitance in
 both modes. The photodiode pin is held near 0.07 vdd and the reference pin
-near 0.16 vdd (0.17 to 0.21 V), where a reference sink returned to vss is
+near 0.16 vdd (0.16 to 0.21 V over the corners' mismatch samples in the CI
+run of commit 79ad580), where a reference sink returned to vss is
 saturated.
 
 ## 1. Block diagram
@@ -114,7 +115,9 @@ That run of `.ci/run` took 23 minutes 27 seconds on 8 cores, with two other
 ngspice runs sharing the machine for its first 9 minutes. The converter's
 rows took 15 minutes and its three planted faults 8. A second clean-clone run,
 on commit 4ef6322 (documents changed only), gave the same figures and took
-21 minutes 25 seconds with no other load.
+21 minutes 25 seconds with no other load. A third, on commit 79ad580 (pin
+levels checked in the steering and lit benches, the model's code tidied),
+gave the same figures again and took 20 minutes 58 seconds.
 
 The first two plots below were made by `make datasheet` from the CI run
 above: spike rate against photocurrent at each corner with its deviation
