@@ -90,16 +90,49 @@ def core_points(points):
     return [point for point in points if point[0] <= CORE_RANGE_UA * (1 + 1e-9)]
 
 
+# ------------------------------------------------------------------------------
+# One-point error
+# ------------------------------------------------------------------------------
+# After one calibration at 1 uA every other current is read with the gain of
+# 1 uA, so the error is the gain at each current against the gain there.
+
+RANGE_CURRENTS_UA = (0.03, 0.1, 0.3, 2.0, 3.0)
+CALIBRATION_UA = 1.0
+
+
+def point_at(points, current):
+    found = [rate for i, rate in points if abs(i - current) <= 1e-6 * current]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} points at {current:g} uA, expected one")
+    return found[0]
+
+
+def gain_errors_pct(points, currents=RANGE_CURRENTS_UA, reference=CALIBRATION_UA):
+    """(f(I)/I) / (f(ref)/ref) - 1 in percent, for each current."""
+    gain = point_at(points, reference) / reference
+    return {current: 100.0 * ((point_at(points, current) / current) / gain - 1.0) for current in currents}
+
+
+def range_error_pct(points, currents=RANGE_CURRENTS_UA, reference=CALIBRATION_UA):
+    """Largest abs of the one-point gain error over the currents."""
+    return max(abs(error) for error in gain_errors_pct(points, currents, reference).values())
+
+
 def linearity(log_text):
     points = read_points(log_text)
     core = core_points(points)
     slope, intercept = fit_line(core)
-    return {
+    errors = gain_errors_pct(points)
+    figures = {
         "error_pct": worst_deviation_pct(core, slope, intercept),
         "error_6u_pct": worst_deviation_pct(points, *fit_line(points)),
         "fit_slope_mhz_per_ua": slope,
         "fit_intercept_mhz": intercept,
+        "range_error_pct": max(abs(error) for error in errors.values()),
     }
+    for current, error in errors.items():
+        figures[f"gain_error_{round(current * 1000)}n_pct"] = error
+    return figures
 
 
 # ------------------------------------------------------------------------------

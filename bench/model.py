@@ -9,11 +9,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, parse_number  # noqa: E402
+from measure import MeasureError, gain_errors_pct, parse_number, range_error_pct  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "bench", "model")
+CONVERTER = os.path.join(ROOT, "circuit", "converter.spice")
 BENCH_CURRENT = 1e-6
+RANGE_CURRENTS = (30e-9, 3e-6)
 SEGMENTS = 16
 DRIFT_TEMPS = (-20.0, 25.0, 85.0)
 CALIBRATION_TEMP = 25.0
@@ -49,10 +51,68 @@ def need(figures, name, where):
     return parse_number(figures[name], f"{where} {name}")
 
 
-def write_deck(template, out_path, includes, codes=None):
+def converter_body(path, renames=None):
+    """Instances and wire loads of the converter's subcircuit, with vss as ground.
+
+    renames maps an instance name to {net: new net}, for a deck that holds one
+    pin of one block apart (the reset held open, for example).
+    """
+    renames = {name.upper(): nets for name, nets in (renames or {}).items()}
+    inside, ports, lines = False, None, []
+    for line in open(path).read().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "converter":
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0].startswith("."):
+            raise MeasureError(f"{path}: '{words[0]}' inside the converter is not read here")
+        model_at = max(index for index, word in enumerate(words) if "=" not in word)
+        nets = words[1:model_at]
+        if words[0][0].upper() not in "XCR" or not nets:
+            raise MeasureError(f"{path}: '{line.strip()}' is not an instance this bench reads")
+        changed = renames.pop(words[0].upper(), {})
+        nets = [changed.get(net, net) for net in nets]
+        nets = ["0" if net == "vss" else net for net in nets]
+        lines.append(" ".join([words[0]] + nets + words[model_at:]))
+    if ports is None:
+        raise MeasureError(f"{path}: no .subckt converter")
+    if inside:
+        raise MeasureError(f"{path}: the converter has no .ends")
+    if "vss" not in ports:
+        raise MeasureError(f"{path}: the converter has no vss port")
+    if renames:
+        raise MeasureError(f"{path}: no instance {', '.join(sorted(renames))} in the converter")
+    return lines
+
+
+def converter_lines(marker, path):
+    """The converter's body for a '* @converter [INSTANCE:net=new ...]' line of a deck."""
+    renames = {}
+    for word in marker.split()[2:]:
+        match = re.match(r"^(\w+):(\w+)=(\w+)$", word)
+        if not match:
+            raise MeasureError(f"'{marker}': '{word}' is not INSTANCE:net=new")
+        renames.setdefault(match[1], {})[match[2]] = match[3]
+    return ["* converter.spice, read by bench/model.py"] + converter_body(path, renames)
+
+
+def write_deck(template, out_path, includes, codes=None, settings=None, converter=CONVERTER):
     lines = open(os.path.join(DECKS, template)).read().splitlines()
     body = []
     for line in lines[1:]:
+        if line.startswith("* @converter"):
+            body.extend(converter_lines(line, converter))
+            continue
+        setting = re.match(r"^let (\w+) = \S+\s*$", line)
+        if settings and setting and setting[1] in settings:
+            line = f"let {setting[1]} = {settings[setting[1]]:.6g}"
         include = re.match(r"^\.include\s+(\S+)\s*$", line)
         if include and not os.path.isabs(include[1]):
             target = os.path.normpath(os.path.join(DECKS, include[1]))
@@ -66,10 +126,10 @@ def write_deck(template, out_path, includes, codes=None):
         deck.write("\n".join(head + body) + "\n")
 
 
-def simulate(run_dir, name, template, header, netlist, codes=None):
+def simulate(run_dir, name, template, header, netlist, codes=None, settings=None):
     deck = os.path.join(run_dir, f"{name}.sp")
     log = os.path.join(run_dir, f"{name}.log")
-    write_deck(template, deck, [header, netlist], codes)
+    write_deck(template, deck, [header, netlist], codes, settings)
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=out,
                                 stderr=subprocess.STDOUT).returncode
@@ -210,6 +270,14 @@ def deviation_pct(value, reference):
     return 100 * (value / reference - 1)
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=abs)
+
+
 def drift_pct(rates, room):
     """Spread of the gain over temperature, against the gain at the calibration temperature."""
     if len(rates) < 2 or room not in rates:
@@ -221,7 +289,7 @@ def drift_pct(rates, room):
 # Calibration in Icarus
 # ------------------------------------------------------------------------------
 
-def calibrate(run_dir, name, values, force_code=-1):
+def calibrate(run_dir, name, values, force_code=-1, current=None):
     sources = [os.path.join(ROOT, "model", "converter_model.sv"),
                os.path.join(ROOT, "logic", "calibration.sv"),
                os.path.join(ROOT, "model", "model_tb.sv")]
@@ -235,6 +303,8 @@ def calibrate(run_dir, name, values, force_code=-1):
         out.write("endmodule\n")
     sources.append(defparams)
     overrides = [f"-Pmodel_tb.FORCE_CODE={force_code}"]
+    if current is not None:
+        overrides.append(f"-Pmodel_tb.I_PHOTO={current:.6e}")
     binary = os.path.join(run_dir, f"{name}.vvp")
     log = os.path.join(run_dir, f"{name}.log")
     with open(log, "w") as out:
@@ -298,25 +368,54 @@ def main():
     print(f"charge_code31_error_pct = {100 * (model_charge(values, 31) / measured - 1):.4f}")
     print(f"start_below_vdd_code31_mv = {1e3 * (vdd - need(charge, 'start_31', 'charge')):.2f}")
 
-    # Whole converter on transistors, and the other temperatures for drift
+    # Whole converter on transistors at code 16 and at the calibrated code,
+    # where the range runs also read the model's leakage and dead-time terms
+    runs = {(16, BENCH_CURRENT)} | {(code, current) for current in (BENCH_CURRENT,) + RANGE_CURRENTS}
     other_temps = [t for t in DRIFT_TEMPS if abs(t - temp) > 0.5]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        converter = pool.submit(simulate, run_dir, "converter", "converter.sp", header, netlist,
-                                sorted({16, code}))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        converter = {run: pool.submit(simulate, run_dir, f"converter_{run[0]}_{1e9 * run[1]:.0f}n",
+                                      "converter.sp", header, netlist,
+                                      settings={"run_code": run[0], "run_current": run[1]})
+                     for run in sorted(runs)}
         drift_runs = {t: pool.submit(characterise, run_dir, f"_{t:+.0f}",
                                      temperature_header(header, run_dir, t), netlist, codes[:-1])
                       for t in other_temps}
-        transistor = converter.result()
-        drift_values = {t: parameters(*run.result(), vdd, coupling) for t, run in drift_runs.items()}
+        transistor = {run: need(job.result(), "rate", f"converter at code {run[0]}, {run[1]:g} A") / 1e6
+                      for run, job in converter.items()}
+        drift_runs = {t: run.result() for t, run in drift_runs.items()}
+        drift_values = {t: parameters(*figures, vdd, coupling) for t, figures in drift_runs.items()}
     drift_values[temp] = values
+    drift_runs[temp] = (node, charge, trip)
 
-    transistor_mid = need(transistor, "rate_16", "converter") / 1e6
-    transistor_calibrated = need(transistor, f"rate_{code}", "converter") / 1e6
+    transistor_mid = transistor[(16, BENCH_CURRENT)]
+    transistor_calibrated = transistor[(code, BENCH_CURRENT)]
     print(f"transistor_rate_code16_mhz = {transistor_mid:.6f}")
     print(f"transistor_rate_calibrated_mhz = {transistor_calibrated:.6f}")
     print(f"agreement_pct = {deviation_pct(model_mid, transistor_mid):.4f}")
     print(f"agreement_calibrated_pct = {deviation_pct(model_calibrated, transistor_calibrated):.4f}")
     print(f"trimmed_gain_error_pct = {deviation_pct(transistor_calibrated, BENCH_CURRENT * 1e6):.4f}")
+
+    # One calibration at 1 uA, then 30 nA and 3 uA at the same code
+    points = [(1e6 * current, transistor[(code, current)]) for current in (BENCH_CURRENT,) + RANGE_CURRENTS]
+    agreements = []
+    for current in RANGE_CURRENTS:
+        label = f"{1e9 * current:.0f}n"
+        model_rate = need(calibrate(run_dir, f"range_{label}", values, code, current), "rate_mhz",
+                          f"model at {current:g} A")
+        agreements.append(deviation_pct(model_rate, transistor[(code, current)]))
+        print(f"transistor_rate_calibrated_{label}_mhz = {transistor[(code, current)]:.6f}")
+        print(f"model_rate_calibrated_{label}_mhz = {model_rate:.6f}")
+        print(f"range_agreement_{label}_pct = {agreements[-1]:.4f}")
+    range_currents = tuple(1e6 * current for current in RANGE_CURRENTS)
+    for current, error in gain_errors_pct(points, range_currents, 1e6 * BENCH_CURRENT).items():
+        print(f"gain_error_calibrated_{1e3 * current:.0f}n_pct = {error:.4f}")
+    print(f"range_error_calibrated_pct = {range_error_pct(points, range_currents, 1e6 * BENCH_CURRENT):.4f}")
+    print(f"range_agreement_pct = {worst_signed(agreements):.4f}")
+
+    # Static trip over temperature: node level at the trip at 30 nA, against vth
+    for t in DRIFT_TEMPS:
+        offset = need(drift_runs[t][2], "trip_offset_0", f"trip at {t:g} C")
+        print(f"trip_offset_{DRIFT_NAMES[t]}_mv = {1e3 * offset:.3f}")
 
     # Drift: one calibration at 25 C, then the same code at every temperature
     drift_code = code

@@ -12,13 +12,16 @@ module model_tb;
     // -1 runs the calibration, a code from 0 to 31 skips it
     parameter int  FORCE_CODE      = -1;
 
+    // photocurrent read after calibration, or at the forced code
+    parameter real I_PHOTO         = 1e-6;
+
     localparam real CLOCK_NS    = 125.0;
     localparam real RELEASE_NS  = 1000.0;
     localparam real LIMIT_NS    = 3.0e6;
     localparam real SETTLE_NS   = 20e3;
-    localparam int  PERIODS     = 64;
+    localparam int  PERIODS     = I_PHOTO < 0.2e-6 ? 16 : 64;
     localparam real I_REFERENCE = 1e-6;
-    localparam real I_PHOTO     = 1e-6;
+    localparam real I_MID       = 1e-6;
 
     // -------------------------------------------------------------------------
     // Clock, logic and two copies of the model
@@ -62,7 +65,7 @@ module model_tb;
     // Mid-code copy on the photodiode path, for the comparison with the
     // transistors at code 16
     converter_model mid_code (
-        .i_photo     (I_PHOTO),
+        .i_photo     (I_MID),
         .i_reference (0.0),
         .cal         (1'b0),
         .trim        (5'd16),

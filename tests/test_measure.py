@@ -45,8 +45,8 @@ def test_dead_time_bend_matches_an_independent_fit():
 
 
 def test_bend_sign_does_not_matter_but_slope_sign_does():
-    up = [(i, i * (1 + 0.01 * i * i)) for i in (1, 2, 3)]
-    down = [(i, i * (1 - 0.01 * i * i)) for i in (1, 2, 3)]
+    up = [(i, i * (1 + 0.01 * i * i)) for i in (0.03, 0.1, 0.3, 1, 2, 3)]
+    down = [(i, i * (1 - 0.01 * i * i)) for i in (0.03, 0.1, 0.3, 1, 2, 3)]
     assert measure.fit_line(up)[0] > 0
     assert measure.linearity(log_of(up))["error_pct"] > 0.1
     assert measure.linearity(log_of(down))["error_pct"] > 0.1
@@ -143,3 +143,64 @@ def test_wrdata_column_count_checked(tmp_path):
         measure.read_wrdata(str(path), 3)
     with pytest.raises(measure.MeasureError, match="No such file"):
         measure.read_wrdata(str(tmp_path / "absent.txt"), 3)
+
+
+# ------------------------------------------------------------------------------
+# One-point error against 1 uA
+# ------------------------------------------------------------------------------
+
+RANGE = (0.03, 0.1, 0.3, 1, 2, 3)
+
+
+def test_range_error_known_answer():
+    # f = I/(1 + 0.01 I): the gain at 3 uA against 1 uA is 1.01/1.03
+    points = [(i, i / (1 + 0.01 * i)) for i in RANGE]
+    errors = measure.gain_errors_pct(points)
+    assert errors[3.0] == pytest.approx(100 * (1.01 / 1.03 - 1), rel=1e-12)
+    assert errors[0.03] == pytest.approx(100 * (1.01 / 1.0003 - 1), rel=1e-12)
+    assert measure.range_error_pct(points) == pytest.approx(100 * (1 - 1.01 / 1.03), rel=1e-12)
+
+
+def test_range_error_ignores_a_common_factor_of_two():
+    points = [(i, i / (1 + 0.01 * i)) for i in RANGE]
+    double = [(i, 2 * f) for i, f in points]
+    assert measure.range_error_pct(double) == pytest.approx(measure.range_error_pct(points), rel=1e-12)
+
+
+def test_range_error_catches_a_factor_of_two_at_one_point():
+    points = [(i, 2 * i if i == 0.03 else i) for i in RANGE]
+    assert measure.range_error_pct(points) == pytest.approx(100.0, rel=1e-12)
+    half = [(i, 0.5 * i if i == 3 else i) for i in RANGE]
+    assert measure.range_error_pct(half) == pytest.approx(50.0, rel=1e-12)
+
+
+def test_range_error_picks_the_worst_in_both_orders():
+    low = [(i, i * (1.02 if i == 0.03 else 0.99 if i == 3 else 1)) for i in RANGE]
+    high = [(i, i * (0.99 if i == 0.03 else 1.02 if i == 3 else 1)) for i in RANGE]
+    assert measure.range_error_pct(low) == pytest.approx(2.0, rel=1e-9)
+    assert measure.range_error_pct(high) == pytest.approx(2.0, rel=1e-9)
+    assert measure.range_error_pct(list(reversed(low))) == pytest.approx(2.0, rel=1e-9)
+    assert measure.gain_errors_pct(low)[0.03] == pytest.approx(2.0, rel=1e-9)
+    assert measure.gain_errors_pct(high)[0.03] == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_range_error_fails_on_a_missing_point():
+    points = [(i, i) for i in RANGE if i != 2]
+    with pytest.raises(measure.MeasureError):
+        measure.range_error_pct(points)
+    without_reference = [(i, i) for i in RANGE if i != 1]
+    with pytest.raises(measure.MeasureError):
+        measure.range_error_pct(without_reference)
+
+
+def test_range_error_fails_on_a_repeated_point():
+    points = [(i, i) for i in RANGE] + [(3, 3.1)]
+    with pytest.raises(measure.MeasureError):
+        measure.range_error_pct(points)
+
+
+def test_linearity_prints_range_error_and_each_gain_error():
+    points = [(i, i / (1 + 0.01 * i)) for i in RANGE + (4.5, 6)]
+    figures = measure.linearity(log_of(points))
+    assert figures["range_error_pct"] == pytest.approx(100 * (1 - 1.01 / 1.03), rel=1e-12)
+    assert figures["gain_error_30n_pct"] > 0 > figures["gain_error_3000n_pct"]

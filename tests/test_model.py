@@ -166,3 +166,47 @@ def test_drift_is_the_spread_in_either_order(order):
 def test_drift_needs_the_room_temperature():
     with pytest.raises(MeasureError):
         model.drift_pct({-20.0: 1.0, 85.0: 1.01}, 25.0)
+
+
+# ------------------------------------------------------------------------------
+# Top-level wiring read from the converter netlist
+# ------------------------------------------------------------------------------
+
+def test_decks_follow_the_converter_wiring():
+    lines = model.converter_body(os.path.join(CASES, "converter_swapped.spice"))
+    assert "XCORE node trim4 trim3 trim2 trim0 trim1 reset_n vth cmp vbp vdd 0 core" in lines
+    assert "XWNODE node 0 cparasitic c=7f" in lines
+    assert len(lines) == 5
+
+
+def test_the_product_converter_is_read_with_vss_as_ground():
+    lines = model.converter_body(model.CONVERTER)
+    core = next(line for line in lines if line.startswith("XCORE"))
+    assert core.split()[1:7] == ["node", "trim4", "trim3", "trim2", "trim1", "trim0"]
+    assert all(" vss" not in line for line in lines)
+
+
+def test_one_pin_of_one_block_is_renamed():
+    lines = model.converter_lines("* @converter XPULSE:reset_n=reset_p",
+                                  os.path.join(CASES, "converter_swapped.spice"))
+    assert "XPULSE cmp reset_p spike vbn vdd 0 pulse_generator" in lines
+    assert any(line.startswith("XCORE") and " reset_n " in line for line in lines)
+
+
+@pytest.mark.parametrize("marker", ["* @converter XNONE:reset_n=reset_p", "* @converter XPULSE-reset_n"])
+def test_a_wrong_rename_fails(marker):
+    with pytest.raises(MeasureError):
+        model.converter_lines(marker, os.path.join(CASES, "converter_swapped.spice"))
+
+
+def test_a_converter_without_its_end_fails():
+    with pytest.raises(MeasureError):
+        model.converter_body(os.path.join(CASES, "converter_open.spice"))
+
+
+def test_worst_signed_keeps_the_sign_in_both_orders():
+    assert model.worst_signed([0.2, -0.7]) == -0.7
+    assert model.worst_signed([-0.7, 0.2]) == -0.7
+    assert model.worst_signed([0.9, -0.7]) == 0.9
+    with pytest.raises(MeasureError):
+        model.worst_signed([])

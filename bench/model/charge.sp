@@ -13,18 +13,7 @@ Vdd   vdd  0 {vdd}
 * ------------------------------------------------------------------------------
 * The node is discharged by a bench current in place of a steering path, so
 * the charge per period is read against a known current.
-XBIAS  ibias pd iref cal vcas vbp vbn node vdd 0 bias_mirror
-XCORE  node trim4 trim3 trim2 trim1 trim0 reset_n vth cmp vbp vdd 0 core
-XDIV   vth vdd 0 threshold_divider
-XPULSE cmp reset_n spike vbn vdd 0 pulse_generator
-
-* wires between the blocks, as in the converter
-XWNODE node    0 cparasitic c=3f
-XWVTH  vth     0 cparasitic c=3f
-XWCMP  cmp     0 cparasitic c=3f
-XWRST  reset_n 0 cparasitic c=3f
-XWBP   vbp     0 cparasitic c=5f
-XWBN   vbn     0 cparasitic c=5f
+* @converter
 
 * ------------------------------------------------------------------------------
 * Bench sources

@@ -1,32 +1,42 @@
-* model converter deck: whole converter at 1 uA in the photodiode, two trim codes
+* model converter deck: whole converter, one trim code and one photocurrent
 * ==============================================================================
-* converter.sp   Converter rate at 1 uA for the model comparison
+* converter.sp   Converter rate for the model comparison
 * ==============================================================================
 .include ../fixture.sp
 .include ../reference_sink.sp
 .ic v(xdut.node)={vdd} v(spike)=0 v(xdut.reset_n)={vdd} v(xdut.cmp)=0
 
+* The model bench sets run_code and run_current for each run.
 .control
 set num_threads=1
 save v(spike) v(vdd)
-set codes = ( 16 )
-foreach code $codes
-  alterparam code = $code
-  reset
-  tran 5n 15u
-  let half = 0.5*v(vdd)[0]
+let run_code = 16
+let run_current = 1e-6
+alterparam code = $&run_code
+alterparam ipd = $&run_current
+reset
 
-  * rate over 8 whole periods, each meas from a value a failed one cannot leave
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=11
-  if t_first > 0 and t_last > t_first
-    let rate = 8/(t_last - t_first)
-    echo "rate_$code = $&rate"
-  else
-    echo "converter: a measure failed at code $code"
-  end
+* 8 whole periods, 3 below 200 nA; the stop time assumes 0.70 MHz per uA
+let periods = 8
+if run_current < 2e-7
+  let periods = 3
+end
+let t_stop = (periods + 3.5)*(1/(0.70*run_current*1e12) + 20n)
+let t_step = 2.5e-3/(run_current*1e12)
+tran $&t_step $&t_stop
+let half = 0.5*v(vdd)[0]
+
+* each meas from a value a failed one cannot leave
+let last = periods + 3
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(spike)=$&half rise=3
+meas tran t_last  when v(spike)=$&half rise=$&last
+if t_first > 0 and t_last > t_first
+  let rate = periods/(t_last - t_first)
+  echo "rate = $&rate"
+else
+  echo "converter: a measure failed"
 end
 .endc
 .end

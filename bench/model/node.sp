@@ -8,11 +8,8 @@
 Vdd   vdd  0 {vdd}
 Vnode node 0 {level*vdd}
 
-* every block that touches the node, reset open
-XBIAS  ibias pd iref cal vcas vbp vbn node vdd 0 bias_mirror
-XCORE  node trim4 trim3 trim2 trim1 trim0 reset_n vth cmp vbp vdd 0 core
-XDIV   vth vdd 0 threshold_divider
-XPULSE cmp reset_p spike vbn vdd 0 pulse_generator
+* every block that touches the node, reset held open
+* @converter XPULSE:reset_n=reset_p
 
 * bench sources
 Ibias ibias 0 -2u

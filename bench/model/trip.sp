@@ -8,16 +8,7 @@ Vdd   vdd  0 {vdd}
 
 * Reset held open, so the node ramps through the threshold once. The pulse
 * generator stays on cmp as its load.
-XBIAS  ibias pd iref cal vcas vbp vbn node vdd 0 bias_mirror
-XCORE  node vdd 0 0 0 0 reset_n vth cmp vbp vdd 0 core
-XDIV   vth vdd 0 threshold_divider
-XPULSE cmp reset_p spike vbn vdd 0 pulse_generator
-
-XWNODE node 0 cparasitic c=3f
-XWVTH  vth  0 cparasitic c=3f
-XWCMP  cmp  0 cparasitic c=3f
-XWBP   vbp  0 cparasitic c=5f
-XWBN   vbn  0 cparasitic c=5f
+* @converter XPULSE:reset_n=reset_p
 
 Inode node  0 {inode}
 Rnode node  0 10g
@@ -28,6 +19,11 @@ Rpd   pd    0 10g
 Rref  iref  0 10g
 Rcal  cal   0 1k
 Rrst  reset_n vdd 1k
+Rt4   trim4 vdd 1k
+Rt3   trim3 0 1k
+Rt2   trim2 0 1k
+Rt1   trim1 0 1k
+Rt0   trim0 0 1k
 Cspk  spike 0 5f
 Crst  reset_p 0 10f
 
@@ -58,10 +54,16 @@ repeat 3
   let t_cmp = -1
   meas tran t_cross when v(node)=$&vth_level fall=1
   meas tran t_cmp   when v(cmp)=$&half rise=1
-  if t_cross > 0 and t_cmp > 0
+  let node_trip = -1
+  if t_cmp > 0
+    meas tran node_trip find v(node) at=$&t_cmp
+  end
+  if t_cross > 0 and t_cmp > 0 and node_trip > 0
     let delay = t_cmp - t_cross
+    let offset = node_trip - vth_level
     echo "trip_current_$&index = $&now"
     echo "trip_delay_$&index = $&delay"
+    echo "trip_offset_$&index = $&offset"
   else
     echo "trip: a measure failed at $&now A"
   end
