@@ -14,6 +14,7 @@ from measure import MeasureError, gain_errors_pct, parse_number, range_error_pct
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "bench", "model")
 CONVERTER = os.path.join(ROOT, "circuit", "converter.spice")
+CORE = os.path.join(ROOT, "circuit", "core.spice")
 BENCH_CURRENT = 1e-6
 RANGE_CURRENTS = (30e-9, 3e-6)
 SEGMENTS = 16
@@ -173,13 +174,42 @@ def mean_current(current, start, threshold, levels, leaks):
     return SEGMENTS / total
 
 
-def couplings(netlist):
-    """Capacitance between the bottom plates of two trim bits, from the netlist's own capacitors."""
+def trim_order(converter=CONVERTER, core=CORE):
+    """Converter trim pin driving each of the core's trim inputs, as {core bit: pin bit}."""
+    ports = None
+    for line in open(core):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "core":
+            ports = words[2:]
+    if ports is None:
+        raise MeasureError(f"{core}: no .subckt core")
+    instance = [line.split() for line in converter_body(converter) if line.split()[-1] == "core"]
+    if len(instance) != 1 or len(instance[0]) != len(ports) + 2:
+        raise MeasureError(f"{converter}: expected one core instance with {len(ports)} pins")
+    order = {}
+    for port, net in zip(ports, instance[0][1:-1]):
+        core_bit, pin_bit = re.match(r"^trim([0-4])$", port), re.match(r"^trim([0-4])$", net)
+        if core_bit:
+            if not pin_bit:
+                raise MeasureError(f"{converter}: the core's {port} is driven by {net}, not a trim pin")
+            order[int(core_bit[1])] = int(pin_bit[1])
+    if sorted(order) != list(range(5)) or sorted(order.values()) != list(range(5)):
+        raise MeasureError(f"{converter}: the trim pins do not map one to one onto the core, {order}")
+    return order
+
+
+def couplings(netlist, order=None):
+    """Capacitance between the bottom plates of two trim bits, from the netlist's own capacitors.
+
+    The plates are named by the core's bits and the result by the converter's
+    trim pins, through order (core bit to pin bit).
+    """
+    order = order or {bit: bit for bit in range(5)}
     values = {f"C_COUPLE_{low}{high}": 0.0 for low in range(5) for high in range(low + 1, 5)}
     for line in open(netlist):
         match = COUPLING.match(line)
         if match and match[2] != match[4]:
-            low, high = sorted((int(match[2]), int(match[4])))
+            low, high = sorted((order[int(match[2])], order[int(match[4])]))
             values[f"C_COUPLE_{low}{high}"] += parse_capacitance(match[5])
     return values
 
@@ -339,7 +369,7 @@ def main():
     # Code 31 only in the plain runs, for reset completion and the check on
     # adding up the bits
     codes = [0, 1, 2, 4, 8, 16] + ([] if sampled else [31])
-    coupling = couplings(netlist)
+    coupling = couplings(netlist, trim_order())
     node, charge, trip = characterise(run_dir, "", header, netlist, codes)
     values = parameters(node, charge, trip, vdd, coupling)
 

@@ -210,3 +210,19 @@ def test_worst_signed_keeps_the_sign_in_both_orders():
     assert model.worst_signed([0.9, -0.7]) == 0.9
     with pytest.raises(MeasureError):
         model.worst_signed([])
+
+
+def test_couplings_follow_the_top_level_trim_order():
+    order = model.trim_order(os.path.join(CASES, "converter_swapped.spice"), model.CORE)
+    assert order == {4: 4, 3: 3, 2: 2, 1: 0, 0: 1}
+    values = model.couplings(os.path.join(CASES, "couplings.spice"), order)
+    straight = model.couplings(os.path.join(CASES, "couplings.spice"))
+    assert values["C_COUPLE_01"] == straight["C_COUPLE_01"]
+    assert values["C_COUPLE_04"] == straight["C_COUPLE_14"]
+    assert values["C_COUPLE_14"] == straight["C_COUPLE_04"]
+    assert values["C_COUPLE_23"] == straight["C_COUPLE_23"]
+    assert values["C_COUPLE_14"] == pytest.approx(0.25e-15)
+
+
+def test_the_product_converter_drives_each_core_bit_from_its_own_pin():
+    assert model.trim_order() == {bit: bit for bit in range(5)}
