@@ -103,10 +103,25 @@ setup=$(figure setup_slack_ns)
 hold=$(figure hold_slack_ns)
 antenna=$(figure antenna_nets)
 
-drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
-        "$logs/5_2_route.json") || fail "no routing DRC count in $logs/5_2_route.json"
-[[ $drc =~ ^[0-9]+$ ]] || fail "routing DRC count reads '$drc'"
+# A count that is missing or not a whole number stops the script
+count() {
+    local value
+    value=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))[sys.argv[2]])' \
+            "$1" "$2" 2>/dev/null) || fail "no $2 in $1"
+    [[ $value =~ ^[0-9]+$ ]] || fail "$2 in $1 reads '$value'"
+    echo "$value"
+}
+
+drc=$(count "$logs/5_2_route.json" detailedroute__route__drc_errors)
+
+# Max slew, capacitance and fanout of the routed design, from the finish report
+slew=$(count "$logs/6_report.json" finish__timing__drv__max_slew)
+cap=$(count "$logs/6_report.json" finish__timing__drv__max_cap)
+fanout=$(count "$logs/6_report.json" finish__timing__drv__max_fanout)
 
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
-echo "violations = $((drc + antenna))"
+echo "drv_max_slew = $slew"
+echo "drv_max_cap = $cap"
+echo "drv_max_fanout = $fanout"
+echo "violations = $((drc + antenna + slew + cap + fanout))"
