@@ -53,12 +53,16 @@ export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
 # Clock tree
 # ------------------------------------------------------------------------------
 
-# The Liberty fanout limit of 8 also binds the clock tree
+# The Liberty fanout limit of 8 also binds the clock tree. Its 67 sinks need
+# nine or more leaf buffers, so the root needs branch buffers below it. The
+# tree builder places them at a buffer distance of 50 um, but at 100 um it
+# placed none and the root drove all 16 leaves.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # ------------------------------------------------------------------------------
 # Machine
 # ------------------------------------------------------------------------------
 
-export NUM_CORES = 2
+# CI's 8 cores. On a shared machine, set NUM_CORES in the environment.
+export NUM_CORES ?= 8
