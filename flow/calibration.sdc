@@ -2,18 +2,20 @@
 # calibration.sdc   Timing constraints of the calibration logic
 # ==============================================================================
 
-set clk_period 125.0
+set clk_period   125.0
+
+# Fastest calibrated spike rate, 6 MHz in the stretch range (3 MHz specified)
+set spike_period 166.6
 
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
 
-create_clock -name clk -period $clk_period [get_ports clk]
+create_clock -name clk   -period $clk_period [get_ports clk]
 
-# The spike clocks its own toggle flop. Its fastest rate is 1.8 MHz, so a
-# 500 ns period bounds it. The toggle reaches clk only through the two-stage
-# synchroniser, so the two clocks are asynchronous.
-create_clock -name spike -period 500.0 [get_ports spike]
+# The spike clocks its own toggle flop, which reaches clk only through the
+# two-stage synchroniser, so the two clocks are asynchronous.
+create_clock -name spike -period $spike_period [get_ports spike]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks spike]
 
 # ------------------------------------------------------------------------------
