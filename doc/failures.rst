@@ -458,3 +458,24 @@ Fix
    10.5 us instead of 8 periods in 14.5 us. A sampled steering run takes
    about half as long, with the same figures to 0.001% at slow. The charge
    and trip decks stop nearer their last edge.
+
+23. Clock root over the fanout limit in the routed logic
+=========================================================
+
+Symptom
+   The flow bench read 0 violations, but the finish report of the routed
+   calibration logic listed one max-fanout violation. The clock root buffer
+   (``clkbuf_0_clk``) drove 16 leaf buffers against the Liberty limit of 8.
+
+Cause
+   The bench summed only the routing DRC and antenna counts. The 67 clock
+   sinks in clusters of at most 8 need 16 leaf buffers, and at a buffer
+   distance of 100 um the tree builder placed no branch buffers between
+   them and the root.
+
+Fix
+   ``run_flow.sh`` adds the finish report's max slew, max capacitance and
+   max fanout counts to the violations, and a missing or unreadable count
+   stops the run. CTS_BUF_DISTANCE of 50 um gives the tree three levels,
+   with a root fanout of 4. Every count now reads 0, and setup and hold
+   slack stay positive at slow and fast.
