@@ -3,7 +3,7 @@
 * stability.sp   Pin loop gain by double injection
 * ==============================================================================
 .include ../circuit/bias_mirror.spice
-.param ipin=1u state=1
+.param ipin=1u state=1 cpd=0.2p
 
 * ------------------------------------------------------------------------------
 * Supply, bias and the block that sets vbp, vcas and vcasr
@@ -29,7 +29,7 @@ Vtov  tov   0 {(1-state)*vdd}
 
 * photodiode
 Ipd   pd    0 {ipin}
-Cpd   pd    0 0.2p
+Cpd   pd    0 {cpd}
 Rpd   pd    0 10g
 Vinjp pds   pd dc 0 ac 0
 Iinjp 0     pds dc 0 ac 0
