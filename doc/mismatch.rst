@@ -11,8 +11,10 @@ the node input across the threshold and prints the trip point against
 vdd/4. The integrator bench measures the node capacitance from a 1 uA ramp
 at code 0 and at each single trim bit (codes 1, 2, 4, 8 and 16) and at
 code 31. The table in section 3 is generated from the sample logs by
-``bench/mismatch.py`` and names its run. These figures are for the model,
-which takes them over from block simulations in a later part of the work.
+``bench/mismatch.py`` and names its run. The model does not read them. The
+model bench draws its own mismatch sample and characterises the extracted
+core's blocks at each corner, so these schematic figures show the spread of
+the blocks alone.
 
 2. Results
 ==========
