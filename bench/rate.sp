@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save v(spike) v(xdut.node) v(xdut.vth) v(xdut.reset_n) v(vdd) i(vdd) i(vrefm)
+save v(spike) v(xdut.node) v(xdut.vth) v(xdut.cmp) v(xdut.reset_n) v(vdd) i(vdd) i(vrefm)
 tran 5n 15u
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let supply = v(vdd)[length(v(vdd))-1]
@@ -40,27 +40,33 @@ if t_open > 0
   meas tran node_start find v(xdut.node) at=$&t_start
 end
 
-* dead time: node crossing vth to reset_n release, over the 8 measured periods
+* dead time: node crossing vth to reset_n release, over the 8 measured
+* periods, with the comparator's share to the rise of cmp
 let diff = v(xdut.node) - v(xdut.vth)
 let dead_sum = 0
+let trip_sum = 0
 let dead_count = 0
 let cycle = 3
 while cycle < 11
   let t_cross = -1
+  let t_cmp = -1
   let t_release = -1
   meas tran t_cross when diff=0 fall=$&cycle
   if t_cross > 0
+    meas tran t_cmp when v(xdut.cmp)=$&half rise=1 from=$&t_cross
     meas tran t_release when v(xdut.reset_n)=$&half rise=1 from=$&t_cross
   end
-  if t_cross > 0 and t_release > t_cross
+  if t_cross > 0 and t_cmp > t_cross and t_release > t_cmp
     let dead_sum = dead_sum + (t_release - t_cross)
+    let trip_sum = trip_sum + (t_cmp - t_cross)
     let dead_count = dead_count + 1
   end
   let cycle = cycle + 1
 end
 if dead_count = 8
   let dead_time_ns = 1e9*dead_sum/dead_count
-  print dead_time_ns
+  let trip_ns = 1e9*trip_sum/dead_count
+  print dead_time_ns trip_ns
 else
   echo "dead_time_failed = 1"
 end
