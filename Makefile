@@ -54,14 +54,15 @@ signoff: layout
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-# Datasheet curves and tables from the last sign-off run, named by RUN
-# (for example RUN="clean-clone CI run of commit 1234abc, 2026-12-23").
+# Datasheet tables and curves from the last sign-off run of the commit checked
+# out, described by RUN (for example RUN="clean-clone CI run, make test,
+# 2026-12-23"). Rows on signoff/pending that have no figure go in NOT_RUN
+# (ROW,ROW). The table comes first because it refuses uncommitted changes.
 datasheet: $(VENV)/done
-	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=..."; exit 1; }
+	@test -n "$(RUN)" || { echo "describe the sign-off run: make datasheet RUN=..."; exit 1; }
+	$(VPYTHON) bench/datasheet_table.py doc/datasheet_table.rst --run "$(RUN)" --not-run "$(NOT_RUN)" \
+	  signoff/converter.toml signoff/core.toml
 	$(VPYTHON) bench/plot_datasheet.py build/signoff/converter/spec doc/plots
-	$(VPYTHON) bench/datasheet_table.py doc/datasheet_table.rst "$(RUN)" \
-	  signoff/converter.limits.toml signoff/converter.toml signoff/core.toml \
-	  build/signoff/converter/spec/values.csv build/signoff/core/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI, recorded in doc/
