@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow", "fast")
 ONE_RUN = ("logic", "flow")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WATCHED = ("circuit", "bench", "layout", "model", "logic", "signoff")
+WATCHED = ("circuit", "bench", "layout", "model", "logic", "signoff", "flow", "tests")
 OPEN = "open, see signoff/pending"
 COMMANDS = {"logic": "logic, Icarus", "flow": "OpenROAD flow"}
 
