@@ -5,6 +5,6 @@
 * extraction, so no estimated load sits here.
 
 .subckt core node trim4 trim3 trim2 trim1 trim0 reset_n vth cmp vbp vdd vss
-XINT node trim4 trim3 trim2 trim1 trim0 reset_n vdd vss integrator
+XINT node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd vss integrator
 XCMP vth  node  cmp   vbp   vdd   vss   comparator
 .ends core

@@ -9,12 +9,40 @@
 * A disabled bit has its bottom plate shorted to the node by a transmission
 * gate, so no plate floats and the bit adds only its switch junctions.
 
-.subckt integrator node trim4 trim3 trim2 trim1 trim0 reset_n vdd vss
+.subckt integrator node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd vss
 
 * ------------------------------------------------------------------------------
-* Reset switch
+* Reset T-switch
 * ------------------------------------------------------------------------------
-XMR   node reset_n vdd vdd sg13_lv_pmos w=10u l=0.35u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ l=0.35u cuts off-leakage 8x at ff 85 C; w for under 0.8 kOhm at ss
+* While the switch is open the hold keeps mid at the node's level, so XMRB
+* has no voltage across it and XMRA's leakage goes to the hold instead of the
+* node. The node-side device alone would leak about 2 nA at 0.97 vdd at fast
+* with mid anywhere else.
+XMRA  mid     reset_n vdd     vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
+XMRB  node    reset_n mid     vdd  sg13_lv_pmos  w=20u   l=0.35u  ng=2  as=6.8p    ad=3.8p    ps=41.36u  pd=20.76u
+
+* ------------------------------------------------------------------------------
+* Middle node hold
+* ------------------------------------------------------------------------------
+* A unity-gain loop: an NMOS pair compares mid with the node and drives the
+* gate of a PMOS source follower that sinks XMHP's current from mid. Near vdd
+* the follower turns off and XMHP pulls mid up to the node. Below the pair's
+* input range (near vdd/4) mid settles a little above the node, where XMRB is
+* held far off by its gate.
+*
+* The pair's tail is biased only while reset_n is high. During the reset the
+* switch sets mid and the pair draws no current.
+XMHB  bias_p  vbp     vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    $ about 0.6 uA from the vbp reference
+XMHE  nbias   reset_n bias_p  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ hold enable
+XMHD  nbias   nbias   vss     vss  sg13_lv_nmos  w=1u    l=1u     ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMHT  hold_s  nbias   vss     vss  sg13_lv_nmos  w=1u    l=1u     ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
+XMH1  hold_d  node    hold_s  vss  sg13_lv_nmos  w=0.3u  l=4u     ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    $ strong inversion, so the pair's source sits low
+XMH2  hold_g  mid     hold_s  vss  sg13_lv_nmos  w=0.3u  l=4u     ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u
+XMH3  hold_d  hold_d  vdd     vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+XMH4  hold_g  hold_d  vdd     vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
+XMHC  vss     hold_g  vss     vss  sg13_lv_nmos  w=2u    l=2u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    $ dominant pole
+XMHP  mid     vbp     vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
+XMHF  vss     hold_g  mid     vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    $ wide, for a small gate drive
 
 * fixed units
 XCF00 node vss cap_cmim w=3.95u l=3.95u

@@ -16,7 +16,19 @@ import pya
 # halves of a stacked switch.
 # name      type    w        l        ng
 SIZES = {
-    "XMR":    ("pmos", "10u",   "0.35u", 1),
+    "XMRA":   ("pmos", "10u",   "0.13u", 1),
+    "XMRB":   ("pmos", "20u",   "0.35u", 2),
+    "XMHB":   ("pmos", "2u",    "1u",    1),
+    "XMHE":   ("nmos", "0.5u",  "0.13u", 1),
+    "XMHD":   ("nmos", "1u",    "1u",    1),
+    "XMHT":   ("nmos", "1u",    "1u",    1),
+    "XMH1":   ("nmos", "0.3u",  "4u",    1),
+    "XMH2":   ("nmos", "0.3u",  "4u",    1),
+    "XMH3":   ("pmos", "4u",    "1u",    1),
+    "XMH4":   ("pmos", "4u",    "1u",    1),
+    "XMHC":   ("nmos", "2u",    "2u",    1),
+    "XMHP":   ("pmos", "2u",    "1u",    1),
+    "XMHF":   ("pmos", "4u",    "0.5u",  1),
     "XMS4A":  ("nmos", "2.4u",  "0.13u", 1),
     "XMS4B":  ("nmos", "2.4u",  "0.13u", 1),
     "XMS3A":  ("nmos", "1.2u",  "0.13u", 1),
@@ -87,6 +99,12 @@ TRACK_PITCH  = {"plates": 800, "middle": 500, "gates": 500}
 COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
 RIGHT_COLUMNS = ["m", "x"]     # the comparator's inner nets, kept short on the right
 COLUMN_PITCH = 500
+
+# reset T-switch hold: its own tracks, and columns for the nets it takes to both channels
+CHANNELS["plates"] += ["mid", "bias_p", "nbias", "hold_d"]
+CHANNELS["middle"] += ["hold_s", "hold_g", "hold_d", "nbias", "vbp"]
+COLUMNS += ["hold_d", "nbias", "vbp"]
+
 DEVICE_GAP   = 700
 # The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
 # nBuLay must stay clear of that edge (NBL.a), so each well tie sits
@@ -302,9 +320,28 @@ x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 for bit in BITS:
     x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **upper)[0]
+
+# reset T-switch and the PMOS devices of its hold
+x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
+x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]
+x = transistor("XMHB", x, Y_UPPER, "bias_p", "vbp", "vdd", **upper)[0]
+x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
+x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
+x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", flip=True, **upper)[0]
+x = transistor("XMHF", x, Y_UPPER, "vss", "hold_g", "mid", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
+
+# NMOS devices of the hold
+x += 2 * WELL_MARGIN
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
+x = transistor("XMHE", x, Y_UPPER, "nbias", "reset_n", "bias_p", **upper)[0]
+x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
+x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
+x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
+x = transistor("XMH2", x, Y_UPPER, "hold_g", "mid", "hold_s", flip=True, **upper)[0]
+x = transistor("XMHC", x, Y_UPPER, "vss", "hold_g", "vss", **upper)[0]
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates") - DEVICE_GAP
 
 # pair well tied to the tail, fingers as A B B A, gates up to the node and vth
 assert SIZES["XM1"] == SIZES["XM2"] and SIZES["XM1"][3] % 2 == 0
