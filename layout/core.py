@@ -100,10 +100,18 @@ COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
 RIGHT_COLUMNS = ["m", "x"]     # the comparator's inner nets, kept short on the right
 COLUMN_PITCH = 500
 
-# reset T-switch hold: its own tracks, and columns for the nets it takes to both channels
-CHANNELS["plates"] += ["mid", "bias_p", "nbias", "hold_d"]
-CHANNELS["middle"] += ["hold_s", "hold_g", "hold_d", "nbias", "vbp"]
-COLUMNS += ["hold_d", "nbias", "vbp"]
+# Reset switch hold. It sits right of every other device, so its own nets reuse
+# the tracks of nets that end further left and join on columns beside it. vbp
+# reaches it on a track of the middle channel between quiet nets, from a column
+# on the left, because its track in the gates channel runs beside m.
+CHANNELS["plates"] += ["mid"]
+CHANNELS["middle"].insert(CHANNELS["middle"].index("vss"), "vbp")
+SHARED_TRACKS = {
+    "plates": {"bias_p": "bot0", "nbias": "bot1", "hold_d": "bot2", "hold_g": "bot3"},
+    "middle": {"hold_s": "trimb0", "hold_g": "trimb1", "hold_d": "trimb2", "nbias": "trimb3"},
+}
+COLUMNS += ["vbp"]
+HOLD_COLUMNS = ["hold_d", "nbias", "hold_g"]
 
 DEVICE_GAP   = 700
 # The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
@@ -290,12 +298,15 @@ BASE = {"gates": Y_GATES, "middle": Y_MIDDLE, "plates": Y_PLATES}
 
 
 def track_y(channel, net):
+    net = SHARED_TRACKS.get(channel, {}).get(net, net)
     return BASE[channel] + CHANNELS[channel].index(net) * TRACK_PITCH[channel]
 
 
 def column_x(net):
     if net in RIGHT_COLUMNS:
         return X_RIGHT + RIGHT_COLUMNS.index(net) * COLUMN_PITCH
+    if net in HOLD_COLUMNS:
+        return X_RIGHT + (len(RIGHT_COLUMNS) + 1 + HOLD_COLUMNS.index(net)) * COLUMN_PITCH
     return 500 + COLUMNS.index(net) * COLUMN_PITCH
 
 
@@ -320,28 +331,10 @@ x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 for bit in BITS:
     x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-
-# reset T-switch and the PMOS devices of its hold
 x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
 x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]
-x = transistor("XMHB", x, Y_UPPER, "bias_p", "vbp", "vdd", **upper)[0]
-x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
-x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
-x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", flip=True, **upper)[0]
-x = transistor("XMHF", x, Y_UPPER, "vss", "hold_g", "mid", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
-
-# NMOS devices of the hold
-x += 2 * WELL_MARGIN
-x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
-x = transistor("XMHE", x, Y_UPPER, "nbias", "reset_n", "bias_p", **upper)[0]
-x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
-x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
-x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
-x = transistor("XMH2", x, Y_UPPER, "hold_g", "mid", "hold_s", flip=True, **upper)[0]
-x = transistor("XMHC", x, Y_UPPER, "vss", "hold_g", "vss", **upper)[0]
-x = tap("ptap1", x, Y_TOP - 780, "vss", "plates") - DEVICE_GAP
 
 # pair well tied to the tail, fingers as A B B A, gates up to the node and vth
 assert SIZES["XM1"] == SIZES["XM2"] and SIZES["XM1"][3] % 2 == 0
@@ -385,6 +378,32 @@ x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **lower)[0]
 x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **lower)[0]
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
 X_RIGHT = max(x, x_pair_end) + 1000
+
+# ------------------------------------------------------------------------------
+# Reset switch hold, upper row right of the comparator's columns
+# ------------------------------------------------------------------------------
+# Placed here so that the input pair keeps its place over the mirror and the
+# comparator's inner wires keep their length.
+x = X_RIGHT + (len(RIGHT_COLUMNS) + len(HOLD_COLUMNS)) * COLUMN_PITCH + 2 * WELL_MARGIN
+well_left = x - WELL_MARGIN
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
+x = transistor("XMHB", x, Y_UPPER, "bias_p", "vbp", "vdd", **upper)[0]
+x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
+x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
+x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", **upper)[0]
+x = transistor("XMHF", x, Y_UPPER, "vss", "hold_g", "mid", **upper)[0]
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
+box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
+
+x += 2 * WELL_MARGIN
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
+x = transistor("XMHE", x, Y_UPPER, "nbias", "reset_n", "bias_p", **upper)[0]
+x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
+x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
+x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
+x = transistor("XMH2", x, Y_UPPER, "hold_g", "mid", "hold_s", flip=True, **upper)[0]
+x = transistor("XMHC", x, Y_UPPER, "vss", "hold_g", "vss", **upper)[0]
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -501,7 +520,7 @@ for channel, entries in pins.items():
 column_span = {}
 for (channel, net), (low_x, high_x) in spans.items():
     y_track = track_y(channel, net)
-    if net in COLUMNS + RIGHT_COLUMNS:
+    if net in COLUMNS + RIGHT_COLUMNS + HOLD_COLUMNS:
         via("Via3", column_x(net), y_track)
         low_x, high_x = min(low_x, column_x(net)), max(high_x, column_x(net))
         y_low, y_high = column_span.get(net, (y_track, y_track))

@@ -22,7 +22,11 @@ Rt0 t0 trim0 1k
 Vr r 0 pwl(0 0 20n 0 20.1n {vdd})
 Rr r reset_n 1k
 Iin node 0 1u
-XI node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
+XI node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd 0 integrator
+
+* hold bias, as the vbp reference of the bias mirror
+XMB vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Ibp vbp 0 2u
 
 .control
 set num_threads=1

@@ -14,7 +14,11 @@ Vt1 trim1 0 {b1*vdd}
 Vt0 trim0 0 {b0*vdd}
 Vr reset_n 0 {vdd}
 Vnode node 0 {level*vdd}
-XI node trim4 trim3 trim2 trim1 trim0 reset_n vdd 0 integrator
+XI node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd 0 integrator
+
+* hold bias, as the vbp reference of the bias mirror
+XMB vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Ibp vbp 0 2u
 .control
 foreach c 0 16 31
 alterparam code=$c

@@ -41,7 +41,7 @@ Vcore   core    0       dc {0.625*vdd} ac 1
 Hcore   icore   0       Vcore 1
 
 Xdut    ibias   pd      iref    cal     vcas    vbp     vbn     node    vdd     0       bias_mirror
-XINT    core    vdd     0       0       0       0       vdd     vdd     0       integrator
+XINT    core    vdd     0       0       0       0       vdd     vbp     vdd     0       integrator
 XCMP    vth     core    cmp     vbp     vdd     0       comparator
 XDIV    vth     vdd     0       threshold_divider
 XWNODE  core    0       cparasitic  c=3f

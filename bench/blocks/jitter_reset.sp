@@ -26,7 +26,7 @@ XDIV   vth    vdd    0      threshold_divider
 * integral of its spectrum.
 Vreset rsrc   0      dc 0 ac 1
 Rreset rsrc   reset_n 1k
-XINT   node   vdd    0      0      0     0     reset_n vdd   0     integrator
+XINT   node   vdd    0      0      0     0     reset_n vbp    vdd   0     integrator
 XCMP   vth    node   cmp    vbp    vdd   0     comparator
 XWNODE node   0      cparasitic c=3f
 

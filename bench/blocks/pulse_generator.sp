@@ -42,7 +42,9 @@ Xdut   cmp      reset_n  spike    vbn  vdd_pg  0    pulse_generator
 * The real integrator at code 16 is the load, so reset_n drives the real
 * switch gate. The switch pulls the node to vdd during each reset, and the
 * 100 kOhm returns it to 0.3 V in between, so the gate sees the real Miller kick.
-XINT   node     vdd      0        0    0    0    reset_n  vdd  0    integrator
+XINT   node     vdd      0        0    0    0    reset_n  vbp  vdd  0    integrator
+XMB    vbp      vbp      vdd      vdd  sg13_lv_pmos  w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    $ hold bias, as the vbp reference
+Ibp    vbp      0        2u
 Rnode  node     level    100k
 Vnode  level    0        0.3
 XW1    reset_n  0        cparasitic  c=5f
