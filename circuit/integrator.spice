@@ -30,10 +30,9 @@ XMRB  node    reset_n mid     vdd  sg13_lv_pmos  w=20u   l=0.35u  ng=2  as=6.8p 
 * input range (near vdd/4) mid settles a little above the node, where XMRB is
 * held far off by its gate.
 *
-* The pair's tail is biased only while reset_n is high. During the reset the
-* switch sets mid and the pair draws no current.
-XMHB  bias_p  vbp     vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    $ about 0.6 uA from the vbp reference
-XMHE  nbias   reset_n bias_p  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ hold enable
+* The follower sinks current only while reset_n is high, so it does not work
+* against the closed switch during the reset.
+XMHB  nbias   vbp     vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    $ about 0.6 uA from the vbp reference
 XMHD  nbias   nbias   vss     vss  sg13_lv_nmos  w=1u    l=1u     ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XMHT  hold_s  nbias   vss     vss  sg13_lv_nmos  w=1u    l=1u     ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u
 XMH1  hold_d  node    hold_s  vss  sg13_lv_nmos  w=0.3u  l=4u     ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    $ strong inversion, so the pair's source sits low
@@ -42,7 +41,8 @@ XMH3  hold_d  hold_d  vdd     vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  as=1.36p
 XMH4  hold_g  hold_d  vdd     vdd  sg13_lv_pmos  w=4u    l=1u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 XMHC  vss     hold_g  vss     vss  sg13_lv_nmos  w=2u    l=2u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    $ dominant pole
 XMHP  mid     vbp     vdd     vdd  sg13_lv_pmos  w=2u    l=1u     ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u
-XMHF  vss     hold_g  mid     vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    $ wide, for a small gate drive
+XMHF  hold_e  hold_g  mid     vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    $ wide, for a small gate drive
+XMHE  hold_e  reset_n vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ hold enable
 
 * fixed units
 XCF00 node vss cap_cmim w=3.95u l=3.95u

@@ -458,3 +458,79 @@ Fix
    10.5 us instead of 8 periods in 14.5 us. A sampled steering run takes
    about half as long, with the same figures to 0.001% at slow. The charge
    and trip decks stop nearer their last edge.
+
+23. Middle node hold oscillated
+===============================
+
+Symptom
+   The first T-switch hold gave 13.1 nA out of the node at vdd/2 and
+   -3.3 nA at vdd/4 in the leakage bench at fast (schematic core,
+   2026-12-23). The middle node swung between 0.38 and 0.93 V at about
+   30 MHz with the node held at 0.66 V.
+
+Cause
+   The pair drove the gate of a PMOS pass device from vdd, which worked
+   against a fixed NMOS sink on mid. The pass gate and mid were both
+   high-impedance nodes, so the loop had two low poles and no compensation.
+   A larger capacitor on the pass gate only slowed the oscillation.
+
+Fix
+   Mid is now driven by a PMOS source follower from the pair's output,
+   against a fixed current from vbp (XMHP). Mid is then a low-impedance node,
+   the pair's output is the one dominant pole (XMHC), and the bench settles.
+   Near vdd the follower turns off and XMHP takes mid up to the node, so the
+   hold follows the node to within 1 mV at 0.97 vdd at fast.
+
+24. Reset incomplete through the T-switch
+=========================================
+
+Symptom
+   With two 10 um by 0.35 um devices in series the node started 77 mV below
+   vdd at code 31 at slow (rate bench, schematic core, 2026-12-23).
+
+Cause
+   The two devices have twice the old switch's on-resistance, so the 5.5 ns
+   reset left about 2.6 time constants for the 0.8 V step.
+
+Fix
+   XMRA is 10 um by 0.13 um, because its leakage now goes to the hold and not
+   to the node, and XMRB is 20 um by 0.35 um in two fingers. On the drawn
+   core the node then settles within 0.5 mV of its ramp 1 ns after release
+   at code 31 at slow.
+
+25. Comparator trip slowed by the hold's placement
+==================================================
+
+Symptom
+   On the drawn core the dead time at tt rose from 16.8 to 21.6 ns (rate
+   bench, 2026-12-23). The time from the node's crossing of vth to the start
+   of the reset rose from 12.7 to 16.9 ns.
+
+Cause
+   The hold devices were placed between the reset switch and the input pair,
+   which moved the pair about 25 um to the right of the mirror below it. The
+   comparator's x net carried 34.8 fF against 15.3 fF before.
+
+Fix
+   The hold sits right of the comparator's columns. Its own nets reuse the
+   tracks of trim nets that end further left, and vbp reaches it on a track
+   between vss and trimb4 rather than beside m. x, m and tail now carry 16.8,
+   19.6 and 19.8 fF (15.3, 18.5 and 19.1 fF before).
+
+26. Node leakage at fast after the T-switch
+===========================================
+
+Symptom
+   With the T-switch and its hold the leakage bench at fast gave 0.63, 0.90
+   and 1.38 nA out of the node at vdd/4, vdd/2 and 0.97 vdd, against 1 nA
+   (drawn core, 2026-12-23). At tt and slow every level is under 0.07 nA.
+
+Cause
+   The switch no longer leaks. XMRB carries about 0.13 nA at 0.97 vdd. The
+   rest is the trim switches of the disabled bits at code 16, whose stacked
+   NMOS pairs leak about 1.3 nA from the node to vss at 0.97 vdd. The old
+   single switch pushed about 2.3 nA into the node there and hid them.
+
+Fix
+   Not yet made. The trim switches need less leakage at high drain voltage,
+   which is outside the reset switch and its layout. The row stays open.

@@ -107,7 +107,7 @@ COLUMN_PITCH = 500
 CHANNELS["plates"] += ["mid"]
 CHANNELS["middle"].insert(CHANNELS["middle"].index("vss"), "vbp")
 SHARED_TRACKS = {
-    "plates": {"bias_p": "bot0", "nbias": "bot1", "hold_d": "bot2", "hold_g": "bot3"},
+    "plates": {"hold_e": "bot0", "nbias": "bot1", "hold_d": "bot2", "hold_g": "bot3"},
     "middle": {"hold_s": "trimb0", "hold_g": "trimb1", "hold_d": "trimb2", "nbias": "trimb3"},
 }
 COLUMNS += ["vbp"]
@@ -387,17 +387,17 @@ X_RIGHT = max(x, x_pair_end) + 1000
 x = X_RIGHT + (len(RIGHT_COLUMNS) + len(HOLD_COLUMNS)) * COLUMN_PITCH + 2 * WELL_MARGIN
 well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMHB", x, Y_UPPER, "bias_p", "vbp", "vdd", **upper)[0]
+x = transistor("XMHB", x, Y_UPPER, "nbias", "vbp", "vdd", **upper)[0]
 x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
 x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
 x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", **upper)[0]
-x = transistor("XMHF", x, Y_UPPER, "vss", "hold_g", "mid", **upper)[0]
+x = transistor("XMHF", x, Y_UPPER, "hold_e", "hold_g", "mid", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 
 x += 2 * WELL_MARGIN
 x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
-x = transistor("XMHE", x, Y_UPPER, "nbias", "reset_n", "bias_p", **upper)[0]
+x = transistor("XMHE", x, Y_UPPER, "hold_e", "reset_n", "vss", **upper)[0]
 x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
 x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
 x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
