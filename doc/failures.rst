@@ -534,3 +534,24 @@ Cause
 Fix
    Not yet made. The trim switches need less leakage at high drain voltage,
    which is outside the reset switch and its layout. The row stays open.
+
+27. Larger release kick with the follower enabled by reset_n
+============================================================
+
+Symptom
+   On the drawn core the node starts 32 mV above vdd at tt, 36 mV at fast
+   and 27 mV at slow (rate bench, code 16, 2026-12-23), against 10, 12 and
+   8 mV with the single switch. The untrimmed rate at code 16 fell from
+   0.951 to 0.918 MHz at tt and from 0.793 to 0.768 MHz at fast.
+
+Cause
+   The follower is off until reset_n rises, so at the release mid is left
+   without a low-impedance path. The channel charge of both switch devices
+   lands on mid and passes through XMRB to the node while it turns off. With
+   the enable on the pair's bias instead, the follower held mid through the
+   release and the node started 16 mV above vdd at tt.
+
+Fix
+   Not yet made. A hold that is enabled slightly before the switch opens, from
+   a non-overlapping phase of the pulse generator, is the expected cure. The
+   start level still settles within 0.5 mV of its ramp 1 ns after release.
