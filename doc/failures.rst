@@ -479,3 +479,99 @@ Fix
    stops the run. CTS_BUF_DISTANCE of 50 um gives the tree three levels,
    with a root fanout of 4. Every count now reads 0, and setup and hold
    slack stay positive at slow and fast.
+24. Middle node hold oscillated
+===============================
+
+Symptom
+   The first T-switch hold gave 13.1 nA out of the node at vdd/2 and
+   -3.3 nA at vdd/4 in the leakage bench at fast (schematic core,
+   2026-12-23). The middle node swung between 0.38 and 0.93 V at about
+   30 MHz with the node held at 0.66 V.
+
+Cause
+   The pair drove the gate of a PMOS pass device from vdd, which worked
+   against a fixed NMOS sink on mid. The pass gate and mid were both
+   high-impedance nodes, so the loop had two low poles and no compensation.
+   A larger capacitor on the pass gate only slowed the oscillation.
+
+Fix
+   Mid is now driven by a PMOS source follower from the pair's output,
+   against a fixed current from vbp (XMHP). Mid is then a low-impedance node,
+   the pair's output is the one dominant pole (XMHC), and the bench settles.
+   Near vdd the follower turns off and XMHP takes mid up to the node, so the
+   hold follows the node to within 1 mV at 0.97 vdd at fast.
+
+25. Reset incomplete through the T-switch
+=========================================
+
+Symptom
+   With two 10 um by 0.35 um devices in series the node started 77 mV below
+   vdd at code 31 at slow (rate bench, schematic core, 2026-12-23).
+
+Cause
+   The two devices have twice the old switch's on-resistance, so the 5.5 ns
+   reset left about 2.6 time constants for the 0.8 V step.
+
+Fix
+   XMRA is 10 um by 0.13 um, because its leakage now goes to the hold and not
+   to the node, and XMRB is 20 um by 0.35 um in two fingers. On the drawn
+   core the node then settles within 0.5 mV of its ramp 1 ns after release
+   at code 31 at slow.
+
+26. Comparator trip slowed by the hold's placement
+==================================================
+
+Symptom
+   On the drawn core the dead time at tt rose from 16.8 to 21.6 ns (rate
+   bench, 2026-12-23). The time from the node's crossing of vth to the start
+   of the reset rose from 12.7 to 16.9 ns.
+
+Cause
+   The hold devices were placed between the reset switch and the input pair,
+   which moved the pair about 25 um to the right of the mirror below it. The
+   comparator's x net carried 34.8 fF against 15.3 fF before.
+
+Fix
+   The hold sits right of the comparator's columns. Its own nets reuse the
+   tracks of trim nets that end further left, and vbp reaches it on a track
+   between vss and trimb4 rather than beside m. x, m and tail now carry 16.8,
+   19.6 and 19.8 fF (15.3, 18.5 and 19.1 fF before).
+
+27. Node leakage at fast after the T-switch
+===========================================
+
+Symptom
+   With the T-switch and its hold the leakage bench at fast gave 0.63, 0.90
+   and 1.38 nA out of the node at vdd/4, vdd/2 and 0.97 vdd, against 1 nA
+   (drawn core, 2026-12-23). At tt and slow every level is under 0.07 nA.
+
+Cause
+   The switch no longer leaks. XMRB carries about 0.13 nA at 0.97 vdd. The
+   rest is the trim switches of the disabled bits at code 16, whose stacked
+   NMOS pairs leak about 1.3 nA from the node to vss at 0.97 vdd. The old
+   single switch pushed about 2.3 nA into the node there and hid them.
+
+Fix
+   Not yet made. The trim switches need less leakage at high drain voltage,
+   which is outside the reset switch and its layout. The row stays open.
+
+28. Larger release kick with the follower enabled by reset_n
+============================================================
+
+Symptom
+   On the drawn core the node starts 32 mV above vdd at tt, 36 mV at fast
+   and 27 mV at slow (rate bench, code 16, 2026-12-23), against 10, 12 and
+   8 mV with the single switch. The untrimmed rate at code 16 fell from
+   0.951 to 0.918 MHz at tt and from 0.793 to 0.768 MHz at fast.
+
+Cause
+   The follower is off until reset_n rises, so at the release mid is left
+   without a low-impedance path. The channel charge of both switch devices
+   lands on mid and passes through XMRB to the node while it turns off. With
+   the enable on the pair's bias instead, the follower held mid through the
+   release and the node started 16 mV above vdd at tt.
+
+Fix
+   Not yet made. A hold that is enabled slightly before the switch opens, from
+   a non-overlapping phase of the pulse generator, is the expected cure. The
+   start level still settles within 0.5 mV of its ramp 1 ns after release.

@@ -16,7 +16,19 @@ import pya
 # halves of a stacked switch.
 # name      type    w        l        ng
 SIZES = {
-    "XMR":    ("pmos", "10u",   "0.35u", 1),
+    "XMRA":   ("pmos", "10u",   "0.13u", 1),
+    "XMRB":   ("pmos", "20u",   "0.35u", 2),
+    "XMHB":   ("pmos", "2u",    "1u",    1),
+    "XMHE":   ("nmos", "0.5u",  "0.13u", 1),
+    "XMHD":   ("nmos", "1u",    "1u",    1),
+    "XMHT":   ("nmos", "1u",    "1u",    1),
+    "XMH1":   ("nmos", "0.3u",  "4u",    1),
+    "XMH2":   ("nmos", "0.3u",  "4u",    1),
+    "XMH3":   ("pmos", "4u",    "1u",    1),
+    "XMH4":   ("pmos", "4u",    "1u",    1),
+    "XMHC":   ("nmos", "2u",    "2u",    1),
+    "XMHP":   ("pmos", "2u",    "1u",    1),
+    "XMHF":   ("pmos", "4u",    "0.5u",  1),
     "XMS4A":  ("nmos", "2.4u",  "0.13u", 1),
     "XMS4B":  ("nmos", "2.4u",  "0.13u", 1),
     "XMS3A":  ("nmos", "1.2u",  "0.13u", 1),
@@ -87,6 +99,20 @@ TRACK_PITCH  = {"plates": 800, "middle": 500, "gates": 500}
 COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
 RIGHT_COLUMNS = ["m", "x"]     # the comparator's inner nets, kept short on the right
 COLUMN_PITCH = 500
+
+# Reset switch hold. It sits right of every other device, so its own nets reuse
+# the tracks of nets that end further left and join on columns beside it. vbp
+# reaches it on a track of the middle channel between quiet nets, from a column
+# on the left, because its track in the gates channel runs beside m.
+CHANNELS["plates"] += ["mid"]
+CHANNELS["middle"].insert(CHANNELS["middle"].index("vss"), "vbp")
+SHARED_TRACKS = {
+    "plates": {"hold_e": "bot0", "nbias": "bot1", "hold_d": "bot2", "hold_g": "bot3"},
+    "middle": {"hold_s": "trimb0", "hold_g": "trimb1", "hold_d": "trimb2", "nbias": "trimb3"},
+}
+COLUMNS += ["vbp"]
+HOLD_COLUMNS = ["hold_d", "nbias", "hold_g"]
+
 DEVICE_GAP   = 700
 # The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
 # nBuLay must stay clear of that edge (NBL.a), so each well tie sits
@@ -272,12 +298,15 @@ BASE = {"gates": Y_GATES, "middle": Y_MIDDLE, "plates": Y_PLATES}
 
 
 def track_y(channel, net):
+    net = SHARED_TRACKS.get(channel, {}).get(net, net)
     return BASE[channel] + CHANNELS[channel].index(net) * TRACK_PITCH[channel]
 
 
 def column_x(net):
     if net in RIGHT_COLUMNS:
         return X_RIGHT + RIGHT_COLUMNS.index(net) * COLUMN_PITCH
+    if net in HOLD_COLUMNS:
+        return X_RIGHT + (len(RIGHT_COLUMNS) + 1 + HOLD_COLUMNS.index(net)) * COLUMN_PITCH
     return 500 + COLUMNS.index(net) * COLUMN_PITCH
 
 
@@ -302,7 +331,8 @@ x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 for bit in BITS:
     x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **upper)[0]
+x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
+x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 
@@ -348,6 +378,32 @@ x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **lower)[0]
 x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **lower)[0]
 x = tap("ptap1", x, Y_LOWER, "vss", "middle")
 X_RIGHT = max(x, x_pair_end) + 1000
+
+# ------------------------------------------------------------------------------
+# Reset switch hold, upper row right of the comparator's columns
+# ------------------------------------------------------------------------------
+# Placed here so that the input pair keeps its place over the mirror and the
+# comparator's inner wires keep their length.
+x = X_RIGHT + (len(RIGHT_COLUMNS) + len(HOLD_COLUMNS)) * COLUMN_PITCH + 2 * WELL_MARGIN
+well_left = x - WELL_MARGIN
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
+x = transistor("XMHB", x, Y_UPPER, "nbias", "vbp", "vdd", **upper)[0]
+x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
+x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
+x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", **upper)[0]
+x = transistor("XMHF", x, Y_UPPER, "hold_e", "hold_g", "mid", **upper)[0]
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
+box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
+
+x += 2 * WELL_MARGIN
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
+x = transistor("XMHE", x, Y_UPPER, "hold_e", "reset_n", "vss", **upper)[0]
+x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
+x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
+x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
+x = transistor("XMH2", x, Y_UPPER, "hold_g", "mid", "hold_s", flip=True, **upper)[0]
+x = transistor("XMHC", x, Y_UPPER, "vss", "hold_g", "vss", **upper)[0]
+x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -464,7 +520,7 @@ for channel, entries in pins.items():
 column_span = {}
 for (channel, net), (low_x, high_x) in spans.items():
     y_track = track_y(channel, net)
-    if net in COLUMNS + RIGHT_COLUMNS:
+    if net in COLUMNS + RIGHT_COLUMNS + HOLD_COLUMNS:
         via("Via3", column_x(net), y_track)
         low_x, high_x = min(low_x, column_x(net)), max(high_x, column_x(net))
         y_low, y_high = column_span.get(net, (y_track, y_track))
