@@ -17,6 +17,7 @@ CONVERTER = os.path.join(ROOT, "circuit", "converter.spice")
 CORE = os.path.join(ROOT, "circuit", "core.spice")
 BENCH_CURRENT = 1e-6
 RANGE_CURRENTS = (30e-9, 3e-6)
+LEAK_LEVELS = 5
 SEGMENTS = 16
 DRIFT_TEMPS = (-20.0, 25.0, 85.0)
 CALIBRATION_TEMP = 25.0
@@ -155,14 +156,22 @@ def temperature_header(header, run_dir, temp):
 # ------------------------------------------------------------------------------
 
 def between(v, levels, values):
-    """Piecewise-linear in node voltage, flat outside the three levels, as in the model."""
+    """Piecewise-linear in node voltage, flat outside the levels, as in the model."""
     if v <= levels[0]:
         return values[0]
-    for index in (1, 2):
+    for index in range(1, len(levels)):
         if v <= levels[index]:
             low, high = levels[index - 1], levels[index]
             return values[index - 1] + (values[index] - values[index - 1]) * (v - low) / (high - low)
-    return values[2]
+    return values[-1]
+
+
+def leak_table(values, code):
+    """Leakage levels and values at a code: the code 16 table, plus bit 4's share while it is off."""
+    levels = [values[f"V_LEAK{index}"] for index in range(LEAK_LEVELS)]
+    leaks = [values[f"LEAK{index}"] + (0.0 if code & 16 else values[f"LEAK_BIT4_OFF{index}"])
+             for index in range(LEAK_LEVELS)]
+    return levels, leaks
 
 
 def mean_current(current, start, threshold, levels, leaks):
@@ -229,27 +238,38 @@ def parameters(node, charge, trip, vdd, coupling):
     reference = [(need(node, f"reference_{index}", "node") - leaks[index]) / BENCH_CURRENT
                  for index in range(3)]
 
+    values = dict(coupling)
+    for index in range(LEAK_LEVELS):
+        on = need(node, f"leak16_{index}", "node")
+        values[f"V_LEAK{index}"] = vdd * need(node, f"leak_level_{index}", "node")
+        values[f"LEAK{index}"] = on
+        values[f"LEAK_BIT4_OFF{index}"] = need(node, f"leak0_{index}", "node") - on
+
     # C = Q / (start - vth)
     def capacitance_at(code):
         swing = need(charge, f"start_{code}", "charge") - need(charge, f"threshold_{code}", "charge")
-        return measured_charge(charge, code, levels, leaks) / swing
+        return measured_charge(charge, code, *leak_table(values, code)) / swing
 
     # A bit switched on alone also adds its coupling to every other bit
     fixed = capacitance_at(0)
-    values = dict(coupling)
     values["C_FIXED"] = fixed
     for bit in range(5):
         shared = sum(value for key, value in coupling.items() if str(bit) in key[-2:])
         values[f"C_BIT{bit}"] = capacitance_at(1 << bit) - fixed - shared
+    # The node starts at vdd plus a charge over the node capacitance: the
+    # release kick, less what each enabled bit's plate gives back while its
+    # switch pulls it to vss after the release. Each bit's share is additive.
+    values["V_SUPPLY"] = vdd
+    values["KICK_FIXED"] = (need(charge, "start_0", "charge") - vdd) * fixed
+    for bit in range(5):
+        start = need(charge, f"start_{1 << bit}", "charge")
+        values[f"KICK_BIT{bit}"] = (start - vdd) * capacitance_at(1 << bit) - values["KICK_FIXED"]
     values.update({
-        "V_START_LOW": need(charge, "start_0", "charge"),
-        "V_START_HIGH": need(charge, "start_16", "charge"),
         "V_THRESHOLD": need(charge, "threshold_16", "charge"),
         "T_RESET_LOW": need(charge, "reset_0", "charge"),
         "T_RESET_HIGH": need(charge, "reset_16", "charge"),
         "PULSE_WIDTH": need(charge, "width_16", "charge"),
         "V_LOW": levels[0], "V_MID": levels[1], "V_HIGH": levels[2],
-        "LEAK_LOW": leaks[0], "LEAK_MID": leaks[1], "LEAK_HIGH": leaks[2],
         "GAIN_PHOTO_LOW": photo[0], "GAIN_PHOTO_MID": photo[1], "GAIN_PHOTO_HIGH": photo[2],
         "GAIN_REF_LOW": reference[0], "GAIN_REF_MID": reference[1], "GAIN_REF_HIGH": reference[2],
     })
@@ -281,9 +301,9 @@ def model_charge(values, code):
                     total += values[f"C_COUPLE_{low}{high}"]
         return total
 
-    low, mid = capacitance([0] * 5), capacitance([0, 0, 0, 0, 1])
     c = capacitance(bits)
-    start = values["V_START_LOW"] + (values["V_START_HIGH"] - values["V_START_LOW"]) * (c - low) / (mid - low)
+    kick = values["KICK_FIXED"] + sum(values[f"KICK_BIT{bit}"] for bit in range(5) if bits[bit])
+    start = values["V_SUPPLY"] + kick / c
     return c * (start - values["V_THRESHOLD"])
 
 
@@ -393,8 +413,7 @@ def main():
         return 0
 
     # Reset completion at the largest code, and the model's charge there
-    measured = measured_charge(charge, 31, [values["V_LOW"], values["V_MID"], values["V_HIGH"]],
-                               [values["LEAK_LOW"], values["LEAK_MID"], values["LEAK_HIGH"]])
+    measured = measured_charge(charge, 31, *leak_table(values, 31))
     print(f"charge_code31_error_pct = {100 * (model_charge(values, 31) / measured - 1):.4f}")
     print(f"start_below_vdd_code31_mv = {1e3 * (vdd - need(charge, 'start_31', 'charge')):.2f}")
 

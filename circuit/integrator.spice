@@ -7,7 +7,10 @@
 * per unit and a node floor, which had pulled the untrimmed rate at fast to
 * within 1.3% of its bound.
 * A disabled bit has its bottom plate shorted to the node by a transmission
-* gate, so no plate floats and the bit adds only its switch junctions.
+* gate, so no plate floats and the bit adds only its switch junctions. Its
+* stacked plate switch then has its middle lifted to vdd by XMSP, so the
+* upper device sees a negative gate drive and leaks nothing out of the node,
+* where a plain stack leaked about 1 nA to vss at 0.97 vdd at fast.
 
 .subckt integrator node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd vss
 
@@ -89,8 +92,9 @@ XCT4_12 node bot4 cap_cmim w=3.95u l=3.95u
 XCT4_13 node bot4 cap_cmim w=3.95u l=3.95u
 XCT4_14 node bot4 cap_cmim w=3.95u l=3.95u
 XCT4_15 node bot4 cap_cmim w=3.95u l=3.95u
-XMS4A bot4 trim4 sw4  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ stacked pair; l=0.13u leaks least in this kit
-XMS4B sw4  trim4 vss  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ half width: leakage at 0.97 vdd, ff 85 C, against settling
+XMS4A bot4 trim4 sw4  vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ stacked pair; l=0.13u leaks least in this kit
+XMS4B sw4  trim4 vss  vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ under 0.6 ns with the bit's units at ss
+XMSP4 sw4  trim4 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ lifts the pair's middle to vdd while the bit is off
 XMTN4A bot4 trimb4 tg4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN4B tg4  trimb4 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
 XMTP4 bot4 trim4 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ l=0.35u, off with the node near vdd
@@ -106,8 +110,9 @@ XCT3_04 node bot3 cap_cmim w=3.95u l=3.95u
 XCT3_05 node bot3 cap_cmim w=3.95u l=3.95u
 XCT3_06 node bot3 cap_cmim w=3.95u l=3.95u
 XCT3_07 node bot3 cap_cmim w=3.95u l=3.95u
-XMS3A bot3 trim3 sw3  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ stacked pair; l=0.13u leaks least in this kit
-XMS3B sw3  trim3 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ half width: leakage at 0.97 vdd, ff 85 C, against settling
+XMS3A bot3 trim3 sw3  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ stacked pair; l=0.13u leaks least in this kit
+XMS3B sw3  trim3 vss  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ under 0.6 ns with the bit's units at ss
+XMSP3 sw3  trim3 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN3A bot3 trimb3 tg3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN3B tg3  trimb3 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
 XMTP3 bot3 trim3 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -119,8 +124,9 @@ XCT2_00 node bot2 cap_cmim w=3.95u l=3.95u
 XCT2_01 node bot2 cap_cmim w=3.95u l=3.95u
 XCT2_02 node bot2 cap_cmim w=3.95u l=3.95u
 XCT2_03 node bot2 cap_cmim w=3.95u l=3.95u
-XMS2A bot2 trim2 sw2  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked pair; l=0.13u leaks least in this kit
-XMS2B sw2  trim2 vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ half width: leakage at 0.97 vdd, ff 85 C, against settling
+XMS2A bot2 trim2 sw2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ stacked pair; l=0.13u leaks least in this kit
+XMS2B sw2  trim2 vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ under 0.6 ns with the bit's units at ss
+XMSP2 sw2  trim2 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN2A bot2 trimb2 tg2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN2B tg2  trimb2 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
 XMTP2 bot2 trim2 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -130,8 +136,9 @@ XMIP2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 * trim bit 1, 2 units
 XCT1_00 node bot1 cap_cmim w=3.95u l=3.95u
 XCT1_01 node bot1 cap_cmim w=3.95u l=3.95u
-XMS1A bot1 trim1 sw1  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked pair; l=0.13u leaks least in this kit
-XMS1B sw1  trim1 vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ half width: leakage at 0.97 vdd, ff 85 C, against settling
+XMS1A bot1 trim1 sw1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ stacked pair; l=0.13u leaks least in this kit
+XMS1B sw1  trim1 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.6 ns with the bit's units at ss
+XMSP1 sw1  trim1 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN1A bot1 trimb1 tg1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN1B tg1  trimb1 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
 XMTP1 bot1 trim1 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -140,8 +147,9 @@ XMIP1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 
 * trim bit 0, 1 unit
 XCT0_00 node bot0 cap_cmim w=3.95u l=3.95u
-XMS0A bot0 trim0 sw0  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked pair; l=0.13u leaks least in this kit
-XMS0B sw0  trim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ half width: leakage at 0.97 vdd, ff 85 C, against settling
+XMS0A bot0 trim0 sw0  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ stacked pair; l=0.13u leaks least in this kit
+XMS0B sw0  trim0 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.6 ns with the bit's units at ss
+XMSP0 sw0  trim0 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN0A bot0 trimb0 tg0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN0B tg0  trimb0 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
 XMTP0 bot0 trim0 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

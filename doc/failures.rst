@@ -555,13 +555,17 @@ Fix
    Longer trim switches leak more in this kit: a stacked NMOS pair at ff,
    85 C and 1.28 V leaks 0.40 nA per um at l = 0.13 um, 0.57 at 0.15 um and
    1.9 at 0.25 um (reverse short-channel effect, from an operating-point
-   deck of the kit's models). The pairs therefore keep l = 0.13 um and are
-   narrower: 1.2 um for bit 4, 0.3 um for bit 3 and 0.15 um for bits 2 to 0.
-   The plate-short gates drop to 0.15 um, which halves the leakage of the
-   enabled bit's gate pair. The leakage bench then gives 0.46 to 0.94 nA at
-   fast and under 0.04 nA at tt and slow (drawn core, 2026-12-23). With the
-   narrower switches the node at code 31 at slow is within about 1 mV of its
-   ramp 3 ns after the release (rate bench waveform).
+   deck of the kit's models). Narrower pairs at 0.13 um met the row at
+   0.94 nA, but bit 3's plate then settled slowly after each reset, by a
+   few millivolts that moved with temperature (2% gain drift at tt in the
+   model bench). Instead, each pair keeps its width and a small PMOS (XMSP)
+   lifts the pair's middle node to vdd while the bit is off. The upper
+   device then has a negative gate drive and its drain at the node's level,
+   so it leaks nothing out of the node, and the lower device's leakage comes
+   from vdd. The plate-short gates drop to 0.15 um, which halves the
+   leakage of the enabled bit's gate pair. The leakage bench gives -0.03 to
+   0.34 nA at fast and under 0.04 nA at tt and slow (drawn core,
+   2026-12-23).
 
 28. Larger release kick with the follower enabled by reset_n
 ============================================================

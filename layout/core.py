@@ -29,19 +29,20 @@ SIZES = {
     "XMHC":   ("nmos", "2u",    "2u",    1),
     "XMHP":   ("pmos", "2u",    "1u",    1),
     "XMHF":   ("pmos", "4u",    "0.5u",  1),
-    "XMS4A":  ("nmos", "1.2u",  "0.13u", 1),
-    "XMS4B":  ("nmos", "1.2u",  "0.13u", 1),
-    "XMS3A":  ("nmos", "0.3u", "0.13u", 1),
-    "XMS3B":  ("nmos", "0.3u", "0.13u", 1),
-    "XMS2A":  ("nmos", "0.15u", "0.13u", 1),
-    "XMS2B":  ("nmos", "0.15u", "0.13u", 1),
-    "XMS1A":  ("nmos", "0.15u",  "0.13u", 1),
-    "XMS1B":  ("nmos", "0.15u",  "0.13u", 1),
-    "XMS0A":  ("nmos", "0.15u",  "0.13u", 1),
-    "XMS0B":  ("nmos", "0.15u",  "0.13u", 1),
+    "XMS4A":  ("nmos", "2.4u",  "0.13u", 1),
+    "XMS4B":  ("nmos", "2.4u",  "0.13u", 1),
+    "XMS3A":  ("nmos", "1.2u",  "0.13u", 1),
+    "XMS3B":  ("nmos", "1.2u",  "0.13u", 1),
+    "XMS2A":  ("nmos", "0.6u",  "0.13u", 1),
+    "XMS2B":  ("nmos", "0.6u",  "0.13u", 1),
+    "XMS1A":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS1B":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS0A":  ("nmos", "0.3u",  "0.13u", 1),
+    "XMS0B":  ("nmos", "0.3u",  "0.13u", 1),
     "XMTNA":  ("nmos", "0.15u",  "0.13u", 1),
     "XMTNB":  ("nmos", "0.15u",  "0.13u", 1),
     "XMTP":   ("pmos", "0.15u",  "0.35u", 1),
+    "XMSP":   ("pmos", "0.3u",  "0.13u", 1),
     "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
     "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
     "XMT":    ("pmos", "24u",   "1u",    3),
@@ -90,7 +91,8 @@ LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
 # lie next to each other and to the node, nearest the switches.
 BITS = range(5)
 CHANNELS = {
-    "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"],
+    "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"]
+              + [f"sw{b}" for b in BITS],
     "middle": (["reset_n"] + [f"trim{b}" for b in BITS] + [f"trimb{b}" for b in BITS]
                + ["vss", "vdd", "tail", "x", "m", "cmp"]),
     "gates":  [f"trim{b}" for b in BITS] + ["vbp", "m", "x"],
@@ -243,7 +245,7 @@ def transistor(name, x, y, drain, gate, source, above, below, flip=False, width=
     return max(a[2] for a in active) + DEVICE_GAP, max(a[3] for a in active)
 
 
-def stack(name_a, name_b, x, y, first, gate, last, above, below, top=None):
+def stack(name_a, name_b, x, y, first, gate, last, above, below, top=None, middle_net=None):
     """Two equal series devices as one two-finger PCell; the middle strip is their shared node."""
     kind, w, l, ng = SIZES[name_a]
     assert SIZES[name_b] == SIZES[name_a] and ng == 1
@@ -253,7 +255,10 @@ def stack(name_a, name_b, x, y, first, gate, last, above, below, top=None):
     strips = extent(cell, "Metal1", x, y)
     # the middle strip is too short for Metal1 area (M1.d) on narrow fingers
     middle = strips[1]
-    box("Metal1", middle[0], middle[1], middle[2], middle[3] + 340)
+    if middle_net:
+        pin_up((middle[0] + middle[2]) // 2, middle[3], middle_net, above)
+    else:
+        box("Metal1", middle[0], middle[1], middle[2], middle[3] + 340)
     for strip, net in zip((strips[0], strips[2]), (first, last)):
         pin_up((strip[0] + strip[2]) // 2, strip[3], net, above)
     gates = extent(cell, "GatPoly", x, y)
@@ -319,7 +324,8 @@ Y_TOP = Y_UPPER + UPPER_HEIGHT
 upper = {"above": "plates", "below": "middle", "top": Y_TOP}
 x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
 for bit in BITS:
-    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **upper)
+    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **upper,
+              middle_net=f"sw{bit}")
     x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **upper)
     if bit in (2, 4):
         x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
@@ -330,6 +336,8 @@ well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 for bit in BITS:
     x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
+for bit in BITS:
+    x = transistor("XMSP", x, Y_UPPER, f"sw{bit}", f"trim{bit}", "vdd", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
 x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]

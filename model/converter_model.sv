@@ -30,8 +30,13 @@ module converter_model #(
     parameter real C_COUPLE_34     = 1.40e-15,
 
     // start level after the reset switch opens at code 0 and code 16, and vth
-    parameter real V_START_LOW     = 1.2180,
-    parameter real V_START_HIGH    = 1.2106,
+    parameter real V_SUPPLY        = 1.200,
+    parameter real KICK_FIXED      = 13.3e-15,
+    parameter real KICK_BIT4       = -1.0e-15,
+    parameter real KICK_BIT3       = 0.0,
+    parameter real KICK_BIT2       = 0.0,
+    parameter real KICK_BIT1       = 0.0,
+    parameter real KICK_BIT0       = 0.0,
     parameter real V_THRESHOLD     = 0.300,
 
     parameter real I_TRIP_LOW      = 30e-9,
@@ -45,13 +50,28 @@ module converter_model #(
     parameter real T_RESET_LOW     = 6.40e-9,
     parameter real T_RESET_HIGH    = 6.46e-9,
 
-    // node current against node voltage at three levels
+    // path transfer against node voltage at three levels
     parameter real V_LOW           = 0.300,
     parameter real V_MID           = 0.744,
     parameter real V_HIGH          = 1.164,
-    parameter real LEAK_LOW        = -0.03e-9,
-    parameter real LEAK_MID        = -0.01e-9,
-    parameter real LEAK_HIGH       = 0.03e-9,
+
+    // leakage out of the node at five levels at code 16, and the share that
+    // bit 4's plate switch adds while the bit is off
+    parameter real V_LEAK0         = 0.300,
+    parameter real V_LEAK1         = 0.744,
+    parameter real V_LEAK2         = 1.080,
+    parameter real V_LEAK3         = 1.140,
+    parameter real V_LEAK4         = 1.188,
+    parameter real LEAK0           = 0.01e-9,
+    parameter real LEAK1           = 0.01e-9,
+    parameter real LEAK2           = 0.02e-9,
+    parameter real LEAK3           = 0.03e-9,
+    parameter real LEAK4           = 0.03e-9,
+    parameter real LEAK_BIT4_OFF0  = 0.0,
+    parameter real LEAK_BIT4_OFF1  = 0.0,
+    parameter real LEAK_BIT4_OFF2  = 0.0,
+    parameter real LEAK_BIT4_OFF3  = 0.0,
+    parameter real LEAK_BIT4_OFF4  = 0.0,
     parameter real GAIN_PHOTO_LOW  = 1.0000,
     parameter real GAIN_PHOTO_MID  = 1.0000,
     parameter real GAIN_PHOTO_HIGH = 1.0000,
@@ -100,9 +120,13 @@ module converter_model #(
         return (capacitance(code) - C_CODE0) / (C_CODE16 - C_CODE0);
     endfunction
 
-    // The release kick and the reset's last millivolts shrink as C grows
+    // Start level: the release kick's charge, less what the enabled plates
+    // give back while their switches settle, over the node capacitance
     function automatic real start_level(input logic [4:0] code);
-        return V_START_LOW + (V_START_HIGH - V_START_LOW) * position(code);
+        real kick;
+        kick = KICK_FIXED + (code[4] ? KICK_BIT4 : 0.0) + (code[3] ? KICK_BIT3 : 0.0)
+             + (code[2] ? KICK_BIT2 : 0.0) + (code[1] ? KICK_BIT1 : 0.0) + (code[0] ? KICK_BIT0 : 0.0);
+        return V_SUPPLY + kick / capacitance(code);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -116,12 +140,33 @@ module converter_model #(
         return high;
     endfunction
 
-    // Current out of the node at node voltage v, I = g(v) * Iin + Ileak(v)
-    function automatic real node_current(input real v, input real current, input logic path);
+    function automatic real segment(input real v, input real v0, input real v1, input real i0, input real i1);
+        return i0 + (i1 - i0) * (v - v0) / (v1 - v0);
+    endfunction
+
+    function automatic real leak_table(input real v, input real i0, input real i1, input real i2,
+                                       input real i3, input real i4);
+        if (v <= V_LEAK0) return i0;
+        if (v <= V_LEAK1) return segment(v, V_LEAK0, V_LEAK1, i0, i1);
+        if (v <= V_LEAK2) return segment(v, V_LEAK1, V_LEAK2, i1, i2);
+        if (v <= V_LEAK3) return segment(v, V_LEAK2, V_LEAK3, i2, i3);
+        if (v <= V_LEAK4) return segment(v, V_LEAK3, V_LEAK4, i3, i4);
+        return i4;
+    endfunction
+
+    function automatic real leakage(input real v, input logic [4:0] code);
+        return leak_table(v, LEAK0, LEAK1, LEAK2, LEAK3, LEAK4)
+             + (code[4] ? 0.0 : leak_table(v, LEAK_BIT4_OFF0, LEAK_BIT4_OFF1, LEAK_BIT4_OFF2,
+                                           LEAK_BIT4_OFF3, LEAK_BIT4_OFF4));
+    endfunction
+
+    // Current out of the node at node voltage v, I = g(v) * Iin + Ileak(v, code)
+    function automatic real node_current(input real v, input real current, input logic path,
+                                         input logic [4:0] code);
         real gain;
         gain = path ? between(v, GAIN_REF_LOW, GAIN_REF_MID, GAIN_REF_HIGH)
                     : between(v, GAIN_PHOTO_LOW, GAIN_PHOTO_MID, GAIN_PHOTO_HIGH);
-        return gain * current + between(v, LEAK_LOW, LEAK_MID, LEAK_HIGH);
+        return gain * current + leakage(v, code);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -141,7 +186,7 @@ module converter_model #(
         sum   = 0.0;
         for (int segment = 0; segment < SEGMENTS; segment++) begin
             v    = start - (segment + 0.5) / SEGMENTS * (start - V_THRESHOLD);
-            node = node_current(v, current, path);
+            node = node_current(v, current, path, code);
             if (node <= 0.0) return 0.0;
             sum  = sum + 1.0 / node;
         end

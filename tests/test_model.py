@@ -17,13 +17,20 @@ VDD = 1.2
 LEVELS = (0.25, 0.62, 0.97)
 
 
-def node_figures(leak=0.0, photo=1.0, reference=0.99):
+LEAK_LEVELS = (0.25, 0.62, 0.90, 0.95, 0.99)
+
+
+def node_figures(leak=0.0, photo=1.0, reference=0.99, bit4_off=0.0):
     figures = {}
     for index, share in enumerate(LEVELS):
         figures[f"level_{index}"] = str(share)
         figures[f"leak_{index}"] = str(leak)
         figures[f"photo_{index}"] = str(leak + photo * 1e-6)
         figures[f"reference_{index}"] = str(leak + reference * 1e-6)
+    for index, share in enumerate(LEAK_LEVELS):
+        figures[f"leak_level_{index}"] = str(share)
+        figures[f"leak16_{index}"] = str(leak)
+        figures[f"leak0_{index}"] = str(leak + bit4_off)
     return figures
 
 
@@ -226,3 +233,24 @@ def test_couplings_follow_the_top_level_trim_order():
 
 def test_the_product_converter_drives_each_core_bit_from_its_own_pin():
     assert model.trim_order() == {bit: bit for bit in range(5)}
+
+
+def test_bit4_leakage_counts_only_at_codes_without_bit4():
+    # 10 nA more while bit 4 is off: code 0 holds 1% more charge per ramp than
+    # it shows at 1 uA, code 16 none
+    plain = model.parameters(node_figures(), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
+    leaky = model.parameters(node_figures(bit4_off=10e-9), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
+    assert leaky["C_FIXED"] / plain["C_FIXED"] == pytest.approx(1.01, rel=1e-9)
+    assert leaky["C_FIXED"] + leaky["C_BIT4"] == pytest.approx(plain["C_FIXED"] + plain["C_BIT4"], rel=1e-9)
+    assert model.leak_table(leaky, 15)[1] == [10e-9] * 5
+    assert model.leak_table(leaky, 16)[1] == [0.0] * 5
+    assert model.leak_table(leaky, 0)[0] == pytest.approx([share * VDD for share in LEAK_LEVELS])
+
+
+def test_leakage_between_five_levels():
+    levels = (0.3, 0.7, 1.0, 1.1, 1.2)
+    leaks = (0.0, 1.0, 2.0, 4.0, 8.0)
+    assert model.between(0.1, levels, leaks) == 0.0
+    assert model.between(1.05, levels, leaks) == pytest.approx(3.0)
+    assert model.between(1.15, levels, leaks) == pytest.approx(6.0)
+    assert model.between(1.3, levels, leaks) == 8.0

@@ -58,7 +58,7 @@ module calibration_case #(
         .T_TRIP_LOW    (T_TRIP_LOW),
         .T_TRIP_MID    (10e-9),
         .T_TRIP_HIGH   (10e-9),
-        .LEAK_LOW      (I_LEAK), .LEAK_MID (I_LEAK), .LEAK_HIGH (I_LEAK),
+        .LEAK0 (I_LEAK), .LEAK1 (I_LEAK), .LEAK2 (I_LEAK), .LEAK3 (I_LEAK), .LEAK4 (I_LEAK),
         .GAIN_REF_LOW  (GAIN_REF), .GAIN_REF_MID (GAIN_REF), .GAIN_REF_HIGH (GAIN_REF)
     ) model (
         .i_photo     (i_photo),
