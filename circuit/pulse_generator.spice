@@ -33,7 +33,7 @@ XMP6  vdd     pbias   vdd     vdd  sg13_lv_pmos  w=4u    l=4u     ng=1  as=1.36p
 * vdd. Here the reset latches through q until the delay node has charged.
 XMP7  delayed hold_b  starve  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    $ small, limits charge sharing from starve
 XMN5  delayed hold_b  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ clears the delay node in 0.1 ns
-XC1   delayed vss     cap_cmim  w=2.9u  l=2.9u                                                                       $ 12.6 fF, with the gates sets 6 ns at 2 uA
+XC1   delayed vss     cap_cmim  w=2.2u  l=2.2u                                                                       $ 7.3 fF: shorter reset, still settled at code 31 at slow
 XW1   delayed vss     cparasitic  c=2f                                                                               $ wire estimate
 
 XMP17 expired delayed vdd     vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  as=0.204p  ad=0.204p  ps=1.88u   pd=1.88u    $ threshold near mid-supply
