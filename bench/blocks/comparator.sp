@@ -45,6 +45,15 @@ XLP    outb   out    vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=
 XLN    outb   out    0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XWOUT  out    0      cparasitic c=3f
 
+* inner-net loads of the drawn core
+* Totals of the extracted capacitors on each net of the core's comparator
+* (build/extracted/core.spice of commit 8481f4c: xcmp_x, xcmp_m, xcmp_tail
+* and cmp), each lumped to ground. Update them when the core is redrawn.
+XCWX   xdut.x    0      cparasitic c=15.3f
+XCWM   xdut.m    0      cparasitic c=18.5f
+XCWT   xdut.tail 0      cparasitic c=19.1f
+XCWC   out       0      cparasitic c=10.1f
+
 * ------------------------------------------------------------------------------
 * Static comparator
 * ------------------------------------------------------------------------------
