@@ -458,3 +458,53 @@ Fix
    10.5 us instead of 8 periods in 14.5 us. A sampled steering run takes
    about half as long, with the same figures to 0.001% at slow. The charge
    and trip decks stop nearer their last edge.
+
+23. Common-length mirror slows the trip
+=======================================
+
+Symptom
+   A comparator with its mirror as series stacks of four 4.3u / 0.5u units
+   per side, XM5 at 0.6u / 0.5u and XM6 at 4u / 0.4u held the static trip
+   at +0.52, +0.60 and +0.74 mV at ss, 1.08 V and -20, 25 and 85 C (present
+   design +2.6, +3.4 and +9.5 mV). The pair kept 167 mV of margin at ss,
+   85 C and 176 mV at sf, and the offset sigma was 2.33 mV over 20 samples
+   at tt (present design 2.94 mV). But the comparator block bench with
+   3, 4, 6 and 6 fF on x, m, tail and cmp gave a delay at the 1 uA ramp of
+   14.0, 12.3 and 15.7 ns (tt, slow, fast), against 9.9, 6.5 and 12.6 ns
+   for the present comparator with its full extracted loads.
+
+Cause
+   The low mirror gate (0.36 V at tt) that gives the pair its headroom lets
+   x rest about 0.3 V above its balance level while the node is above the
+   threshold, and x slews down from there. At the output's switching point
+   the first stage has a gain of 39 and a time constant of 15 ns at x
+   (present design 25 and 3.8 ns). A 0.6u / 0.5u XM5 at the mirror's
+   current density sinks only about 1.9 uA, so the output also rises
+   slowly. A gain-limiting diode on x, a 12 uA tail and shorter stacks
+   brought the delay to 9 to 11 ns at best, still slower than the present
+   comparator under equal loads.
+
+Fix
+   None found yet. The circuit was left as it was. The stacked mirror at
+   one common length is the way to a stable trip, and it needs a faster
+   first stage before it can replace the present one.
+
+24. Comparator devices under the pair lengthen x
+================================================
+
+Symptom
+   With XMT and XM6 moved into a well of their own beside the mirror, all
+   under the input pair, the extraction gave 21.0, 23.5 and 20.1 fF on x, m
+   and tail, against 15.3, 18.5 and 19.1 fF before.
+
+Cause
+   The mirror and XM5 sit at the bottom of the lower row, whose height is
+   set by the 8 um fingers of XMT. Their drain stubs climb the row and the
+   whole middle channel on Metal2 to reach the tracks next to the upper row,
+   beside the pair's Metal4 stubs coming down. Sharing an x range made the
+   stubs run side by side for their whole length.
+
+Fix
+   The move was undone. Local wiring needs the mirror drawn against the top
+   of the lower row, or in a row of its own directly under the pair, with x
+   and m joined on Metal1 and Metal2 rather than through the channels.
