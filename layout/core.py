@@ -71,7 +71,8 @@ LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
 # ------------------------------------------------------------------------------
 # Channels and wiring
 # ------------------------------------------------------------------------------
-# Two device rows and three channels of Metal3 tracks, one track per net. Pins
+# Two device rows and three channels of Metal3 tracks, one track per net. The
+# comparator's tail, x, m and cmp stay out of the channels (see its section). Pins
 # reach a channel above on Metal2 stubs and a channel below on Metal4 stubs;
 # nets that use two channels are joined by Metal4 columns on the left. The
 # node and the bottom plates use only the plates channel, where bits 3 to 0
@@ -80,12 +81,11 @@ BITS = range(5)
 CHANNELS = {
     "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"],
     "middle": (["reset_n"] + [f"trim{b}" for b in BITS] + [f"trimb{b}" for b in BITS]
-               + ["vss", "vdd", "tail", "x", "m", "cmp"]),
-    "gates":  [f"trim{b}" for b in BITS] + ["vbp", "m", "x"],
+               + ["vss", "vdd"]),
+    "gates":  [f"trim{b}" for b in BITS] + ["vbp"],
 }
 TRACK_PITCH  = {"plates": 800, "middle": 500, "gates": 500}
 COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
-RIGHT_COLUMNS = ["m", "x"]     # the comparator's inner nets, kept short on the right
 COLUMN_PITCH = 500
 DEVICE_GAP   = 700
 # The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
@@ -256,9 +256,15 @@ def channel_height(name):
     return (len(CHANNELS[name]) - 1) * TRACK_PITCH[name]
 
 
-UPPER_HEIGHT = max(finger(name) for name in SIZES
-                   if name.startswith(("XMR", "XMS", "XMTN", "XMTP", "XM1", "XM2")))
-LOWER_HEIGHT = max(finger(name) for name in ("XMIN", "XMIP", "XMT", "XM3", "XM4", "XM5", "XM6"))
+# The comparator hangs from the upper row's top edge: the pair, four bars,
+# then the mirror and the second stage's input with their vss strap.
+BAR_PITCH = 600
+COMPARATOR_DEPTH = (finger("XM1") + 4 * BAR_PITCH + 1400
+                    + max(finger(name) for name in ("XM3", "XM4", "XM5")) + 1400)
+UPPER_HEIGHT = max([finger(name) for name in SIZES
+                    if name.startswith(("XMR", "XMS", "XMTN", "XMTP", "XM1", "XM2", "XMT", "XM6"))]
+                   + [COMPARATOR_DEPTH])
+LOWER_HEIGHT = max(finger(name) for name in ("XMIN", "XMIP"))
 X_ROWS   = 500 + len(COLUMNS) * COLUMN_PITCH + 1500
 Y_GATES  = 500
 Y_LOWER  = Y_GATES + channel_height("gates") + 2100
@@ -276,13 +282,11 @@ def track_y(channel, net):
 
 
 def column_x(net):
-    if net in RIGHT_COLUMNS:
-        return X_RIGHT + RIGHT_COLUMNS.index(net) * COLUMN_PITCH
     return 500 + COLUMNS.index(net) * COLUMN_PITCH
 
 
 # ------------------------------------------------------------------------------
-# Upper row: trim switches, reset switch, input pair
+# Upper row: trim switches, reset switch
 # ------------------------------------------------------------------------------
 # The devices hang from the row's top edge, so the stubs of the node and the
 # bottom plates stay short and the long stubs are the gates' and the pair's.
@@ -306,22 +310,138 @@ x = transistor("XMR", x, Y_UPPER, "node", "reset_n", "vdd", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 
-# pair well tied to the tail, fingers as A B B A, gates up to the node and vth
+# ------------------------------------------------------------------------------
+# Comparator, right of the upper row
+# ------------------------------------------------------------------------------
+# The pair's fingers run A B B A from the top edge, gates up to the node and
+# vth tracks. Under them four Metal2 bars (tail, x, m, cmp) take Metal1 stubs
+# from the strips above and below, so x, m and tail never enter a channel.
+# The mirror and XM5 sit under the bars, XMT and XM6 in a vdd well to the
+# right, with the tail and cmp bars running across to them.
+bars = {}
+BAR_NETS = ["tail", "x", "m", "cmp"]
+MIRROR_SHIFT = int(os.environ.get("MIRROR_SHIFT", 0))
+stubs = []
+pair_bottom = Y_TOP - finger("XM1")
+
+
+def bar_y(net):
+    return pair_bottom - BAR_PITCH * (BAR_NETS.index(net) + 1)
+
+
+def to_bar(x_stub, y_from, net):
+    """Metal1 stub from y_from to the net's bar, with a Via1 and a Metal2 landing."""
+    y_bar = bar_y(net)
+    low_y, high_y = min(y_from, y_bar - 145), max(y_from, y_bar + 145)
+    for other_x, other_low, other_high, other_net in stubs:
+        assert (other_net == net or abs(other_x - x_stub) >= 470 or other_high < low_y - 200
+                or other_low > high_y + 200), "stub of %s meets %s at x %d" % (net, other_net, x_stub)
+    # a stub that overlaps one of its own net shares that stub's via
+    shared = any(other_net == net and abs(other_x - x_stub) < 400 and other_low <= y_bar <= other_high
+                 for other_x, other_low, other_high, other_net in stubs)
+    stubs.append((x_stub, low_y, high_y, net))
+    box("Metal1", x_stub - 145, low_y, x_stub + 145, high_y)
+    if not shared:
+        via("Via1", x_stub, y_bar)
+    low, high = bars.get(net, (x_stub, x_stub))
+    bars[net] = (min(low, x_stub), max(high, x_stub))
+
+
+def comparator_device(name, x, top, nets, gate, gate_side, width=None):
+    """One PCell hanging from top; nets lists the strip nets left to right.
+
+    A strip net in BAR_NETS gets a stub to its bar; vdd goes up to the plates
+    channel, vss down to the middle channel. gate is a bar net, or a channel
+    pin (net, channel) reached on Metal4.
+    """
+    kind, w, l, ng = SIZES[name]
+    if width:
+        w, ng = width, 1
+    y = top - max(round(float(w[:-1]) * 1000 / ng), 300)
+    cell = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
+    strips = extent(cell, "Metal1", x, y)
+    assert len(strips) == len(nets)
+    for strip, net in zip(strips, nets):
+        centre = (strip[0] + strip[2]) // 2
+        if net in BAR_NETS:
+            to_bar(centre, strip[3] if bar_y(net) > strip[3] else strip[1], net)
+        elif net == "vdd":
+            pin_up(centre, strip[3], net, "plates")
+        else:
+            pin_down(centre, strip[1], net, "middle")
+    gates = extent(cell, "GatPoly", x, y)
+    if gate_side > 0:
+        centre, y_pad = gate_contact(gates, max(g[3] for g in gates), 1)
+    else:
+        centre, y_pad = gate_contact(gates, min(g[1] for g in gates), -1)
+    if gate in BAR_NETS:
+        to_bar(centre, y_pad, gate)
+    elif gate_side > 0:
+        via("Via1", centre, y_pad)
+        box("Metal2", centre - 100, y_pad - 145, centre + 100, y_pad + 145)
+        pins[gate[1]].append((gate[0], centre, y_pad, "Metal2"))
+    else:
+        pin_down(centre, y_pad, gate[0], gate[1], metal1=False)
+    active = extent(cell, "Activ", x, y)
+    return max(a[2] for a in active) + DEVICE_GAP, cell
+
+
+# pair well tied to the tail
 assert SIZES["XM1"] == SIZES["XM2"] and SIZES["XM1"][3] % 2 == 0
 x += 2 * WELL_MARGIN + 2000
 well_left = x - WELL_MARGIN
-pair_bottom = Y_TOP - finger("XM1")
-x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True)
+x_pair_start = x
+tap_y = pair_bottom - 1000 + TAP_INSET
+
+
+def tail_tap(x):
+    cell = place("ntap1", {"w": "1u", "l": "1u"}, x, tap_y)
+    metal = extent(cell, "Metal1", x, tap_y)[0]
+    to_bar((metal[0] + metal[2]) // 2, metal[1], "tail")
+    return max(a[2] for a in extent(cell, "Activ", x, tap_y)) + DEVICE_GAP
+
+
+x = tail_tap(x)
 for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
     gate, drain = ("vth", "x") if name == "XM1" else ("node", "m")
-    x = transistor(name, x, Y_UPPER, drain, gate, "tail", flip=True,
-                   width="%gu" % (finger(name) / 1000), **upper)[0]
-x = tap("ntap1", x, pair_bottom - 1000 + TAP_INSET, "tail", "middle", down=True) - DEVICE_GAP
+    x = comparator_device(name, x, Y_TOP, ["tail", drain], (gate, "plates"), 1,
+                          width="%gu" % (finger(name) / 1000))[0]
+x = tail_tap(x) - DEVICE_GAP
 box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
 x_pair_end = x + WELL_MARGIN
 
+# mirror and second-stage input under the bars
+lower_top = bar_y("cmp") - 1400
+x = x_pair_start + MIRROR_SHIFT
+x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
+x, mirror_ref = comparator_device("XM3", x, lower_top, ["vss", "m"], "m", 1)
+x, mirror_out = comparator_device("XM4", x, lower_top, ["vss", "x"], "m", 1)
+x, second = comparator_device("XM5", x, lower_top, ["vss", "cmp"], "x", 1)
+x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
+x_comparator_end = max(x, x_pair_end)
+
+# tail current source and second-stage load in a vdd well of their own
+x = x_comparator_end + 2 * WELL_MARGIN + 2000
+well_left = x - WELL_MARGIN
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
+x = comparator_device("XMT", x, Y_TOP, ["vdd", "tail"] * (SIZES["XMT"][3] // 2 + 1),
+                      ("vbp", "gates"), -1)[0]
+x = comparator_device("XM6", x, Y_TOP, (["vdd", "cmp"] * 3)[:SIZES["XM6"][3] + 1],
+                      ("vbp", "gates"), -1)[0]
+x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
+box("NWell", well_left, Y_TOP - max(finger("XMT"), finger("XM6")) - 1000, x + WELL_MARGIN,
+    Y_TOP + 400)
+
+for net, (low, high) in bars.items():
+    box("Metal2", low - 145, bar_y(net) - 145, high + 145, bar_y(net) + 145)
+
+# cmp leaves the core from the right end of its bar
+x_cmp = bars["cmp"][1]
+via("Via2", x_cmp, bar_y("cmp"))
+box("Metal3", x_cmp - 200, bar_y("cmp") - 200, x_cmp + 200, bar_y("cmp") + 200)
+
 # ------------------------------------------------------------------------------
-# Lower row: trim inverters, mirror, second stage, bias devices
+# Lower row: trim inverters
 # ------------------------------------------------------------------------------
 lower = {"above": "middle", "below": "gates"}
 x = tap("ptap1", X_ROWS, Y_LOWER, "vss", "middle")
@@ -334,20 +454,8 @@ well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
 for bit in BITS:
     x = transistor("XMIP", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vdd", **lower)[0]
-x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
-x = transistor("XMT", x, Y_LOWER, "tail", "vbp", "vdd", **lower)[0]
-x = transistor("XM6", x, Y_LOWER, "cmp", "vbp", "vdd", **lower)[0]
 x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle") - DEVICE_GAP
 box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + LOWER_HEIGHT + 400)
-
-# mirror pair side by side, then the second stage, under the input pair
-x += WELL_MARGIN + 600
-x = tap("ptap1", x, Y_LOWER, "vss", "middle")
-x = transistor("XM3", x, Y_LOWER, "m", "m", "vss", **lower)[0]
-x = transistor("XM4", x, Y_LOWER, "x", "m", "vss", **lower)[0]
-x = transistor("XM5", x, Y_LOWER, "cmp", "x", "vss", **lower)[0]
-x = tap("ptap1", x, Y_LOWER, "vss", "middle")
-X_RIGHT = max(x, x_pair_end) + 1000
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -464,7 +572,7 @@ for channel, entries in pins.items():
 column_span = {}
 for (channel, net), (low_x, high_x) in spans.items():
     y_track = track_y(channel, net)
-    if net in COLUMNS + RIGHT_COLUMNS:
+    if net in COLUMNS:
         via("Via3", column_x(net), y_track)
         low_x, high_x = min(low_x, column_x(net)), max(high_x, column_x(net))
         y_low, y_high = column_span.get(net, (y_track, y_track))
@@ -482,6 +590,8 @@ for net, (y_low, y_high) in column_span.items():
 for net in PORTS:
     if net == "node":
         x_label, y_label, metal = x_drop, Y_DROP, "TopMetal1"
+    elif net == "cmp":
+        x_label, y_label, metal = x_cmp, bar_y("cmp"), "Metal3"
     else:
         channel = next(c for c in ("middle", "gates", "plates") if (c, net) in spans)
         x_label, y_label, metal = spans[(channel, net)][0] - 200, track_y(channel, net), "Metal3"

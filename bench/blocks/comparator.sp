@@ -46,13 +46,14 @@ XLN    outb   out    0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=
 XWOUT  out    0      cparasitic c=3f
 
 * inner-net loads of the drawn core
-* Totals of the extracted capacitors on each net of the core's comparator
-* (build/extracted/core.spice of commit 8481f4c: xcmp_x, xcmp_m, xcmp_tail
-* and cmp), each lumped to ground. Update them when the core is redrawn.
-XCWX   xdut.x    0      cparasitic c=15.3f
-XCWM   xdut.m    0      cparasitic c=18.5f
-XCWT   xdut.tail 0      cparasitic c=19.1f
-XCWC   out       0      cparasitic c=10.1f
+* Totals of the extracted capacitors on the core's nets xcmp_x, xcmp_m,
+* xcmp_tail and cmp (build/extracted/core.spice from `signoff extract
+* signoff/core.toml core`), each lumped to ground. Device capacitance is the
+* model's own. Update them whenever layout/core.py moves a comparator wire.
+XCWX   xdut.x    0      cparasitic c=4.7f
+XCWM   xdut.m    0      cparasitic c=5.1f
+XCWT   xdut.tail 0      cparasitic c=7.8f
+XCWC   out       0      cparasitic c=3.4f
 
 * ------------------------------------------------------------------------------
 * Static comparator
