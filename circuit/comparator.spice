@@ -7,7 +7,7 @@
 * First stage
 * ------------------------------------------------------------------------------
 * tail
-XMT   tail vbp  vdd  vdd  sg13_lv_pmos w=24u   l=1u    ng=3 as=5.76p   ad=5.76p   ps=33.44u pd=33.44u  $ 6 uA, three fingers of the 8u/1u vbp reference
+XMT   tail vbp  vdd  vdd  sg13_lv_pmos w=48u   l=1u    ng=6 as=11.52p  ad=8.64p   ps=66.88u pd=50.16u  $ 12 uA, six fingers of the 8u/1u vbp reference
 
 * input pair
 * The pair's n-well is tied to its common source, so there is no body effect
@@ -16,10 +16,10 @@ XM1   x    inp  tail tail sg13_lv_pmos w=6u    l=0.4u  ng=2 as=2.04p   ad=1.14p 
 XM2   m    inn  tail tail sg13_lv_pmos w=6u    l=0.4u  ng=2 as=2.04p   ad=1.14p   ps=13.36u pd=6.76u   $ matches XM1
 
 * mirror load
-* Long, narrow devices keep the mirror's share of the offset small and put its
-* gate voltage within 0.2 V of the tail, which limits the swing of x.
-XM3   m    m    vss  vss  sg13_lv_nmos w=0.8u  l=4u    ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u   $ strong inversion, 3.2 um2 for offset
-XM4   x    m    vss  vss  sg13_lv_nmos w=0.8u  l=4u    ng=1 as=0.272p  ad=0.272p  ps=2.28u  pd=2.28u   $ matches XM3
+* Long devices keep the mirror's share of the offset small and put its gate
+* voltage within 0.2 V of the tail, which limits the swing of x.
+XM3   m    m    vss  vss  sg13_lv_nmos w=1.6u  l=4u    ng=1 as=0.544p  ad=0.544p  ps=3.88u  pd=3.88u   $ strong inversion, 6.4 um2 for offset
+XM4   x    m    vss  vss  sg13_lv_nmos w=1.6u  l=4u    ng=1 as=0.544p  ad=0.544p  ps=3.88u  pd=3.88u   $ matches XM3
 
 * ------------------------------------------------------------------------------
 * Second stage

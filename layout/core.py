@@ -32,11 +32,11 @@ SIZES = {
     "XMTP":   ("pmos", "0.3u",  "0.35u", 1),
     "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
     "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
-    "XMT":    ("pmos", "24u",   "1u",    3),
+    "XMT":    ("pmos", "48u",   "1u",    6),
     "XM1":    ("pmos", "6u",    "0.4u",  2),
     "XM2":    ("pmos", "6u",    "0.4u",  2),
-    "XM3":    ("nmos", "0.8u",  "4u",    1),
-    "XM4":    ("nmos", "0.8u",  "4u",    1),
+    "XM3":    ("nmos", "1.6u",  "4u",    1),
+    "XM4":    ("nmos", "1.6u",  "4u",    1),
     "XM5":    ("nmos", "0.27u", "0.5u",  1),
     "XM6":    ("pmos", "12u",   "0.4u",  4),
 }
@@ -320,7 +320,7 @@ box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 # right, with the tail and cmp bars running across to them.
 bars = {}
 BAR_NETS = ["tail", "x", "m", "cmp"]
-MIRROR_SHIFT = int(os.environ.get("MIRROR_SHIFT", 0))
+MIRROR_SHIFT = 0    # nm; moves the mirror row so that its stubs miss the pair's
 stubs = []
 pair_bottom = Y_TOP - finger("XM1")
 
@@ -424,9 +424,9 @@ x_comparator_end = max(x, x_pair_end)
 x = x_comparator_end + 2 * WELL_MARGIN + 2000
 well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = comparator_device("XMT", x, Y_TOP, ["vdd", "tail"] * (SIZES["XMT"][3] // 2 + 1),
+x = comparator_device("XMT", x, Y_TOP, (["vdd", "tail"] * SIZES["XMT"][3])[:SIZES["XMT"][3] + 1],
                       ("vbp", "gates"), -1)[0]
-x = comparator_device("XM6", x, Y_TOP, (["vdd", "cmp"] * 3)[:SIZES["XM6"][3] + 1],
+x = comparator_device("XM6", x, Y_TOP, (["vdd", "cmp"] * SIZES["XM6"][3])[:SIZES["XM6"][3] + 1],
                       ("vbp", "gates"), -1)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_TOP - max(finger("XMT"), finger("XM6")) - 1000, x + WELL_MARGIN,

@@ -50,10 +50,10 @@ XWOUT  out    0      cparasitic c=3f
 * xcmp_tail and cmp (build/extracted/core.spice from `signoff extract
 * signoff/core.toml core`), each lumped to ground. Device capacitance is the
 * model's own. Update them whenever layout/core.py moves a comparator wire.
-XCWX   xdut.x    0      cparasitic c=4.7f
-XCWM   xdut.m    0      cparasitic c=5.1f
-XCWT   xdut.tail 0      cparasitic c=7.8f
-XCWC   out       0      cparasitic c=3.4f
+XCWX   xdut.x    0      cparasitic c=4.8f
+XCWM   xdut.m    0      cparasitic c=5.8f
+XCWT   xdut.tail 0      cparasitic c=9.3f
+XCWC   out       0      cparasitic c=3.8f
 
 * ------------------------------------------------------------------------------
 * Static comparator
