@@ -505,6 +505,28 @@ Cause
    stubs run side by side for their whole length.
 
 Fix
-   The move was undone. Local wiring needs the mirror drawn against the top
-   of the lower row, or in a row of its own directly under the pair, with x
-   and m joined on Metal1 and Metal2 rather than through the channels.
+   The move was undone. The mirror and XM5 now hang under the pair in the
+   upper row's free height, and XMT and XM6 sit in a vdd well beside it.
+   Four Metal2 bars under the pair (tail, x, m, cmp) take Metal1 stubs from
+   the strips above and below, and the script refuses two stubs of unlike
+   nets that would meet. The extraction gives 4.8, 5.8, 9.3 and 3.8 fF on
+   x, m, tail and cmp.
+
+25. Dead time over 12 ns at fast
+================================
+
+Symptom
+   With the comparator redrawn and its tail at 12 uA, the rate bench gave a
+   dead time of 11.37 ns at tt and 9.72 ns at slow, but 14.11 ns at fast.
+
+Cause
+   At ff, 1.32 V and 85 C the comparator trips 0.56 mV below vth (block
+   bench with the extracted loads: 7.8 ns at the 1 uA ramp, against 4.9 ns
+   at tt and 1.5 ns at slow), and the rest of the loop takes about 6.3 ns.
+   A longer XM5 (0.6u or 0.8u) brought the fast trip to 7.2 or 4.4 ns but
+   raised the static trip at ss, 1.08 V and 85 C to 9.9 or 21.8 mV, where
+   the pair has only 5 mV of margin.
+
+Fix
+   None yet. The fast corner needs the pair's headroom and the second
+   stage's ratio mended together (design failure 23).
