@@ -587,3 +587,74 @@ Fix
    Not yet made. A hold that is enabled slightly before the switch opens, from
    a non-overlapping phase of the pulse generator, is the expected cure. The
    start level still settles within 0.5 mV of its ramp 1 ns after release.
+29. Common-length mirror slows the trip
+=======================================
+
+Symptom
+   A comparator with its mirror as series stacks of four 4.3u / 0.5u units
+   per side, XM5 at 0.6u / 0.5u and XM6 at 4u / 0.4u held the static trip
+   at +0.52, +0.60 and +0.74 mV at ss, 1.08 V and -20, 25 and 85 C (present
+   design +2.6, +3.4 and +9.5 mV). The pair kept 167 mV of margin at ss,
+   85 C and 176 mV at sf, and the offset sigma was 2.33 mV over 20 samples
+   at tt (present design 2.94 mV). But the comparator block bench with
+   3, 4, 6 and 6 fF on x, m, tail and cmp gave a delay at the 1 uA ramp of
+   14.0, 12.3 and 15.7 ns (tt, slow, fast), against 9.9, 6.5 and 12.6 ns
+   for the present comparator with its full extracted loads.
+
+Cause
+   The low mirror gate (0.36 V at tt) that gives the pair its headroom lets
+   x rest about 0.3 V above its balance level while the node is above the
+   threshold, and x slews down from there. At the output's switching point
+   the first stage has a gain of 39 and a time constant of 15 ns at x
+   (present design 25 and 3.8 ns). A 0.6u / 0.5u XM5 at the mirror's
+   current density sinks only about 1.9 uA, so the output also rises
+   slowly. A gain-limiting diode on x, a 12 uA tail and shorter stacks
+   brought the delay to 9 to 11 ns at best, still slower than the present
+   comparator under equal loads.
+
+Fix
+   None found yet. The circuit was left as it was. The stacked mirror at
+   one common length is the way to a stable trip, and it needs a faster
+   first stage before it can replace the present one.
+
+30. Comparator devices under the pair lengthen x
+================================================
+
+Symptom
+   With XMT and XM6 moved into a well of their own beside the mirror, all
+   under the input pair, the extraction gave 21.0, 23.5 and 20.1 fF on x, m
+   and tail, against 15.3, 18.5 and 19.1 fF before.
+
+Cause
+   The mirror and XM5 sit at the bottom of the lower row, whose height is
+   set by the 8 um fingers of XMT. Their drain stubs climb the row and the
+   whole middle channel on Metal2 to reach the tracks next to the upper row,
+   beside the pair's Metal4 stubs coming down. Sharing an x range made the
+   stubs run side by side for their whole length.
+
+Fix
+   The move was undone. The mirror and XM5 now hang under the pair in the
+   upper row's free height, and XMT and XM6 sit in a vdd well beside it.
+   Four Metal2 bars under the pair (tail, x, m, cmp) take Metal1 stubs from
+   the strips above and below, and the script refuses two stubs of unlike
+   nets that would meet. The extraction gives 4.8, 5.8, 9.3 and 3.8 fF on
+   x, m, tail and cmp.
+
+31. Dead time over 12 ns at fast
+================================
+
+Symptom
+   With the comparator redrawn and its tail at 12 uA, the rate bench gave a
+   dead time of 11.37 ns at tt and 9.72 ns at slow, but 14.11 ns at fast.
+
+Cause
+   At ff, 1.32 V and 85 C the comparator trips 0.56 mV below vth (block
+   bench with the extracted loads: 7.8 ns at the 1 uA ramp, against 4.9 ns
+   at tt and 1.5 ns at slow), and the rest of the loop takes about 6.3 ns.
+   A longer XM5 (0.6u or 0.8u) brought the fast trip to 7.2 or 4.4 ns but
+   raised the static trip at ss, 1.08 V and 85 C to 9.9 or 21.8 mV, where
+   the pair has only 5 mV of margin.
+
+Fix
+   None yet. The fast corner needs the pair's headroom and the second
+   stage's ratio mended together (design failure 29).

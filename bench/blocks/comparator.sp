@@ -45,6 +45,16 @@ XLP    outb   out    vdd    vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=
 XLN    outb   out    0      0     sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XWOUT  out    0      cparasitic c=3f
 
+* inner-net loads of the drawn core
+* Totals of the extracted capacitors on the core's nets xcmp_x, xcmp_m,
+* xcmp_tail and cmp (build/extracted/core.spice from `signoff extract
+* signoff/core.toml core`), each lumped to ground. Device capacitance is the
+* model's own. Update them whenever layout/core.py moves a comparator wire.
+XCWX   xdut.x    0      cparasitic c=4.8f
+XCWM   xdut.m    0      cparasitic c=5.8f
+XCWT   xdut.tail 0      cparasitic c=9.3f
+XCWC   out       0      cparasitic c=3.8f
+
 * ------------------------------------------------------------------------------
 * Static comparator
 * ------------------------------------------------------------------------------
