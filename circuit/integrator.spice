@@ -22,7 +22,7 @@
 * node. The node-side device alone would leak about 2 nA at 0.97 vdd at fast
 * with mid anywhere else.
 XMRA  mid     reset_n vdd     vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=1  as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u
-XMRB  node    reset_n mid     vdd  sg13_lv_pmos  w=20u   l=0.35u  ng=2  as=6.8p    ad=3.8p    ps=41.36u  pd=20.76u
+XMRB  node    reset_n mid     vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=2  as=6.8p    ad=3.8p    ps=41.36u  pd=20.76u    $ l=0.13u: the hold leaves it no voltage, so only its resistance counts
 
 * ------------------------------------------------------------------------------
 * Middle node hold

@@ -17,7 +17,7 @@ import pya
 # name      type    w        l        ng
 SIZES = {
     "XMRA":   ("pmos", "10u",   "0.13u", 1),
-    "XMRB":   ("pmos", "20u",   "0.35u", 2),
+    "XMRB":   ("pmos", "20u",   "0.13u", 2),
     "XMHB":   ("pmos", "2u",    "1u",    1),
     "XMHE":   ("nmos", "0.5u",  "0.13u", 1),
     "XMHD":   ("nmos", "1u",    "1u",    1),
