@@ -167,10 +167,14 @@ def between(v, levels, values):
 
 
 def leak_table(values, code):
-    """Leakage levels and values at a code: the code 16 table, plus bit 4's share while it is off."""
+    """Leakage levels and values at a code: the code 0 table, plus one share for each enabled bit.
+
+    An enabled bit's plate sits at vss, so its plate-short gates leak from the
+    node; a disabled bit's plate switch has its middle lifted and leaks nothing.
+    """
+    enabled = bin(code & 31).count("1")
     levels = [values[f"V_LEAK{index}"] for index in range(LEAK_LEVELS)]
-    leaks = [values[f"LEAK{index}"] + (0.0 if code & 16 else values[f"LEAK_BIT4_OFF{index}"])
-             for index in range(LEAK_LEVELS)]
+    leaks = [values[f"LEAK{index}"] + enabled * values[f"LEAK_PER_BIT{index}"] for index in range(LEAK_LEVELS)]
     return levels, leaks
 
 
@@ -240,10 +244,10 @@ def parameters(node, charge, trip, vdd, coupling):
 
     values = dict(coupling)
     for index in range(LEAK_LEVELS):
-        on = need(node, f"leak16_{index}", "node")
+        none = need(node, f"leak0_{index}", "node")
         values[f"V_LEAK{index}"] = vdd * need(node, f"leak_level_{index}", "node")
-        values[f"LEAK{index}"] = on
-        values[f"LEAK_BIT4_OFF{index}"] = need(node, f"leak0_{index}", "node") - on
+        values[f"LEAK{index}"] = none
+        values[f"LEAK_PER_BIT{index}"] = need(node, f"leak16_{index}", "node") - none
 
     # C = Q / (start - vth)
     def capacitance_at(code):

@@ -8,7 +8,9 @@ Converter design review table
 The architecture was reviewed before design work by reading and arithmetic
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequence, budgets and CI time). A second reading of the plan added the cases
-C1 to C3, and a review of the first cut on transistors added D1 to D4.
+C1 to C3, and a review of the first cut on transistors added D1 to D4. A
+review of the drawn converter added E1 to E10, and a review of the plan for
+accuracy over the range and for a second channel added F1 to F8.
 Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A finding whose covering part is not
 built yet names that part; such parts stand in ``signoff/pending``.
@@ -109,8 +111,12 @@ The table lists every finding with the bench or row that now covers it.
    * - R9
      - The 6 uA stretch row failed at slow with 15 ns of dead time.
      - minor
-     - Dead time at most 12 ns at slow.
-     - Linearity bench, stretch row linearity_6u.
+     - Dead time at most 12 ns at slow. The first drawn core did not reach
+       it: in circuit the dead time was 16.1 ns at slow and 18.3 ns at tt
+       (E1). The comparator redrawn under its input pair brought it to about
+       8 ns at slow.
+     - Own row dead_time (rate bench) at every corner; linearity bench,
+       stretch row linearity_6u.
    * - R10
      - The planned pin window of 0 to 0.17 V could not hold over 30 nA to
        6 uA.
@@ -205,4 +211,155 @@ The table lists every finding with the bench or row that now covers it.
      - minor
      - The bench loads reset_n with the real integrator at code 16.
      - Pulse generator block bench.
-
+   * - E1
+     - The dead time in circuit (node crossing vth to the reset's release)
+       was 16 to 21 ns, not 10 to 12 ns. Extraction put 15 to 19 fF of wire
+       on the comparator's x, m and tail, which ran through the core's long
+       channels. After a 1 uA calibration 3 uA read 2.2 to 3.1% low.
+     - serious
+     - The comparator is redrawn under its input pair, with tail, x, m and
+       cmp on short Metal1 and Metal2 bars (4.8, 5.8, 9.3 and 3.8 fF after
+       extraction), and its tail current doubled to 12 uA. The pulse
+       generator's minimum reset is shorter, and the reset switch's node side
+       is at l = 0.13 um (design failures 29 to 31).
+     - Own rows dead_time (rate bench) and range_error (linearity bench) at
+       every corner; the rate bench prints the comparator's share
+       (``trip_ns``) from the converter's own waveforms. The comparator block
+       bench carries the extracted core's loads on x, m, tail and cmp.
+   * - E2
+     - At ss and 1.08 V the static trip rose about 7 mV from -20 to 85 C, so
+       after a 25 C calibration the gain drifted 2.9%.
+     - serious
+     - The second stage stays small. The trip is printed over temperature
+       at each corner by the model bench's drift run.
+     - Model bench figures ``trip_offset_cold_mv``, ``trip_offset_room_mv``
+       and ``trip_offset_hot_mv`` (node level at the trip against vth, 30 nA
+       ramp) and stretch row gain_drift.
+   * - E3
+     - The single reset switch leaked about 2.5 nA into the node at fast, so
+       after calibration 30 nA read 4.7% low.
+     - serious
+     - A T-switch of two series PMOS whose middle node is held at the
+       node's level by a small loop while the switch is open (design
+       failures 24 to 28). The trim switches' stacked NMOS pairs then showed
+       their own leakage of about 1 nA out of the node at 0.97 vdd. A small
+       PMOS now lifts each disabled pair's middle node to vdd, so the upper
+       device leaks nothing out of the node (design failure 27).
+     - Own row node_leakage at three node levels at every corner; planted
+       fault fault_reset_switch (the hold's enable driven by cmp), caught by
+       node_leakage at fast.
+   * - E4
+     - Model agreement at code 16 held by construction, because the model's
+       capacitance at code 16 and its trip delay at 1 uA come from the same
+       decks as the transistor period there.
+     - serious
+     - The model is also compared at the calibrated code and at 30 nA and
+       3 uA at that code. Its leakage is a table of five node levels (up to
+       0.99 vdd) with bit 4's share, and its start level adds each enabled
+       bit's give-back charge, which the comparison at the calibrated code
+       showed to be needed.
+     - Own rows model_agreement_calibrated and model_range_agreement (within
+       1%) and range_error_calibrated, at the plain corners.
+   * - E5
+     - The model's decks never read the converter netlist, so a top-level
+       slip moved no model figure.
+     - serious
+     - The node, trip and charge decks insert the converter's own instances
+       and wire loads, and the model names the extracted plate couplings by
+       the converter's trim pins through the core instance's wiring. A top
+       level with two trim bits crossed is then described exactly (model
+       agreement 0.25% at the calibrated code at tt), so the planted model
+       fault moved into a block: the pulse generator's reset NAND takes cmpb
+       in place of the latch output, which moves the model's reset time and
+       start level and leaves 30 nA reading 25% off the model.
+     - Unit tests of the deck wiring (``tests/test_model.py``); planted
+       fault fault_circuit_model, caught by model_range_agreement.
+   * - E6
+     - flow_violations read 0 while the routed logic had a clock root buffer
+       with a fanout of 16 against 8.
+     - serious
+     - The flow script adds the finish stage's max slew, capacitance and
+       fanout counts and prints each. A buffer distance of 50 um gives the
+       clock tree three levels (design failure 23).
+     - Row flow_violations; the flow bench's ``drv_max_*`` figures.
+   * - E7
+     - With the reference missing or the gain beyond the trim's reach the
+       calibration ends at code 0 or 31 with no sign of failure.
+     - serious
+     - Range flags with done, with the second channel's logic.
+     - Not built yet; listed in ``signoff/pending``.
+   * - E8
+     - The untrimmed rate on the schematic core read 1.268 MHz at slow.
+     - minor
+     - Centred on both the schematic and the drawn core; both runs are
+       recorded in the README.
+     - Rate bench in CI (drawn core) and with ``--schematic``.
+   * - E9
+     - README and datasheet named different runs, the table's source column
+       was typed, and several characteristics were missing.
+     - minor
+     - The table generator reads the commit from git and each row's source
+       from the run's values and the configuration, and fails on a missing
+       row. The datasheet gains dead time, offset current, range error,
+       supply sensitivity, clock and reference tolerances, the largest
+       photodiode capacitance and behaviour outside the range.
+     - ``tests/test_datasheet_table.py``; datasheet and README.
+   * - E10
+     - The logic bench allowed two counts of tolerance and rarely reached a
+       sixth window or a tie.
+     - minor
+     - Exact counts, codes 0 and 31 and ties, with the two-channel logic.
+     - Not built yet; listed in ``signoff/pending``.
+   * - F1
+     - A second stage ratioed at the mirror's 4 um length would put 20 to
+       30 fF back on x.
+     - serious
+     - The second stage stays small (XM5 0.27 um by 0.5 um). A common
+       mirror length was tried and slowed the trip (design failure 29).
+     - Row dead_time; the model bench's trip over temperature.
+   * - F2
+     - The dead time and leakage budgets had to be read against a one-point
+       error, not the fitted line.
+     - serious
+     - Budgets stated beside the rows in ``signoff/converter.toml``: dead
+       time at most 10.2 ns at slow, leakage of about 0.4 nA or less out of
+       the node at fast.
+     - Own rows range_error and range_error_calibrated.
+   * - F3
+     - A T-switch with its middle node pulled to vss leaks about 2 nA out of
+       the node at 0.97 vdd at fast.
+     - serious
+     - Middle node held at the node's level by a loop; leakage table up to
+       0.99 vdd in the model.
+     - Row node_leakage; model bench leakage table.
+   * - F4
+     - With one shared result path a channel finished in five windows is
+       rewritten in the other's sixth.
+     - serious
+     - Per-channel results, with the second channel.
+     - Not built yet; listed in ``signoff/pending``.
+   * - F5
+     - Doubling the model bench for a second channel would take CI to about
+       36 minutes.
+     - serious
+     - The model bench stays single-channel; the second channel is the same
+       cell.
+     - CI time recorded in the README.
+   * - F6
+     - A range flag at one fixed threshold misfires at one end of the trim.
+     - minor
+     - Half a step from each channel's own counts, with the second channel.
+     - Not built yet; listed in ``signoff/pending``.
+   * - F7
+     - About 110 flip-flops at 8 MHz draw about 25 uA.
+     - minor
+     - Clock stopped after done; power from the flow, with the second
+       channel.
+     - Not built yet; listed in ``signoff/pending``.
+   * - F8
+     - Once the converter is one drawn cell its top-level wire loads exist
+       only in its extraction.
+     - minor
+     - The model's decks read the converter's wiring from its netlist (E5),
+       and will read the extraction once the converter is drawn.
+     - Model agreement rows.

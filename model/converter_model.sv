@@ -55,8 +55,8 @@ module converter_model #(
     parameter real V_MID           = 0.744,
     parameter real V_HIGH          = 1.164,
 
-    // leakage out of the node at five levels at code 16, and the share that
-    // bit 4's plate switch adds while the bit is off
+    // leakage out of the node at five levels at code 0, and the share that
+    // each enabled bit's plate-short gates add
     parameter real V_LEAK0         = 0.300,
     parameter real V_LEAK1         = 0.744,
     parameter real V_LEAK2         = 1.080,
@@ -67,11 +67,11 @@ module converter_model #(
     parameter real LEAK2           = 0.02e-9,
     parameter real LEAK3           = 0.03e-9,
     parameter real LEAK4           = 0.03e-9,
-    parameter real LEAK_BIT4_OFF0  = 0.0,
-    parameter real LEAK_BIT4_OFF1  = 0.0,
-    parameter real LEAK_BIT4_OFF2  = 0.0,
-    parameter real LEAK_BIT4_OFF3  = 0.0,
-    parameter real LEAK_BIT4_OFF4  = 0.0,
+    parameter real LEAK_PER_BIT0   = 0.0,
+    parameter real LEAK_PER_BIT1   = 0.0,
+    parameter real LEAK_PER_BIT2   = 0.0,
+    parameter real LEAK_PER_BIT3   = 0.0,
+    parameter real LEAK_PER_BIT4   = 0.0,
     parameter real GAIN_PHOTO_LOW  = 1.0000,
     parameter real GAIN_PHOTO_MID  = 1.0000,
     parameter real GAIN_PHOTO_HIGH = 1.0000,
@@ -156,8 +156,8 @@ module converter_model #(
 
     function automatic real leakage(input real v, input logic [4:0] code);
         return leak_table(v, LEAK0, LEAK1, LEAK2, LEAK3, LEAK4)
-             + (code[4] ? 0.0 : leak_table(v, LEAK_BIT4_OFF0, LEAK_BIT4_OFF1, LEAK_BIT4_OFF2,
-                                           LEAK_BIT4_OFF3, LEAK_BIT4_OFF4));
+             + $countones(code) * leak_table(v, LEAK_PER_BIT0, LEAK_PER_BIT1, LEAK_PER_BIT2,
+                                             LEAK_PER_BIT3, LEAK_PER_BIT4);
     endfunction
 
     // Current out of the node at node voltage v, I = g(v) * Iin + Ileak(v, code)

@@ -235,15 +235,19 @@ def test_the_product_converter_drives_each_core_bit_from_its_own_pin():
     assert model.trim_order() == {bit: bit for bit in range(5)}
 
 
-def test_bit4_leakage_counts_only_at_codes_without_bit4():
-    # 10 nA more while bit 4 is off: code 0 holds 1% more charge per ramp than
-    # it shows at 1 uA, code 16 none
+def test_leakage_grows_with_each_enabled_bit():
+    # 10 nA more with bit 4 on than with every bit off: 10 nA for each enabled
+    # bit, so code 16 holds 1% more charge per ramp than it shows at 1 uA and
+    # code 3 2%
     plain = model.parameters(node_figures(), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
-    leaky = model.parameters(node_figures(bit4_off=10e-9), charge_figures(BINARY), TRIP, VDD, NO_COUPLING)
-    assert leaky["C_FIXED"] / plain["C_FIXED"] == pytest.approx(1.01, rel=1e-9)
-    assert leaky["C_FIXED"] + leaky["C_BIT4"] == pytest.approx(plain["C_FIXED"] + plain["C_BIT4"], rel=1e-9)
-    assert model.leak_table(leaky, 15)[1] == [10e-9] * 5
-    assert model.leak_table(leaky, 16)[1] == [0.0] * 5
+    leaky = model.parameters(node_figures(bit4_off=-10e-9, leak=10e-9), charge_figures(BINARY), TRIP, VDD,
+                             NO_COUPLING)
+    assert leaky["C_FIXED"] == pytest.approx(plain["C_FIXED"], rel=1e-9)
+    assert (leaky["C_FIXED"] + leaky["C_BIT4"]) / (plain["C_FIXED"] + plain["C_BIT4"]) == pytest.approx(
+        1.01, rel=1e-9)
+    assert model.leak_table(leaky, 0)[1] == [0.0] * 5
+    assert model.leak_table(leaky, 3)[1] == pytest.approx([20e-9] * 5)
+    assert model.leak_table(leaky, 31)[1] == pytest.approx([50e-9] * 5)
     assert model.leak_table(leaky, 0)[0] == pytest.approx([share * VDD for share in LEAK_LEVELS])
 
 
