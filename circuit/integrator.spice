@@ -10,7 +10,9 @@
 * gate, so no plate floats and the bit adds only its switch junctions. Its
 * stacked plate switch then has its middle lifted to vdd by XMSP, so the
 * upper device sees a negative gate drive and leaks nothing out of the node,
-* where a plain stack leaked about 1 nA to vss at 0.97 vdd at fast.
+* where a plain stack leaked about 1 nA to vss at 0.97 vdd at fast. An
+* enabled bit's plate-short gate pair has its middle lifted by XMTU the same
+* way, which stops about 0.2 nA per enabled bit from the node to the plate.
 
 .subckt integrator node trim4 trim3 trim2 trim1 trim0 reset_n vbp vdd vss
 
@@ -97,6 +99,7 @@ XMS4B sw4  trim4 vss  vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p p
 XMSP4 sw4  trim4 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ lifts the pair's middle to vdd while the bit is off
 XMTN4A bot4 trimb4 tg4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN4B tg4  trimb4 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
+XMTU4 tg4  trimb4 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ lifts the gate pair's middle while the bit is on; long, off while it is off
 XMTP4 bot4 trim4 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ l=0.35u, off with the node near vdd
 XMIN4 trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -115,6 +118,7 @@ XMS3B sw3  trim3 vss  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p p
 XMSP3 sw3  trim3 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN3A bot3 trimb3 tg3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN3B tg3  trimb3 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
+XMTU3 tg3  trimb3 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTP3 bot3 trim3 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMIN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -129,6 +133,7 @@ XMS2B sw2  trim2 vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMSP2 sw2  trim2 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN2A bot2 trimb2 tg2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN2B tg2  trimb2 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
+XMTU2 tg2  trimb2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTP2 bot2 trim2 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMIN2 trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -141,6 +146,7 @@ XMS1B sw1  trim1 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMSP1 sw1  trim1 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN1A bot1 trimb1 tg1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN1B tg1  trimb1 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
+XMTU1 tg1  trimb1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTP1 bot1 trim1 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMIN1 trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -152,6 +158,7 @@ XMS0B sw0  trim0 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMSP0 sw0  trim0 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMTN0A bot0 trimb0 tg0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ stacked: off with the node near vdd
 XMTN0B tg0  trimb0 node vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ plate short only, carries junction charge
+XMTU0 tg0  trimb0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMTP0 bot0 trim0 node vdd sg13_lv_pmos w=0.15u l=0.35u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMIN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

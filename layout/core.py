@@ -43,6 +43,7 @@ SIZES = {
     "XMTNB":  ("nmos", "0.15u",  "0.13u", 1),
     "XMTP":   ("pmos", "0.15u",  "0.35u", 1),
     "XMSP":   ("pmos", "0.3u",  "0.13u", 1),
+    "XMTU":   ("pmos", "0.15u", "2u",    1),
     "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
     "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
     "XMT":    ("pmos", "48u",   "1u",    6),
@@ -93,7 +94,7 @@ LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
 BITS = range(5)
 CHANNELS = {
     "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"]
-              + [f"sw{b}" for b in BITS],
+              + [f"sw{b}" for b in BITS] + [f"tg{b}" for b in BITS],
     "middle": (["reset_n"] + [f"trim{b}" for b in BITS] + [f"trimb{b}" for b in BITS]
                + ["vss", "vdd"]),
     "gates":  [f"trim{b}" for b in BITS] + ["vbp"],
@@ -330,7 +331,8 @@ x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
 for bit in BITS:
     x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **upper,
               middle_net=f"sw{bit}")
-    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **upper)
+    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **upper,
+              middle_net=f"tg{bit}")
     if bit in (2, 4):
         x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
@@ -342,6 +344,8 @@ for bit in BITS:
     x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
 for bit in BITS:
     x = transistor("XMSP", x, Y_UPPER, f"sw{bit}", f"trim{bit}", "vdd", **upper)[0]
+for bit in BITS:
+    x = transistor("XMTU", x, Y_UPPER, f"tg{bit}", f"trimb{bit}", "vdd", **upper)[0]
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
 x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]
