@@ -485,9 +485,9 @@ Cause
    comparator under equal loads.
 
 Fix
-   None found yet. The circuit was left as it was. The stacked mirror at
-   one common length is the way to a stable trip, and it needs a faster
-   first stage before it can replace the present one.
+   None found yet. The stacked mirror was not adopted. It is the way to a
+   stable trip at one common length, and it needs a faster first stage
+   before it can replace the present mirror.
 
 24. Comparator devices under the pair lengthen x
 ================================================

@@ -320,7 +320,6 @@ box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
 # right, with the tail and cmp bars running across to them.
 bars = {}
 BAR_NETS = ["tail", "x", "m", "cmp"]
-MIRROR_SHIFT = 0    # nm; moves the mirror row so that its stubs miss the pair's
 stubs = []
 pair_bottom = Y_TOP - finger("XM1")
 
@@ -383,7 +382,7 @@ def comparator_device(name, x, top, nets, gate, gate_side, width=None):
     else:
         pin_down(centre, y_pad, gate[0], gate[1], metal1=False)
     active = extent(cell, "Activ", x, y)
-    return max(a[2] for a in active) + DEVICE_GAP, cell
+    return max(a[2] for a in active) + DEVICE_GAP
 
 
 # pair well tied to the tail
@@ -405,18 +404,18 @@ x = tail_tap(x)
 for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
     gate, drain = ("vth", "x") if name == "XM1" else ("node", "m")
     x = comparator_device(name, x, Y_TOP, ["tail", drain], (gate, "plates"), 1,
-                          width="%gu" % (finger(name) / 1000))[0]
+                          width="%gu" % (finger(name) / 1000))
 x = tail_tap(x) - DEVICE_GAP
 box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
 x_pair_end = x + WELL_MARGIN
 
 # mirror and second-stage input under the bars
 lower_top = bar_y("cmp") - 1400
-x = x_pair_start + MIRROR_SHIFT
+x = x_pair_start
 x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
-x, mirror_ref = comparator_device("XM3", x, lower_top, ["vss", "m"], "m", 1)
-x, mirror_out = comparator_device("XM4", x, lower_top, ["vss", "x"], "m", 1)
-x, second = comparator_device("XM5", x, lower_top, ["vss", "cmp"], "x", 1)
+x = comparator_device("XM3", x, lower_top, ["vss", "m"], "m", 1)
+x = comparator_device("XM4", x, lower_top, ["vss", "x"], "m", 1)
+x = comparator_device("XM5", x, lower_top, ["vss", "cmp"], "x", 1)
 x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
 x_comparator_end = max(x, x_pair_end)
 
@@ -425,9 +424,9 @@ x = x_comparator_end + 2 * WELL_MARGIN + 2000
 well_left = x - WELL_MARGIN
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
 x = comparator_device("XMT", x, Y_TOP, (["vdd", "tail"] * SIZES["XMT"][3])[:SIZES["XMT"][3] + 1],
-                      ("vbp", "gates"), -1)[0]
+                      ("vbp", "gates"), -1)
 x = comparator_device("XM6", x, Y_TOP, (["vdd", "cmp"] * SIZES["XM6"][3])[:SIZES["XM6"][3] + 1],
-                      ("vbp", "gates"), -1)[0]
+                      ("vbp", "gates"), -1)
 x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
 box("NWell", well_left, Y_TOP - max(finger("XMT"), finger("XM6")) - 1000, x + WELL_MARGIN,
     Y_TOP + 400)
