@@ -656,5 +656,15 @@ Cause
    the pair has only 5 mV of margin.
 
 Fix
-   None yet. The fast corner needs the pair's headroom and the second
-   stage's ratio mended together (design failure 29).
+   Three attempts, recorded here; the row stays open at fast. First, the
+   comparator's tail was doubled to 12 uA (14.1 ns at fast). Second, the
+   pulse generator's minimum reset was shortened (its delay capacitor from
+   12.6 to 7.3 fF), which with the T-switch merged gave 12.4 ns at fast and
+   kept the node at code 31 at slow within 1.3 mV of vdd. Third, the reset
+   switch's node side went to l = 0.13 um, which the hold allows, and the
+   delay capacitor to 5 or 6 fF: 11.6 and 12.0 ns at fast, but the node at
+   code 31 at slow then stopped 39 and 6 mV short of vdd, so the capacitor
+   stayed at 7.3 fF. A longer XM5 speeds the fast trip but raises the static
+   trip at ss and 85 C to 10 to 22 mV, where the pair has 5 mV of headroom.
+   The fast corner needs the pair's headroom and the second stage's ratio
+   mended together.
