@@ -29,22 +29,25 @@ cathode stays at a fixed bias.
 2. Features
 ===========
 
-The figures in this section and in section 4 come from the clean-clone CI
-run of commit 79ad580 (2026-12-23), on the extracted core unless marked as
-the model's.
+The figures in this section and in section 4 come from the clean-clone CI run of commit 65f1ce6 (2026-12-23),
+on the extracted core unless marked as the model's.
 
-- 1.00 MHz/uA after calibration, within 1.4% at 1 uA over process, supply,
+- 1.00 MHz/uA after calibration, within 1.8% at 1 uA over process, supply,
   temperature and mismatch (model with logic, 20 samples per corner), and
-  within 1% on the transistors at the calibrated code.
-- 30 nA to 3 uA within 2.4% of a straight line, and 6 uA within 4.4%
+  within 0.9% on the transistors at the calibrated code.
+- After that one calibration at 1 uA, 30 nA and 3 uA read within 2.1% of
+  their true value at every corner (transistors at the calibrated code), and
+  every point from 30 nA to 3 uA is within 2.3% at code 16.
+- 30 nA to 3 uA within 1.7% of a straight line, and 6 uA within 3.2%
   (extracted core, every corner).
 - Self-calibration in 1.32 ms (1.59 ms at code 0) against a 1 uA reference,
   from an 8 MHz clock.
-- 5-bit binary capacitor trim over -35% to +33% of mid-code.
-- Level-sensitive reset: no lock-up at power-up with the node at 0.
-- 22 uA from the supply at 1 uA input (typical).
-- Analog core of 63.9 by 89.1 um, drawn with a common-centroid capacitor
-  array and a common-centroid input pair.
+- 5-bit binary capacitor trim over -34% to +30% of mid-code.
+- Level-sensitive reset through a T-switch whose middle node is held at the
+  node's level, so the node leaks under 0.3 nA at 85 C.
+- 27 uA from the supply at 1 uA input (typical).
+- Analog core of 161.7 by 88.0 um, drawn with a common-centroid capacitor
+  array and an A-B-B-A input pair.
 
 3. Block diagram
 ================
@@ -67,7 +70,7 @@ kit's stock OpenROAD flow.
                          +------------------+  node  +------------+  cmp  +-----------------+
    trim4..trim0 -------->|    integrator    |------->| comparator |------>| pulse_generator |--+--> spike
                          | 64-unit cap_cmim |        +------------+       +-----------------+  |
-                         | PMOS reset       |              ^ vth                   |           |
+                         | PMOS T-switch    |              ^ vth                   |           |
                          +------------------+              |                       |           |
                                   ^               +-------------------+            |           |
                                   |               | threshold_divider |            |           |
@@ -166,7 +169,7 @@ The figures of section 7 hold under the conditions in the next table.
    * - Photodiode capacitance
      -
      - 0.2
-     -
+     - 3
      - pF
    * - Reference current during calibration
      -
@@ -184,8 +187,12 @@ The figures of section 7 hold under the conditions in the next table.
      -
      - MHz
 
-The supply must hold the value it had during calibration, because the
-untrimmed gain follows vdd (about 1.6% per 20 mV at tt).
+The supply must hold the value it had during calibration, because the gain
+follows vdd (section 7.3). The photodiode pin stays stable up to 3 pF: the
+least phase margin of its regulation loop is 51.7 / 49.1 / 58.0 degrees at
+tt / slow / fast with 3 pF, and 43.7 degrees at slow with 5 pF
+(``signoff sim signoff/converter.toml stability --at cpd=3p,5p`` on commit
+0684303, 30 nA, 1 uA and 6 uA in the pin; the bias mirror has not changed since).
 
 6. Calibration sequence
 =======================
@@ -226,30 +233,144 @@ trim's reach at both ends.
 7. Electrical characteristics
 =============================
 
+7.1 Table
+---------
+
 The tables below are generated from the sign-off run that they name. Min and
 max are taken over the three corners (tt: 1.20 V, 25 C; slow: ss, 1.08 V,
 -20 C, passives bcs; fast: ff, 1.32 V, 85 C, passives wcs) and, where the row
-has them, over its fixed-seed mismatch samples. Typ is the tt figure. In
-every transistor figure the core (integrator and comparator) is simulated
-from its extracted layout (capacitance only) and the other blocks from their
-schematics with estimated wire loads. The model figures come from the
-real-number model whose parameters the model bench takes from block
-simulations of the extracted core at the same corner and sample.
+has them, over its fixed-seed mismatch samples. Typ is the tt figure. Every
+converter bench simulates the core (integrator and comparator) from its
+extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. The stability bench holds the bias
+mirror alone, on its schematic. The model figures come from the real-number
+model whose parameters the model bench takes from block simulations of the
+extracted core at the same corner and sample, through the converter's own
+top-level wiring.
 
 .. include:: datasheet_table.rst
 
-The specification states the untrimmed rate on the schematic. On the
-schematic of the core, which lacks about 90 fF of wiring on the node, the
-untrimmed rate reads 1.032 / 1.268 / 0.854 MHz at tt / slow / fast
-(``signoff sim signoff/converter.toml rate --schematic --samples 0`` on
-commit caac504), above the 1.25 MHz bound at slow. The drawn core is the
-product, and its figure is the one in the table.
+One row is not met. The design's own row dead_time reads 12.43 ns at fast
+against 12 ns, because the comparator trips 8.0 ns after the node crosses
+vth at ff, 1.32 V and 85 C, against 5.0 ns at tt and 2.0 ns at slow. The
+stretch row gain_drift reads 1.57% at slow, because the comparator's static
+trip at ss and 1.08 V rises from +2.9 mV at -20 C to +6.0 mV at 85 C. Both
+stand in ``signoff/pending`` with their analysis.
 
-Two rows are not met. The design's own row node_leakage reaches -2.46 nA at
-fast near vdd/4 against 1 nA, set by the reset switch's leakage at ff and
-85 C. The stretch row gain_drift reaches 2.88% at slow, because the
-comparator's trip point at ss and 1.08 V moves about 8 mV between -20 and
-85 C. Both stand in ``signoff/pending`` with their analysis.
+The specification states the untrimmed rate on the schematic. On the
+schematic of the core, which lacks the drawn wiring on the node, the
+untrimmed rate reads 1.026 / 1.262 / 0.851 MHz at tt / slow / fast
+(``signoff sim signoff/converter.toml rate --schematic --samples 0`` on
+commit 65f1ce6), 1% above the 1.25 MHz bound at slow. The drawn core reads
+0.938 / 1.144 / 0.783 MHz. One more fixed unit would centre both, but the
+trim's upper span then misses its 1.30 bound at slow, so the case stands in
+``signoff/pending``.
+
+7.2 Accuracy after one calibration
+----------------------------------
+
+The customer reads every current with the one code found at 1 uA, so the
+error at each current is its gain against the gain at 1 uA. The next table
+gives it at code 16 from the linearity bench and at the calibrated code from
+the model bench's transistor runs, both in the clean-clone CI run of commit 65f1ce6 (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - tt
+     - slow
+     - fast
+     - Source
+   * - 30 nA
+     - +1.21%
+     - +1.42%
+     - +0.82%
+     - code 16
+   * - 100 nA
+     - +1.08%
+     - +1.28%
+     - +0.95%
+     - code 16
+   * - 300 nA
+     - +0.81%
+     - +0.95%
+     - +0.74%
+     - code 16
+   * - 2 uA
+     - -0.97%
+     - -1.17%
+     - -0.89%
+     - code 16
+   * - 3 uA
+     - -1.84%
+     - -2.22%
+     - -1.69%
+     - code 16
+   * - 30 nA
+     - +1.28%
+     - +1.27%
+     - +1.20%
+     - calibrated code (12 / 22 / 5)
+   * - 3 uA
+     - -1.95%
+     - -1.97%
+     - -2.07%
+     - calibrated code (12 / 22 / 5)
+
+The dead time (9.7 / 8.0 / 12.4 ns, node crossing vth to the reset's
+release at 1 uA) bends the top of the range down. The fitted line's
+intercept, expressed as an input current, is an offset of 0.62 / 0.74 /
+0.47 nA at tt / slow / fast, which is 2.1 / 2.5 / 1.6% of 30 nA. It comes
+from the dead time's curvature, not from leakage: the node leaks -0.27 to
++0.07 nA at fast and under 0.03 nA at tt and slow.
+
+Over temperature the gain after a calibration at 25 C moves by 0.05 / 1.57 /
+0.11% from -20 to 85 C at tt / slow / fast (model, stretch row gain_drift).
+
+7.3 Supply, clock and reference
+-------------------------------
+
+The swing is three quarters of vdd, so after calibration the gain moves
+-1.02% for each +1% of supply: 0.9885 MHz at 1.14 V and 0.8927 MHz at
+1.26 V at tt, code 16 (``signoff sim signoff/converter.toml rate --corner tt
+--at vdd=1.14,1.26`` on commit 65f1ce6). A supply that moves after start-up
+needs a new calibration.
+
+The calibration counts spikes in windows of 2048 clock cycles, so the gain
+after calibration is set by the clock and by the reference: it rises by the
+clock frequency's relative error and falls by the reference current's. A
+100 ppm clock moves the gain by 0.01%, and a reference 1% high leaves the
+gain 1% low. These follow from the counting rule and are not simulated.
+
+7.4 Outside the range
+---------------------
+
+The next table gives the behaviour outside the specified inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Behaviour
+     - Source
+   * - 10 uA
+     - 8.76 MHz at code 16, tt, 6.6% below the gain at 1 uA; no lock-up
+     - rate bench ``--at ipd=10e-6`` on commit 65f1ce6
+   * - 6 uA
+     - within 3.2% of the line fitted to 30 nA to 6 uA
+     - row linearity_6u
+   * - dark
+     - no spike in the 15 us run; the node is discharged only by its
+       leakage (under 0.03 nA at tt, so at most about one spike in 30 ms),
+       and at fast, where it leaks into the node near vdd/4, it may stop
+       above vth with no spike at all
+     - rate bench ``--at ipd=0`` on commit ad34e5e; leakage bench
+   * - reference missing during calibration
+     - every window counts no spike, so every trial is rejected and the
+       search ends at code 0 or 1 after six windows (1.58 ms) with done
+       raised and no flag; a range flag is not built yet
+     - calibration logic, section 6
 
 8. Typical curves
 =================
@@ -278,6 +399,9 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the period jitter is an estimate from .noise analyses of the
 blocks (schematic) and is not a simulated or measured jitter. The next table
 gives the estimated sigma of one period, from ``make jitter`` (2026-12-23).
+That run used the comparator and reset switch as they were before the
+comparator's tail was doubled and the reset became a T-switch, and it has
+not been repeated since, so the figures describe the earlier circuit.
 The circuit's figure sums the photodiode path, the node, the comparator with
 its divider and the reset noise. The photocurrent's own shot noise belongs to
 the signal and is added in the last column.
@@ -310,9 +434,12 @@ estimate document (sections 1 to 3).
 
 The core holds the 64-unit capacitor array (26 fixed units, trim bits of 16,
 8, 4, 2 and 1 units, 7 dummies) in an 8 by 8 common-centroid arrangement,
-the reset switch, the trim switches and the comparator with its input pair
-as a common-centroid quad. It measures 63.9 by 89.1 um, is DRC clean and
-matches its schematic (``signoff run signoff/core.toml``).
+the reset T-switch with its hold loop, the trim switches with their lifts,
+and the comparator. The input pair is one row of four fingers in the order
+A B B A, with its mirror and second-stage input directly under it and the
+tail, x, m and cmp wires on short Metal2 bars. The core measures 161.7 by
+88.0 um, is DRC clean and matches its schematic
+(``signoff run signoff/core.toml``).
 
 .. image:: plots/core_layout.png
 

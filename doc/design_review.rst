@@ -36,9 +36,8 @@ The table lists every finding with the bench or row that now covers it.
      - 1.0% budget line for model against transistors. Steering gm*ro of at
        least 90.
      - Model bench rows trimmed_gain and model_agreement at every corner,
-       with the agreement at the calibrated code printed beside them
-       (``agreement_calibrated_pct``, 0.03 to 0.29% in the CI run of commit
-       2b002a1).
+       and own row model_agreement_calibrated (-0.014 / 0.114 / 0.039% in
+       the clean-clone CI run of commit 65f1ce6).
    * - R2
      - Model characterisation left out about 10 fF of node wire and the reset
        release kick, so it read about 1.8% fast.
@@ -81,14 +80,15 @@ The table lists every finding with the bench or row that now covers it.
    * - R6
      - Reset switch leakage at fast near 10 nA, a third of 30 nA.
      - serious
-     - Reset switch of l = 0.35 um. Bottom-plate switches and plate shorts
-       stacked, which removed the leakage out of the node. The reset switch
-       still leaks about 2.5 nA into the node at fast (design failure 7,
-       three attempts). Leakage against node voltage is a model parameter.
-     - Row node_leakage (leakage bench, three node levels, every corner),
-       open at fast with -2.46 nA. The model bench's node deck measures the
-       leakage at three node levels, and the model integrates the ramp
-       against it.
+     - Reset switch made a T-switch whose middle node is held at the node's
+       level, and the trim switches' stacked pairs have their middle nodes
+       lifted to vdd where they would leak from the node (E3). Leakage
+       against node voltage, with one share per enabled bit, is a model
+       parameter.
+     - Row node_leakage (leakage bench, three node levels, every corner):
+       -0.27 to +0.07 nA at fast and under 0.03 nA at tt and slow in the
+       clean-clone CI run of commit 65f1ce6. The model bench's node deck
+       measures the leakage at five node levels up to 0.99 vdd.
    * - R7
      - Comparator tail headroom at slow may be as little as 0.12 V.
      - minor
@@ -105,9 +105,9 @@ The table lists every finding with the bench or row that now covers it.
        (design failures 13 and 14). C(0) at most 0.70 C(16), C(31) at least
        1.30 C(16) after extraction.
      - Rows trim_low_ratio and trim_high_ratio on the extracted core
-       (``signoff/core.toml``). Row calibrated_code: 13 at tt, 23 to 24 at
-       slow and 5 to 6 at fast over 20 samples each (CI run of commit
-       2b002a1).
+       (``signoff/core.toml``). Row calibrated_code: 12 at tt, 21 to 23 at
+       slow and 4 to 5 at fast over 20 samples each (clean-clone CI run of
+       commit 65f1ce6).
    * - R9
      - The 6 uA stretch row failed at slow with 15 ns of dead time.
      - minor
@@ -140,8 +140,10 @@ The table lists every finding with the bench or row that now covers it.
      - CI run time, recorded in the README. In the clean-clone CI run of
        commit 2b002a1 the model bench's 60 sampled runs took 30 to 45 s each
        (38 CPU minutes) and its three plain runs 145 to 172 s, and the whole
-       run took 23 minutes 27 seconds. The model's fault is aimed at
-       model_agreement, which runs at the plain corners only.
+       run took 23 minutes 27 seconds. The clean-clone CI run of commit
+       65f1ce6, with the range runs at the calibrated code and a fourth
+       converter fault, took 30 minutes 57 seconds. The model's fault is
+       aimed at model_range_agreement, which runs at the plain corners only.
    * - R13
      - The core's DRC, LVS and extraction had no configuration.
      - minor
@@ -291,9 +293,13 @@ The table lists every finding with the bench or row that now covers it.
    * - E8
      - The untrimmed rate on the schematic core read 1.268 MHz at slow.
      - minor
-     - Centred on both the schematic and the drawn core; both runs are
-       recorded in the README.
-     - Rate bench in CI (drawn core) and with ``--schematic``.
+     - Not centred. The drawn core reads 0.938 / 1.144 / 0.783 MHz and the
+       schematic core 1.026 / 1.262 / 0.851 MHz (commit 65f1ce6). One more
+       fixed unit would centre both, but trim_high_ratio then reads 1.295 at
+       slow against 1.30, because the T-switch and the trim switches' lifts
+       added capacitance that the trim does not span.
+     - Rate bench in CI (drawn core) and with ``--schematic``, both in the
+       README; listed in ``signoff/pending`` (rate_mid_schematic).
    * - E9
      - README and datasheet named different runs, the table's source column
        was typed, and several characteristics were missing.

@@ -668,3 +668,27 @@ Fix
    trip at ss and 85 C to 10 to 22 mV, where the pair has 5 mV of headroom.
    The fast corner needs the pair's headroom and the second stage's ratio
    mended together.
+
+32. Model off by 1.5% at the calibrated code
+============================================
+
+Symptom
+   With the T-switch and narrower trim switches the model agreed with the
+   transistors within 0.08% at code 16 but read 1.47% low at the calibrated
+   code 11 at tt, and 1.21% low at 30 nA at code 5 at fast (model bench,
+   2026-12-23).
+
+Cause
+   The model took its start level as a straight line in capacitance between
+   codes 0 and 16, and its leakage from code 16 alone. An enabled bit's
+   plate gives charge back to the node while its switch settles after the
+   release, by an amount set by that bit's own switch, and each enabled
+   bit's plate-short gates leak from the node to the grounded plate.
+
+Fix
+   The start level is vdd plus a kick charge over the node capacitance, with
+   one additive share per enabled bit taken from the single-bit codes of the
+   charge deck. The leakage is a table at five node levels at code 0 plus one
+   share per enabled bit, from the node deck at codes 0 and 16. Agreement is
+   then within 0.12% at the calibrated code and 0.40% at 30 nA and 3 uA at
+   every corner (clean-clone CI run of commit 65f1ce6).

@@ -9,7 +9,7 @@ is `doc/datasheet.rst`.
 
 The photocurrent discharges an integrating node that was reset to vdd. When
 the node falls to vdd/4 a two-stage comparator fires, the pulse generator
-closes the PMOS reset switch and the same pulse leaves as the spike, so
+closes the PMOS reset T-switch and the same pulse leaves as the spike, so
 f = I / (C(code) * 0.75 * vdd + I * t_dead). The photodiode and the reference
 never sit on the node. Each feeds a regulated common-gate device whose drain
 is steered to the node or to vdd, so the node carries the same capacitance in
@@ -33,7 +33,7 @@ saturated.
                        +------------------+   node    +------------+   cmp   +-----------------+
  trim4..trim0 -------->|    integrator    |---------->| comparator |-------->| pulse_generator |---> spike
                        | 64-unit cap_cmim |           +------------+         +-----------------+
-                       | PMOS reset       |                 ^ vth                     |
+                       | PMOS T-switch    |                 ^ vth                     |
                        +------------------+                 |                         |
                                 ^                  +-------------------+              |
                                 |                  | threshold_divider |              |
@@ -55,7 +55,7 @@ Icarus.
 ## 2. Results
 
 The integrator and the comparator are drawn as one core cell
-(`layout/core.py`, 63.9 by 89.1 um), which is DRC clean and matches its
+(`layout/core.py`, 161.7 by 88.0 um), which is DRC clean and matches its
 schematic. Every converter bench simulates that core from its extraction
 (capacitance only), while the bias mirror, divider and pulse generator are
 simulated from their schematics. signoff therefore labels the converter's
@@ -66,65 +66,80 @@ rows "on the schematic", although the core in them is extracted.
 The table below gives every row at the three corners (tt: 1.20 V, 25 C;
 slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), following the datasheet's
 electrical characteristics (`doc/datasheet.rst`, section 7). All figures
-come from `.ci/run` (`make test`) on a clean clone of commit 2b002a1
-(2026-12-23). Rows marked open stand in `signoff/pending` with their reason.
+come from `.ci/run` (`make test`) on a clean clone of commit 65f1ce6
+(2026-12-23) with an empty HOME. Rows marked open stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt / slow / fast | Source | Status |
 |---|---|---|---|---|
-| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.951 | transistors | met |
-| rate_mid (MHz) | 0.75 to 1.25 | 0.951 / 1.159 / 0.793 | transistors | met |
-| supply_current (uA) | at most 50, tt | 22.12 | transistors | met |
-| linearity (%), 30 nA to 3 uA | at most 4 | 2.02 / 2.38 / 1.83 | transistors | met |
-| linearity_6u (%), stretch | at most 5 | 3.70 / 4.40 / 3.35 | transistors | met |
-| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.13 / 0.97 / 1.31 | transistors | met |
-| pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | transistors | met |
-| calibrated_gain (%), 20 samples | -3 to 3 | -0.91 to 0.29 / -0.65 to 0.95 / -1.03 to 1.33 | model with logic | met |
-| calibrated_code, 20 samples | 1 to 30 | 13 / 23 to 24 / 5 to 6 | model with logic | met |
+| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.938 | transistors | met |
+| rate_mid (MHz) | 0.75 to 1.25 | 0.938 / 1.144 / 0.783 | transistors | met |
+| supply_current (uA) | at most 50, tt | 26.83 | transistors | met |
+| linearity (%), 30 nA to 3 uA | at most 4 | 1.40 / 1.69 / 1.30 | transistors | met |
+| linearity_6u (%), stretch | at most 5 | 2.62 / 3.14 / 2.41 | transistors | met |
+| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.14 / 0.98 / 1.32 | transistors | met |
+| pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | transistors, bias mirror schematic | met |
+| calibrated_gain (%), 20 samples | -3 to 3 | -0.43 to 0.79 / -0.06 to 0.93 / -1.05 to 1.74 | model with logic | met |
+| calibrated_code, 20 samples | 1 to 30 | 12 / 21 to 23 / 4 to 5 | model with logic | met |
 | calibration_time (ms) | at most 2 | 1.320 / 1.320 / 1.320 | model with logic | met |
-| model_agreement (%), code 16 | -2 to 2 | 0.078 / 0.043 / 0.103 | model against transistors | met |
-| trimmed_gain (%), calibrated code | -3 to 3 | -0.48 / 0.14 / 0.95 | transistors | met |
-| gain_drift (%), stretch | at most 1 | 0.39 / 2.88 / 0.11 | model | unmet at slow, listed |
-| path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.029 to 0.015 / -0.051 to -0.006 / -0.019 to 0.016 | transistors | met |
-| reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.106 to -0.091 / -0.153 to -0.134 / -0.073 to -0.059 | transistors | met |
-| lit_calibration (%), own row | -0.1 to 0.1 | -0.0001 / -0.0001 / -0.0001 | transistors | met |
-| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | -0.03 to 0.03 / 0.01 / -2.46 to -0.70 | transistors | open at fast after three attempts (design failure 7) |
-| trim_low_ratio, C(0)/C(16), core alone | at most 0.70 | 0.650 / 0.653 / 0.647 | extracted core | met |
-| trim_high_ratio, C(31)/C(16), core alone | at least 1.30 | 1.329 / 1.327 / 1.332 | extracted core | met |
+| model_agreement (%), code 16 | -2 to 2 | 0.055 / 0.028 / 0.085 | model against transistors | met |
+| trimmed_gain (%), calibrated code | -3 to 3 | 0.29 / 0.60 / -0.83 | transistors | met |
+| gain_drift (%), stretch | at most 1 | 0.05 / 1.57 / 0.11 | model | unmet at slow, listed |
+| path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.038 to 0.032 / -0.065 to 0.010 / -0.027 to 0.034 | transistors | met |
+| reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.083 to -0.057 / -0.126 to -0.098 / -0.053 to -0.030 | transistors | met |
+| lit_calibration (%), own row | -0.1 to 0.1 | 0.0000 / 0.0003 / 0.0000 | transistors | met |
+| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | 0.003 to 0.026 / 0.007 to 0.010 / -0.27 to 0.07 | transistors | met |
+| dead_time (ns), own row, 1 uA, code 16 | at most 12 | 9.72 / 8.02 / 12.43 | transistors | open at fast after three attempts (design failure 31) |
+| range_error (%), own row, code 16 | at most 2.5 | 1.84 / 2.22 / 1.69 | transistors | met |
+| range_error_calibrated (%), own row | at most 2.5 | 1.95 / 1.97 / 2.07 | transistors at the calibrated code | met |
+| model_agreement_calibrated (%), own row | -1 to 1 | -0.014 / 0.114 / 0.039 | model against transistors | met |
+| model_range_agreement (%), own row, 30 nA and 3 uA | -1 to 1 | -0.023 / -0.396 / -0.156 | model against transistors | met |
+| trim_low_ratio, C(0)/C(16), core alone | at most 0.70 | 0.660 / 0.664 / 0.656 | extracted core | met |
+| trim_high_ratio, C(31)/C(16), core alone | at least 1.30 | 1.306 / 1.301 / 1.310 | extracted core | met |
 | logic_bench, failures | 0 | 0 | logic in Icarus | met |
 | logic_unknown, outputs x or z after reset | 0 | 0 | logic in Icarus | met |
-| flow_setup (ns), slow and fast, 5% derate | at least 0 | 98.92 | OpenROAD flow | met |
-| flow_hold (ns) | at least 0 | 0.118 | OpenROAD flow | met |
-| flow_violations, routing and antenna | 0 | 0 | OpenROAD flow | met |
+| flow_setup (ns), slow and fast, 5% derate | at least 0 | 98.93 | OpenROAD flow | met |
+| flow_hold (ns) | at least 0 | 0.121 | OpenROAD flow | met |
+| flow_violations, routing, antenna, max slew, capacitance and fanout | 0 | 0 | OpenROAD flow | met |
 
-The model rows come from the model bench, whose block decks characterise
-the extracted core at each corner and mismatch sample. The model agrees
-with the transistors within 0.11% at code 16 and within 0.29% at the
-calibrated code. The specification states the untrimmed rate on the
-schematic. There the core lacks about 90 fF of wiring on the node and reads
-1.032 / 1.268 / 0.854 MHz (`signoff sim signoff/converter.toml rate
---schematic --samples 0` on commit caac504), above 1.25 MHz at slow. The
-drawn core is the product and CI judges it.
+core: SIGNOFF PASS. converter: SIGNOFF OPEN, with only dead_time at fast
+failing, which stands on the pending list.
 
-Four planted faults are caught in the same run: the reference path's
-steering gates swapped (path_agreement reads -100%), trim bits 3 and 4
-swapped at the top level (model_agreement), a trim unit's bottom plate
-joined to the neighbouring bit in the layout (LVS of the core), and the
-search keeping a bit below 256 counts (logic_bench).
+After one calibration at 1 uA the error that a customer reads is the gain
+at each current against the gain at 1 uA. In that run it is within 2.3%
+from 30 nA to 3 uA at code 16 and within 2.1% at 30 nA and 3 uA at the
+calibrated code, at every corner (datasheet, section 7.2). The model
+agrees with the transistors within 0.12% at the calibrated code and within
+0.40% at 30 nA and 3 uA there, where its leakage table and dead-time
+equations carry the figure. The model's block decks take the converter's
+top-level wiring from `circuit/converter.spice`.
 
-That run of `.ci/run` took 23 minutes 27 seconds on 8 cores, with two other
-ngspice runs sharing the machine for its first 9 minutes. The converter's
-rows took 15 minutes and its three planted faults 8. A second clean-clone run,
-on commit 4ef6322 (documents changed only), gave the same figures and took
-21 minutes 25 seconds with no other load. A third, on commit 79ad580 (pin
-levels checked in the steering and lit benches, the model's code tidied),
-gave the same figures again and took 20 minutes 58 seconds.
+The specification states the untrimmed rate on the schematic. On the
+schematic core the untrimmed rate reads 1.026 / 1.262 / 0.851 MHz
+(`signoff sim signoff/converter.toml rate --schematic --samples 0` on
+commit 65f1ce6), 1% above 1.25 MHz at slow. The drawn core, which CI
+judges, reads 0.938 / 1.144 / 0.783 MHz. The case stands on the pending
+list (rate_mid_schematic): one more fixed unit would centre both but takes
+trim_high_ratio below 1.30 at slow.
+
+Five planted faults are caught in the same run: the reference path's
+steering gates swapped (path_agreement), the reset NAND's latch input on
+cmpb in the pulse generator (model_range_agreement, because the model is
+characterised at 1 uA), the reset T-switch hold's enable on cmp
+(node_leakage at fast), a trim unit's bottom plate joined to the
+neighbouring bit in the layout (LVS of the core), and the search keeping a
+bit below 256 counts (logic_bench).
+
+That run of `.ci/run` took 30 minutes 57 seconds on 8 cores, 57 seconds
+over the 30-minute aim, with other ngspice runs sharing the machine for
+its first 6 minutes. The converter's rows took 19.6 minutes and its four
+planted faults 10.9.
 
 The first two plots below were made by `make datasheet` from the CI run
 above: spike rate against photocurrent at each corner with its deviation
 from the line fitted over 30 nA to 3 uA, and the calibrated gain over the
 mismatch samples. The node and spike at 1 uA (extracted core, tt) were made
-by `make converter` on commit f156add, whose circuits are those of the run
-above.
+by `make converter` on the same commit.
 
 ![Rate against current](doc/plots/rate_vs_current_corners.png)
 ![Calibrated gain](doc/plots/calibrated_gain.png)
