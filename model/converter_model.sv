@@ -4,74 +4,75 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the tt figures of one model bench run (bench/model.py at
-// tt on the extracted core). The logic bench runs on them. The model bench
-// passes the figures of its own block simulations instead.
+// The defaults are the tt figures of the model bench in the clean-clone CI
+// run of commit 65f1ce6 (bench/model.py at tt on the extracted core). The
+// logic bench runs on them. The model bench passes the figures of its own
+// block simulations instead.
 module converter_model #(
     // node capacitance at code 0 and per trim bit, each bit alone
-    parameter real C_FIXED         = 739.6e-15,
-    parameter real C_BIT4          = 392.0e-15,
-    parameter real C_BIT3          = 202.6e-15,
-    parameter real C_BIT2          = 89.9e-15,
-    parameter real C_BIT1          = 48.4e-15,
-    parameter real C_BIT0          = 23.7e-15,
+    parameter real C_FIXED         = 765.5e-15,
+    parameter real C_BIT4          = 391.7e-15,
+    parameter real C_BIT3          = 202.8e-15,
+    parameter real C_BIT2          = 101.7e-15,
+    parameter real C_BIT1          = 49.71e-15,
+    parameter real C_BIT0          = 23.14e-15,
 
     // coupling between the bottom plates of two bits, which adds to the
     // node only while one of the two is on
-    parameter real C_COUPLE_01     = 5.03e-15,
-    parameter real C_COUPLE_02     = 0.92e-15,
-    parameter real C_COUPLE_03     = 2.49e-15,
-    parameter real C_COUPLE_04     = 0.23e-15,
-    parameter real C_COUPLE_12     = 6.22e-15,
-    parameter real C_COUPLE_13     = 3.31e-15,
-    parameter real C_COUPLE_14     = 0.40e-15,
-    parameter real C_COUPLE_23     = 9.27e-15,
-    parameter real C_COUPLE_24     = 0.74e-15,
-    parameter real C_COUPLE_34     = 1.40e-15,
+    parameter real C_COUPLE_01     = 5.5e-15,
+    parameter real C_COUPLE_02     = 0.9194e-15,
+    parameter real C_COUPLE_03     = 2.486e-15,
+    parameter real C_COUPLE_04     = 0.2254e-15,
+    parameter real C_COUPLE_12     = 7.116e-15,
+    parameter real C_COUPLE_13     = 3.304e-15,
+    parameter real C_COUPLE_14     = 0.3933e-15,
+    parameter real C_COUPLE_23     = 10.16e-15,
+    parameter real C_COUPLE_24     = 0.7407e-15,
+    parameter real C_COUPLE_34     = 1.452e-15,
 
     // start level after the reset switch opens at code 0 and code 16, and vth
-    parameter real V_SUPPLY        = 1.200,
-    parameter real KICK_FIXED      = 13.3e-15,
-    parameter real KICK_BIT4       = -1.0e-15,
-    parameter real KICK_BIT3       = 0.0,
-    parameter real KICK_BIT2       = 0.0,
-    parameter real KICK_BIT1       = 0.0,
-    parameter real KICK_BIT0       = 0.0,
-    parameter real V_THRESHOLD     = 0.300,
+    parameter real V_SUPPLY        = 1.2000,
+    parameter real KICK_FIXED      = 11.22e-15,
+    parameter real KICK_BIT4       = -1.037e-15,
+    parameter real KICK_BIT3       = -1.394e-15,
+    parameter real KICK_BIT2       = -1.271e-15,
+    parameter real KICK_BIT1       = -1.086e-15,
+    parameter real KICK_BIT0       = -0.4204e-15,
+    parameter real V_THRESHOLD     = 0.3000,
 
     parameter real I_TRIP_LOW      = 30e-9,
     parameter real I_TRIP_MID      = 1e-6,
     parameter real I_TRIP_HIGH     = 3e-6,
-    parameter real T_TRIP_LOW      = -17.8e-9,
-    parameter real T_TRIP_MID      = 11.6e-9,
-    parameter real T_TRIP_HIGH     = 9.1e-9,
+    parameter real T_TRIP_LOW      = -33.27e-9,
+    parameter real T_TRIP_MID      = 6.611e-9,
+    parameter real T_TRIP_HIGH     = 5.689e-9,
 
     // cmp to reset switch open, at code 0 and code 16
-    parameter real T_RESET_LOW     = 6.40e-9,
-    parameter real T_RESET_HIGH    = 6.46e-9,
+    parameter real T_RESET_LOW     = 4.661e-9,
+    parameter real T_RESET_HIGH    = 4.717e-9,
 
     // path transfer against node voltage at three levels
-    parameter real V_LOW           = 0.300,
-    parameter real V_MID           = 0.744,
-    parameter real V_HIGH          = 1.164,
+    parameter real V_LOW           = 0.3000,
+    parameter real V_MID           = 0.7440,
+    parameter real V_HIGH          = 1.1640,
 
     // leakage out of the node at five levels at code 0, and the share that
     // each enabled bit's plate-short gates add
-    parameter real V_LEAK0         = 0.300,
-    parameter real V_LEAK1         = 0.744,
-    parameter real V_LEAK2         = 1.080,
-    parameter real V_LEAK3         = 1.140,
-    parameter real V_LEAK4         = 1.188,
-    parameter real LEAK0           = 0.01e-9,
-    parameter real LEAK1           = 0.01e-9,
-    parameter real LEAK2           = 0.02e-9,
-    parameter real LEAK3           = 0.03e-9,
-    parameter real LEAK4           = 0.03e-9,
-    parameter real LEAK_PER_BIT0   = 0.0,
-    parameter real LEAK_PER_BIT1   = 0.0,
-    parameter real LEAK_PER_BIT2   = 0.0,
-    parameter real LEAK_PER_BIT3   = 0.0,
-    parameter real LEAK_PER_BIT4   = 0.0,
+    parameter real V_LEAK0         = 0.3000,
+    parameter real V_LEAK1         = 0.7440,
+    parameter real V_LEAK2         = 1.0800,
+    parameter real V_LEAK3         = 1.1400,
+    parameter real V_LEAK4         = 1.1880,
+    parameter real LEAK0           = 0.002058e-9,
+    parameter real LEAK1           = 0.01434e-9,
+    parameter real LEAK2           = 0.02517e-9,
+    parameter real LEAK3           = 0.02098e-9,
+    parameter real LEAK4           = 0.06352e-9,
+    parameter real LEAK_PER_BIT0   = 0.0003654e-9,
+    parameter real LEAK_PER_BIT1   = -0.0008033e-9,
+    parameter real LEAK_PER_BIT2   = -0.002516e-9,
+    parameter real LEAK_PER_BIT3   = -0.002869e-9,
+    parameter real LEAK_PER_BIT4   = -0.004244e-9,
     parameter real GAIN_PHOTO_LOW  = 1.0000,
     parameter real GAIN_PHOTO_MID  = 1.0000,
     parameter real GAIN_PHOTO_HIGH = 1.0000,
@@ -79,7 +80,7 @@ module converter_model #(
     parameter real GAIN_REF_MID    = 0.9992,
     parameter real GAIN_REF_HIGH   = 0.9992,
 
-    parameter real PULSE_WIDTH     = 5.4e-9
+    parameter real PULSE_WIDTH     = 3.754e-9
 ) (
     input  real        i_photo,
     input  real        i_reference,
@@ -133,15 +134,15 @@ module converter_model #(
     // Node current
     // -------------------------------------------------------------------------
 
-    function automatic real between(input real v, input real low, input real mid, input real high);
-        if (v <= V_LOW) return low;
-        if (v <= V_MID) return low + (mid - low) * (v - V_LOW) / (V_MID - V_LOW);
-        if (v <= V_HIGH) return mid + (high - mid) * (v - V_MID) / (V_HIGH - V_MID);
-        return high;
-    endfunction
-
     function automatic real segment(input real v, input real v0, input real v1, input real i0, input real i1);
         return i0 + (i1 - i0) * (v - v0) / (v1 - v0);
+    endfunction
+
+    function automatic real between(input real v, input real low, input real mid, input real high);
+        if (v <= V_LOW) return low;
+        if (v <= V_MID) return segment(v, V_LOW, V_MID, low, mid);
+        if (v <= V_HIGH) return segment(v, V_MID, V_HIGH, mid, high);
+        return high;
     endfunction
 
     function automatic real leak_table(input real v, input real i0, input real i1, input real i2,
