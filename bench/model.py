@@ -343,26 +343,27 @@ def drift_pct(rates, room):
 # Calibration in Icarus
 # ------------------------------------------------------------------------------
 
-def calibrate(run_dir, name, values, force_code=-1, current=None):
+def run_icarus(run_dir, name, testbench, models, overrides=()):
+    """Runs a testbench with the logic, each model instance given its figures by defparam.
+
+    models maps an instance path (model_tb.model) to its parameter values.
+    """
     sources = [os.path.join(ROOT, "model", "converter_model.sv"),
                os.path.join(ROOT, "logic", "calibration.sv"),
-               os.path.join(ROOT, "model", "model_tb.sv")]
+               os.path.join(ROOT, "model", testbench)]
     defparams = os.path.join(run_dir, f"{name}_parameters.sv")
     with open(defparams, "w") as out:
-        out.write("// Written by bench/model.py from this run's block simulations\n")
+        out.write(f"// Written by bench/{os.path.basename(sys.argv[0])} from this run's block simulations\n")
         out.write("module model_parameters;\n")
-        for key, value in sorted(values.items()):
-            for copy in ("model", "mid_code"):
-                out.write(f"    defparam model_tb.{copy}.{key} = {value:.9e};\n")
+        for instance, values in models.items():
+            for key, value in sorted(values.items()):
+                out.write(f"    defparam {instance}.{key} = {value:.9e};\n")
         out.write("endmodule\n")
     sources.append(defparams)
-    overrides = [f"-Pmodel_tb.FORCE_CODE={force_code}"]
-    if current is not None:
-        overrides.append(f"-Pmodel_tb.I_PHOTO={current:.6e}")
     binary = os.path.join(run_dir, f"{name}.vvp")
     log = os.path.join(run_dir, f"{name}.log")
     with open(log, "w") as out:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + overrides + sources,
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary] + list(overrides) + sources,
                                   stdout=out, stderr=subprocess.STDOUT).returncode
         if compiled != 0:
             raise MeasureError(f"{name}: iverilog exited with {compiled}, see {log}")
@@ -372,6 +373,14 @@ def calibrate(run_dir, name, values, force_code=-1, current=None):
     if status != 0 or re.search(r"^FAIL", text, re.MULTILINE):
         raise MeasureError(f"{name}: the calibration run failed, see {log}")
     return read_figures(text, name)
+
+
+def calibrate(run_dir, name, values, force_code=-1, current=None):
+    overrides = [f"-Pmodel_tb.FORCE_CODE={force_code}"]
+    if current is not None:
+        overrides.append(f"-Pmodel_tb.I_PHOTO={current:.6e}")
+    return run_icarus(run_dir, name, "model_tb.sv",
+                      {"model_tb.model": values, "model_tb.mid_code": values}, overrides)
 
 
 # ------------------------------------------------------------------------------
