@@ -31,7 +31,8 @@ run() {
     grep '^FAIL' "$work/$name.log" >&2
 }
 
-run calibration "$root/logic/tb/calibration_case.sv" "$root/logic/tb/calibration_tb.sv"
+run calibration "$root/logic/tb/calibration_source.sv" "$root/logic/tb/calibration_case.sv" \
+    "$root/logic/tb/calibration_tb.sv"
 run reset "$root/logic/tb/reset_tb.sv"
 
 # ------------------------------------------------------------------------------
@@ -39,8 +40,9 @@ run reset "$root/logic/tb/reset_tb.sv"
 # ------------------------------------------------------------------------------
 
 status=0
-for figure in calibration:failures calibration:cal_time_ms \
-              calibration:cal_time_code0_ms calibration:cal_time_code31_ms \
+for figure in calibration:cases calibration:failures calibration:clock_edges_after_done \
+              calibration:cal_time_ms calibration:cal_time_code0_ms \
+              calibration:cal_time_code31_ms calibration:recal_time_ms \
               reset:unknown_outputs; do
     log=$work/${figure%%:*}.log
     name=${figure#*:}

@@ -11,12 +11,18 @@ module reset_tb;
 
     logic       clk;
     logic       rst_n;
+    logic       recal;
     logic       spike_unknown;
-    logic       model_spike;
-    logic       spike;
+    logic       model_spike_tx;
+    logic       model_spike_rx;
+    logic       spike_tx;
+    logic       spike_rx;
     logic       cal;
     logic       done;
-    logic [4:0] trim;
+    logic [4:0] trim_tx;
+    logic [4:0] trim_rx;
+    logic       range_tx;
+    logic       range_rx;
     real        i_photo;
     real        i_reference;
     integer     unknown_outputs;
@@ -27,32 +33,53 @@ module reset_tb;
     initial clk = 1'b0;
     always #(CLOCK_NS / 2) if (clock_running) clk = ~clk;
 
-    converter_model model (
+    converter_model model_tx (
         .i_photo     (i_photo),
         .i_reference (i_reference),
         .cal         (cal),
-        .trim        (trim),
-        .spike       (model_spike)
+        .trim        (trim_tx),
+        .spike       (model_spike_tx)
     );
 
-    // The spike is unknown until the converter has started
-    assign spike = spike_unknown ? 1'bx : model_spike;
+    converter_model #(.C_FIXED(700e-15)) model_rx (
+        .i_photo     (i_photo),
+        .i_reference (i_reference),
+        .cal         (cal),
+        .trim        (trim_rx),
+        .spike       (model_spike_rx)
+    );
+
+    // The spikes are unknown until the converters have started
+    assign spike_tx = spike_unknown ? 1'bx : model_spike_tx;
+    assign spike_rx = spike_unknown ? 1'bx : model_spike_rx;
 
     calibration logic_under_test (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .spike (spike),
-        .cal   (cal),
-        .trim  (trim),
-        .done  (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .recal    (recal),
+        .spike_tx (spike_tx),
+        .spike_rx (spike_rx),
+        .cal      (cal),
+        .trim_tx  (trim_tx),
+        .trim_rx  (trim_rx),
+        .range_tx (range_tx),
+        .range_rx (range_rx),
+        .done     (done)
     );
 
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
-    // Reset without a clock and with the spike unknown, reset with the clock
-    // and the spike running, then release and run through done
+    // Reset without a clock and with the spikes and recal unknown, reset with
+    // the clock and the spikes running and recal low, then release and run
+    // through done
+    task automatic sample();
+        samples         = samples + 1;
+        unknown_outputs = unknown_outputs
+                        + $countbits({cal, done, trim_tx, trim_rx, range_tx, range_rx}, 1'bx, 1'bz);
+    endtask
+
     initial begin
         unknown_outputs = 0;
         samples         = 0;
@@ -60,15 +87,16 @@ module reset_tb;
         i_reference     = 1e-6;
         spike_unknown   = 1'b1;
         clock_running   = 1'b0;
+        recal           = 1'bx;
         rst_n           = 1'bx;
         #20;
         rst_n = 1'b0;
         #480;
-        samples         = samples + 1;
-        unknown_outputs = unknown_outputs + $countbits({cal, done, trim}, 1'bx, 1'bz);
-        clock_running   = 1'b1;
+        sample();
+        clock_running = 1'b1;
         #(20 * CLOCK_NS);
         spike_unknown = 1'b0;
+        recal         = 1'b0;
         #(20 * CLOCK_NS + 17);
         rst_n = 1'b1;
     end
@@ -77,19 +105,15 @@ module reset_tb;
     // Unknown output bits
     // -------------------------------------------------------------------------
 
-    always @(negedge clk) if (rst_n === 1'b0 || rst_n === 1'b1) begin
-        samples         = samples + 1;
-        unknown_outputs = unknown_outputs + $countbits({cal, done, trim}, 1'bx, 1'bz);
-    end
+    always @(negedge clk) if (rst_n === 1'b0 || rst_n === 1'b1) sample();
 
     initial begin
         #(END_NS);
+        $display("samples = %0d", samples);
         if (done !== 1'b1) begin
             $display("FAIL done did not rise after reset");
-            $display("samples = %0d", samples);
             $fatal(1);
         end
-        $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
