@@ -35,6 +35,9 @@ module model_tb;
     logic       done;
     logic       model_cal;
     logic [4:0] trim;
+    logic [4:0] trim_rx;
+    logic       range_tx;
+    logic       range_rx;
     logic [4:0] model_trim;
     real        i_photo;
     real        i_reference;
@@ -42,13 +45,20 @@ module model_tb;
     initial clk = 1'b0;
     always #(CLOCK_NS / 2) clk = ~clk;
 
+    // The model bench is single-channel: both channels of the logic see the
+    // one converter, and tx's code trims it
     calibration logic_under_test (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .spike (spike),
-        .cal   (cal),
-        .trim  (trim),
-        .done  (done)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .recal    (1'b0),
+        .spike_tx (spike),
+        .spike_rx (spike),
+        .cal      (cal),
+        .trim_tx  (trim),
+        .trim_rx  (trim_rx),
+        .range_tx (range_tx),
+        .range_rx (range_rx),
+        .done     (done)
     );
 
     assign model_cal  = FORCE_CODE < 0 ? cal : 1'b0;
@@ -120,6 +130,8 @@ module model_tb;
                     $finish;
                 end
             join
+            if (trim_rx !== trim)
+                $display("FAIL the two channels of the logic ended at codes %0d and %0d", trim, trim_rx);
             $display("code = %0d", trim);
             $display("cal_time_ms = %0.4f", ($realtime - release_time) * 1e-6);
             i_photo = I_PHOTO;
