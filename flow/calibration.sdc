@@ -11,19 +11,24 @@ set spike_period 166.6
 # Clocks
 # ------------------------------------------------------------------------------
 
-create_clock -name clk   -period $clk_period [get_ports clk]
+# The clock gate's output carries clk through the integrated gate cell, so it
+# needs no clock of its own.
+create_clock -name clk -period $clk_period [get_ports clk]
 
-# The spike clocks its own toggle flop, which reaches clk only through the
-# two-stage synchroniser, so the two clocks are asynchronous.
-create_clock -name spike -period $spike_period [get_ports spike]
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks spike]
+# Each spike clocks its own toggle flop, which reaches clk only through a
+# two-stage synchroniser, so the three clocks are asynchronous.
+create_clock -name spike_tx -period $spike_period [get_ports spike_tx]
+create_clock -name spike_rx -period $spike_period [get_ports spike_rx]
+set_clock_groups -asynchronous -group [get_clocks clk] \
+    -group [get_clocks spike_tx] -group [get_clocks spike_rx]
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-set_input_delay  [expr {0.2 * $clk_period}] -clock clk [get_ports rst_n]
-set_output_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {cal trim[*] done}]
+set_input_delay  [expr {0.2 * $clk_period}] -clock clk [get_ports {rst_n recal}]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk \
+    [get_ports {cal done trim_tx[*] trim_rx[*] range_tx range_rx}]
 set_load 0.01 [all_outputs]
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,11 @@ export VERILOG_FILES      = $(CALIBRATION_SOURCE)
 export SDC_FILE           = $(PROJECT_ROOT)/flow/calibration.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The 125 ns clock leaves ample slack. ABC's speed script mapped the two
+# channels to about 2,600 cells and 30,000 um2, where the area script gives
+# about 1,400 cells and 16,800 um2.
+export ABC_AREA = 1
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -30,9 +35,10 @@ export HOLD_SLACK_MARGIN = 0.1
 # ------------------------------------------------------------------------------
 
 # The platform's power ring needs a core of 100 um or more, 20 um inside the
-# die. Every edge lies on the 3.36 um grid common to both track pitches.
-export DIE_AREA      = 0 0 151.2 151.2
-export CORE_AREA     = 20.16 20.16 131.04 131.04
+# die. Every edge lies on the 3.36 um grid common to both track pitches. The
+# two channels synthesise to about 17,800 um2 of cells, 55% of this core.
+export DIE_AREA      = 0 0 221.76 221.76
+export CORE_AREA     = 20.16 20.16 201.6 201.6
 export PLACE_DENSITY = 0.55
 
 # Decap cells break rule M1.b in the kit's DRC
@@ -53,12 +59,16 @@ export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
 # Clock tree
 # ------------------------------------------------------------------------------
 
-# The Liberty fanout limit of 8 also binds the clock tree. Its 67 sinks need
-# nine or more leaf buffers, so the root needs branch buffers below it. The
-# tree builder places them at a buffer distance of 50 um, but at 100 um it
-# placed none and the root drove all 16 leaves.
+# The Liberty fanout limit of 8 also binds the clock tree. The gated clock's
+# 113 sinks end on 32 leaf buffers of three or four sinks, and clk keeps the
+# 4 free-running sinks and the gate cell. The tree builder places branch
+# buffers at a buffer distance of 50 um. At 100 um it placed none on the
+# single-channel logic, and the root drove all 16 leaves. With its own choice
+# of buffers it built the tree of buf_16 and buf_8, 75 of the 126 uW at 8 MHz
+# (typical, during calibration), against 27 of 78 uW with buf_2 and buf_4.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # ------------------------------------------------------------------------------
 # Machine

@@ -87,6 +87,29 @@ openroad -no_init -exit final_timing.tcl > final_timing.log 2>&1 \
     || fail "sign-off timing failed, log in $work/final_timing.log"
 
 # ------------------------------------------------------------------------------
+# Power during calibration
+# ------------------------------------------------------------------------------
+
+# Typical library (1.20 V, 25 C), clk at 8 MHz through the open gate and the
+# spikes at the 1 MHz of the 1 uA reference. rst_n and recal hold still, and
+# the rest of the logic has OpenSTA's default activity.
+cat > power.tcl <<TCL
+read_db $results/6_final.odb
+read_liberty \$::env(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+create_clock -name clk      -period 125  [get_ports clk]
+create_clock -name spike_tx -period 1000 [get_ports spike_tx]
+create_clock -name spike_rx -period 1000 [get_ports spike_rx]
+set_clock_groups -asynchronous -group clk -group spike_tx -group spike_rx
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+set_power_activity -input_ports {rst_n recal} -activity 0
+report_power
+TCL
+
+openroad -no_init -exit power.tcl > power.log 2>&1 \
+    || fail "power report failed, log in $work/power.log"
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -119,9 +142,15 @@ slew=$(count "$logs/6_report.json" finish__timing__drv__max_slew)
 cap=$(count "$logs/6_report.json" finish__timing__drv__max_cap)
 fanout=$(count "$logs/6_report.json" finish__timing__drv__max_fanout)
 
+# Total row of report_power: internal, switching, leakage and total in W
+power=$(awk '$1 == "Total" && NF == 6 { print $5 }' power.log)
+[[ $power =~ ^[0-9.]+e[-+][0-9]+$ ]] || fail "no total power in $work/power.log"
+power_uw=$(python3 -c 'import sys; print(f"{float(sys.argv[1]) * 1e6:.2f}")' "$power")
+
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "drv_max_slew = $slew"
 echo "drv_max_cap = $cap"
 echo "drv_max_fanout = $fanout"
 echo "violations = $((drc + antenna + slew + cap + fanout))"
+echo "logic_power_uw = $power_uw"

@@ -286,18 +286,20 @@ module calibration_channel (
     // Code 0 is judged in the sixth window against count(1), the last
     // rejected trial. Code 31 is judged in the fifth trial against count(30),
     // the fourth trial, which is still the kept count then.
-    logic out_low;
-    logic out_high;
-    logic reference_missing;
+    logic [11:0] neighbour;
+    logic        at_end;
+    logic        out_of_reach;
+    logic        reference_missing;
 
-    assign out_low           = sixth && final_code == 5'd0 && misses(window_count, {4'd0, count_rejected});
-    assign out_high          = trim == 5'd31 && final_code == 5'd31 && misses(window_count, count_kept);
+    assign neighbour         = sixth ? {4'd0, count_rejected} : count_kept;
+    assign at_end            = sixth ? final_code == 5'd0 : trim == 5'd31 && final_code == 5'd31;
+    assign out_of_reach      = at_end && misses(window_count, neighbour);
     assign reference_missing = window_count < 12'(MISSING);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n)    missed <= 1'b0;
         else if (start)  missed <= 1'b0;
-        else if (record) missed <= missed | reference_missing | out_low | out_high;
+        else if (record) missed <= missed | reference_missing | out_of_reach;
 
 endmodule
 
@@ -315,7 +317,7 @@ module calibration_clock_gate (
 );
 
 `ifdef SYNTHESIS
-    sg13g2_lgcp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gated));
+    sg13g2_lgcp_1 integrated_gate (.CLK(clk), .GATE(enable), .GCLK(gated));
 `else
     logic enable_latched;
 
