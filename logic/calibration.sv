@@ -307,9 +307,10 @@ endmodule
 // Latch-based clock gate
 // =============================================================================
 
-// The kit's integrated gate is placed by name, because the platform keeps
-// it out of synthesis and a latch and AND gate would leave the enable
-// untimed. Icarus runs the equivalent latch and AND gate.
+// The kit's integrated gate cell is placed by name, because the platform
+// lists it as don't-use and synthesis never maps a latch and AND gate onto
+// it. The cell's own gating check then times the enable. Icarus runs the
+// equivalent latch and AND gate.
 module calibration_clock_gate (
     input  logic clk,
     input  logic enable,
