@@ -187,7 +187,6 @@ module calibration_case #(
 
     realtime done_time;
     logic    cal_last = 1'b0;
-    integer  calibrations;
 
     initial done_time = -1.0;
 
@@ -197,8 +196,8 @@ module calibration_case #(
         cal_last  = 1'b0;
     end
 
-    // A cal rise at the expected recal restart is that restart. Any other
-    // starts a calibration after reset release.
+    // A cal rise away from the expected recal restart starts a calibration
+    // after reset release
     task automatic start_check();
         if ($realtime - release_time > 3 * CLOCK_NS)
             fail("cal rose more than three cycles after release");
@@ -286,7 +285,7 @@ module calibration_case #(
         return 2 * error > step + 2;
     endfunction
 
-    // The search as the plan states it, on the counts that each window can
+    // The search restated over codes, on the counts that each window can
     // give. unsure is set where a count's floor and ceiling would decide
     // differently, so that no case rests on a window's phase.
     task automatic expect_channel(input int channel, output int code, output bit flag,
