@@ -26,7 +26,8 @@ let node_low = -1
 meas tran t_first when v(spike)=$&half rise=3
 meas tran t_last  when v(spike)=$&half rise=11
 
-* supply current less the pd and iref currents
+* supply current less the pd and iref currents and the reference sink's
+* 1 uA setting, which the bench also draws from vdd
 if t_first > 0 and t_last > t_first
   meas tran i_vdd  avg i(vdd)   from=$&t_first to=$&t_last
   meas tran i_iref avg i(vrefm) from=$&t_first to=$&t_last
@@ -73,7 +74,7 @@ end
 
 if t_first > 0 and t_last > t_first and i_vdd < 0 and i_iref >= 0
   let rate_mhz = 8/(t_last - t_first)/1e6
-  let supply_ua = 1e6*(-i_vdd - 1e-6 - i_iref)
+  let supply_ua = 1e6*(-i_vdd - 1e-6 - i_iref - 1e-6)
   print rate_mhz supply_ua
 else
   echo "rate_failed = 1"

@@ -197,16 +197,19 @@ tt / slow / fast with 3 pF, and 43.7 degrees at slow with 5 pF
 6. Calibration sequence
 =======================
 
-After rst_n is released, cal rises within three clock cycles and the
-reference is steered onto the node. Each trial code gets 64 guard cycles
-(8 us), which let the node settle after a code change, and a counting window
-of 2048 cycles (256 us). A successive approximation over the five bits,
-starting at code 16, keeps a bit while the window counts at least 256 spikes.
-The code nearer to 256 counts of the last kept and the last rejected codes is
-chosen, cal falls, the photodiode returns to the node and done rises. The
-codes change only at window boundaries.
+Both channels are calibrated together by one logic block, in the same
+windows. After rst_n is released, cal rises within three clock cycles and
+each channel's reference is steered onto its node. Each trial code gets 64
+guard cycles (8 us), which let the node settle after a code change, and a
+counting window of 2048 cycles (256 us). A successive approximation over
+the five bits, starting at code 16, keeps a bit while the channel's window
+counts at least 256 spikes. Each channel then takes the code nearer to 256
+counts of its last kept and last rejected codes (a tie keeps the lower
+code). Once both channels have their code, cal falls, the photodiodes return
+to the nodes and done rises. The codes change only at window boundaries.
 
-The next table gives the duration of the sequence from the release of rst_n.
+The next table gives the duration of the sequence from the release of rst_n
+or from a recal request.
 
 .. list-table::
    :header-rows: 1
@@ -215,20 +218,80 @@ The next table gives the duration of the sequence from the release of rst_n.
      - Final code
      - Windows
      - Time to done
-   * - at least one bit kept
+   * - at least one bit kept on both channels
      - 1 to 31
      - 5
-     - 1.320 ms
-   * - every bit rejected
+     - 1.3203 ms
+   * - every bit rejected on one channel
      - 0 or 1
      - 6
-     - 1.584 ms
+     - 1.5843 ms
 
-A sixth window measures code 0 when every trial was rejected. Code 31 needs
-none, because it has no upper neighbour. The logic
-bench checks the chosen code, the window boundaries and the restart on
-reset over a sweep of gain from 0.60 to 1.70 times nominal, beyond the
-trim's reach at both ends.
+A sixth window measures code 0 for a channel whose trials were all
+rejected. Code 31 needs none, because it has no upper neighbour. A channel
+that has found its code holds it, and the counts it was chosen from, while
+the other channel takes its sixth window. Once done has risen the logic's
+clock is stopped by an integrated clock gate, and only the recal sampling
+and the reset synchroniser stay on the free-running clock.
+
+6.1 Recalibration
+-----------------
+
+A rising edge on recal, synchronous to clk and held for at least one clock
+period, restarts the calibration without a reset. It is sampled at the next
+clock edge, and on the following edge both trims return to code 16, done and
+the range flags clear and cal rises (or stays high). A request during a
+calibration restarts it from the first trial. Holding recal high does not
+repeat the request, and a level held high through a reset is not taken as
+an edge. The gain holds at the supply and temperature present during the
+last calibration, so a recal serves a rail or a temperature that has moved
+(section 7.3).
+
+6.2 Range flags
+---------------
+
+Each channel has a range flag, range_tx and range_rx, which is valid with
+done. A flag is raised when the channel's code ended at 0 or 31 and its
+count there misses 256 by more than half a trim step plus one count, or
+when any window of the channel counted fewer than 16 spikes. Half a step is
+taken from the channel's own counts, count(0) against count(1) or count(31)
+against count(30), because a step is about 1.7% at code 0 and 0.8% at
+code 31. The next table gives what a flag means and what the customer does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flag with done
+     - Meaning
+     - Action
+   * - 0
+     - The code is the nearer of the two codes around 256 counts, and the
+       gain is within half a trim step of 1.00 MHz/uA.
+     - None.
+   * - 1, code 0
+     - Even the least capacitance counts below 256 by more than half a
+       step: the channel's rate is low at 1 uA.
+     - Check that channel's reference and bias, then recal. If the flag
+       stays, the channel reads low.
+   * - 1, code 31
+     - Even the most capacitance counts above 256 by more than half a step:
+       the channel's rate is high.
+     - Check the reference current, then recal. If the flag stays, the
+       channel reads high.
+   * - 1, any code
+     - A window counted fewer than 16 spikes: the reference is missing or the
+       channel does not spike.
+     - Check the reference pin and the spike output. The code is not valid
+       until a recal clears the flag.
+
+The logic bench checks every case of these tables exactly, with no count
+tolerance, on 51 cases: a sweep of gain from 0.60 to 1.70 between the two
+channels, codes 0 and 31, ties of 512 and 513 counts, one channel's
+reference missing, one channel beyond and just inside the trim's reach at
+each end, one channel in a sixth window while the other has finished (both
+orders), recal in a window, in the sixth window, after done and held high,
+and resets during calibration. It also counts the logic's internal clock
+edges after done, which must be none.
 
 7. Electrical characteristics
 =============================
@@ -368,9 +431,9 @@ The next table gives the behaviour outside the specified inputs.
      - rate bench ``--at ipd=0`` on commit ad34e5e; leakage bench
    * - reference missing during calibration
      - every window counts no spike, so every trial is rejected and the
-       search ends at code 0 or 1 after six windows (1.58 ms) with done
-       raised and no flag; a range flag is not built yet
-     - calibration logic, section 6
+       search ends at code 0 after six windows (1.58 ms) with done and the
+       channel's range flag raised
+     - logic bench, section 6.2
 
 8. Typical curves
 =================

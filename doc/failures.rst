@@ -692,3 +692,69 @@ Fix
    share per enabled bit, from the node deck at codes 0 and 16. Agreement is
    then within 0.12% at the calibrated code and 0.40% at 30 nA and 3 uA at
    every corner (clean-clone CI run of commit 65f1ce6).
+
+33. Calibration done one window late
+====================================
+
+Symptom
+   The first two-channel logic raised done after six windows at nominal
+   gain, where five are enough for codes 1 to 30 (logic bench, 2026-12-23).
+
+Cause
+   The sequencer read each channel's registered finished flag, which is set
+   at the same window end that it should already act on.
+
+Fix
+   Each channel also gives its finishing state for the current window end,
+   and done rises when both channels are finishing. Calibration is done in
+   1.3203 ms again, and 1.5843 ms when a channel ends at code 0.
+
+34. Two-channel logic too large to place
+========================================
+
+Symptom
+   Global placement of the two-channel logic stopped at 299% utilisation in
+   the 111 um core of the single-channel logic.
+
+Cause
+   ABC's default delay script mapped the two channels to 2,608 cells and
+   30,259 um2, although the 8 MHz clock leaves about 98 ns of slack.
+
+Fix
+   The flow maps for area (ABC_AREA), which gives about 1,500 cells and
+   17,800 um2, in a core of 181.44 um at 55% utilisation.
+
+35. Clock tree drew most of the logic's power
+=============================================
+
+Symptom
+   The flow's power report gave 126 uW at 8 MHz during calibration, 75 uW
+   of it in the clock tree.
+
+Cause
+   The tree builder chose buf_16 and buf_8 for a gated tree of 113 sinks in
+   leaves of three or four.
+
+Fix
+   The clock tree is built from buf_2 and buf_4 (CTS_BUF_LIST). The tree
+   draws 27 uW and the logic 78.2 uW in all, with no slew, capacitance or
+   fanout violation. The kit's flip-flop draws about 0.43 uW at 8 MHz, so
+   119 flip-flops take 50 uW, twice the plan's estimate. The logic's clock
+   is gated after done, so this power is drawn only during the 1.32 ms of
+   calibration.
+
+36. Clock gate not mapped by synthesis
+======================================
+
+Symptom
+   A latch and AND gate written in the logic left the gate's enable untimed,
+   and the kit's integrated clock gate was never chosen by synthesis.
+
+Cause
+   The platform lists sg13g2_lgcp_1 as a cell not to use, and a generic
+   latch is not timed as a clock gate.
+
+Fix
+   The integrated gate is placed by name for synthesis, with the same latch
+   and AND gate as its model in Icarus. Its gating check is timed (123.4 ns
+   setup at slow, 0.50 ns hold at fast).
