@@ -20,7 +20,8 @@ ONE_RUN = ("logic", "flow")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WATCHED = ("circuit", "bench", "layout", "model", "logic", "signoff", "flow", "tests")
 OPEN = "open, see signoff/pending"
-COMMANDS = {"logic": "logic, Icarus", "flow": "OpenROAD flow"}
+COMMANDS = {"logic": "logic, Icarus", "flow": "OpenROAD flow",
+            "monitor_calibration": "model, two channels with the logic"}
 
 
 # ------------------------------------------------------------------------------

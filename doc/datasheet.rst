@@ -26,35 +26,64 @@ regulated common-gate device whose drain is steered to the node or to vdd,
 so the node carries the same capacitance in both modes and the photodiode
 cathode stays at a fixed bias.
 
+The product top (monitor) holds two such converter channels and the
+calibration logic. The tx channel reads the transmitter's monitor
+photodiode and the rx channel the received-power photodiode. Each channel
+has its own core, pulse generator, bias mirror and threshold divider, so the
+two share no analog node, only vdd, vss, the clock, rst_n and the logic.
+Both channels are calibrated in the same windows, and each gets its own
+trim code and range flag.
+
 2. Features
 ===========
 
-The figures in this section and in section 4 come from the clean-clone CI run of commit 65f1ce6 (2026-12-23),
-on the extracted core unless marked as the model's.
+The figures in this section come from the clean-clone CI run of commit
+8cc2222 (2026-12-23), on the extracted core unless marked as the model's.
 
-- 1.00 MHz/uA after calibration, within 1.8% at 1 uA over process, supply,
+- Two channels, tx and rx, calibrated together in 1.32 ms (1.58 ms with a
+  sixth window) against a 1 uA reference, from an 8 MHz clock.
+- 1.00 MHz/uA after calibration, within 1.5% at 1 uA over process, supply,
   temperature and mismatch (model with logic, 20 samples per corner), and
-  within 0.9% on the transistors at the calibrated code.
-- After that one calibration at 1 uA, 30 nA and 3 uA read within 2.1% of
+  within 1.2% on the transistors at the calibrated code.
+- After that one calibration at 1 uA, 30 nA and 3 uA read within 2.0% of
   their true value at every corner (transistors at the calibrated code), and
-  every point from 30 nA to 3 uA is within 2.3% at code 16.
-- 30 nA to 3 uA within 1.7% of a straight line, and 6 uA within 3.2%
+  every point from 30 nA to 3 uA is within 2.1% at code 16.
+- 30 nA to 3 uA within 1.7% of a straight line, and 6 uA within 3.0%
   (extracted core, every corner).
-- Self-calibration in 1.32 ms (1.59 ms at code 0) against a 1 uA reference,
-  from an 8 MHz clock.
+- Crosstalk between the channels under 0.002% through a 1 nH bond wire.
+- A range flag per channel, and recalibration on request without a reset.
 - 5-bit binary capacitor trim over -34% to +30% of mid-code.
 - Level-sensitive reset through a T-switch whose middle node is held at the
   node's level, so the node leaks under 0.3 nA at 85 C.
-- 27 uA from the supply at 1 uA input (typical).
+- 22.8 uA per channel and 45.6 uA for both channels from the supply at 1 uA
+  input (typical); the calibration logic draws 78.2 uW during calibration
+  only.
 - Analog core of 161.7 by 88.0 um, drawn with a common-centroid capacitor
   array and an A-B-B-A input pair.
 
 3. Block diagram
 ================
 
-The analog blocks and the calibration logic are connected as shown below.
-The calibration logic is synthesised and routed separately through the
-kit's stock OpenROAD flow.
+The monitor joins two converter channels and the calibration logic as shown
+below. The calibration logic is synthesised and routed separately through
+the kit's stock OpenROAD flow.
+
+::
+
+   pd_tx, iref_tx, ibias_tx --->+-----------------+
+   trim_tx4..trim_tx0 --------->| converter, tx   |---- spike_tx ----+
+                                +-----------------+                  |
+   pd_rx, iref_rx, ibias_rx --->+-----------------+                  |
+   trim_rx4..trim_rx0 --------->| converter, rx   |---- spike_rx ----+
+                                +-----------------+                  |
+                                  ^ cal, to both channels            v
+                                  |                        +-------------------+---> done
+                                  +------------------------| calibration logic |---> range_tx, range_rx
+   clk, rst_n, recal ------------------------------------->| clock gated after |---> trim_tx4..trim_tx0
+                                                           | done              |---> trim_rx4..trim_rx0
+                                                           +-------------------+
+
+The blocks of one converter channel are connected as shown below.
 
 ::
 
@@ -77,61 +106,70 @@ kit's stock OpenROAD flow.
                                   |               +-------------------+            |           |
                                   +----------------------- reset_n ----------------+           |
                                                                                                |
-   clk, rst_n ------------------>+-------------------+<----------------------------------------+
-                                 | calibration logic |---> cal, trim4..trim0 (to the blocks above)
-                                 +-------------------+---> done
+                                                                  to the calibration logic <---+
 
 4. Pins
 =======
 
-The table lists the pins of the converter with its calibration logic.
+The table lists the pins of the monitor, which holds both converter
+channels with their calibration logic. A pin named with _tx or _rx has one
+copy per channel.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 78
+   :widths: 18 10 72
 
    * - Pin
      - Direction
      - Description
-   * - pd
+   * - pd_tx, pd_rx
      - input
      - Photodiode cathode, current into the pin's common-gate device. The pin
        is regulated near 0.07 vdd (71 to 100 mV over five mismatch samples at
        each corner, 1 uA), so the photodiode sees a fixed reverse bias
        whatever cal selects.
-   * - iref
+   * - iref_tx, iref_rx
      - input
      - Reference current, 1 uA drawn out of the chip by a sink returned to
-       vss. The pin is regulated near 0.16 vdd (0.16 to 0.21 V over five
-       mismatch samples at each corner). A thick-oxide sink saturated from
-       0.14 V delivers its
-       setting within 0.16% there (row reference_compliance). Calibration
-       counts against the current that arrives, so the sink's own accuracy
-       sets the gain.
-   * - ibias
+       vss, one copy per channel from one setting. The pin is regulated near
+       0.16 vdd (0.16 to 0.21 V over five mismatch samples at each corner). A
+       thick-oxide sink saturated from 0.14 V delivers its setting within
+       0.16% there (row reference_compliance). Calibration counts against
+       the current that arrives, so the sink's own accuracy sets the gain.
+   * - ibias_tx, ibias_rx
      - input
-     - Bias current, 2 uA into the pin.
+     - Bias current, 2 uA into each pin.
    * - clk
      - input
-     - Calibration clock, 8 MHz. Windows and guard times scale with its period.
+     - Calibration clock, 8 MHz. Windows and guard times scale with its
+       period. It may run on after done, when the logic gates it off
+       internally.
    * - rst_n
      - input
      - Active-low reset of the logic. Its release starts the calibration, and
        a reset during calibration restarts it.
-   * - spike
+   * - recal
+     - input
+     - Recalibration request, synchronous to clk. A rising edge restarts the
+       calibration of both channels without a reset (section 6.1).
+   * - spike_tx, spike_rx
      - output
-     - Spike train, one pulse of about 5.4 ns per period, rail to rail.
+     - Spike train, one pulse of about 4 ns per period, rail to rail.
        Specified with one kit flip-flop as load.
    * - done
      - output
-     - High once calibration has ended and the photodiode is on the node.
-   * - cal, trim4..trim0
+     - High once both channels' codes are applied and the photodiodes are
+       on the nodes.
+   * - range_tx, range_rx
+     - output
+     - Range flag of each channel, valid with done (section 6.2).
+   * - cal, trim_tx4..trim_tx0, trim_rx4..trim_rx0
      - internal
-     - Steering and trim code from the logic to the analog blocks, observable
+     - Steering and trim codes from the logic to the channels, observable
        for test.
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V.
+     - 1.08 to 1.32 V, shared by both channels and the logic.
 
 5. Operating conditions
 =======================
@@ -313,10 +351,10 @@ top-level wiring.
 
 .. include:: datasheet_table.rst
 
-One row is not met. The design's own row dead_time reads 12.43 ns at fast
-against 12 ns, because the comparator trips 8.0 ns after the node crosses
-vth at ff, 1.32 V and 85 C, against 5.0 ns at tt and 2.0 ns at slow. The
-stretch row gain_drift reads 1.57% at slow, because the comparator's static
+One row is not met. The design's own row dead_time reads 12.39 ns at fast
+against 12 ns, because the comparator trips about 8 ns after the node
+crosses vth at ff, 1.32 V and 85 C, against about 5 ns at tt and 2 ns at
+slow. The stretch row gain_drift reads 1.58% at slow, because the comparator's static
 trip at ss and 1.08 V rises from +2.9 mV at -20 C to +6.0 mV at 85 C. Both
 stand in ``signoff/pending`` with their analysis.
 
@@ -324,8 +362,9 @@ The specification states the untrimmed rate on the schematic. On the
 schematic of the core, which lacks the drawn wiring on the node, the
 untrimmed rate reads 1.026 / 1.262 / 0.851 MHz at tt / slow / fast
 (``signoff sim signoff/converter.toml rate --schematic --samples 0`` on
-commit 65f1ce6), 1% above the 1.25 MHz bound at slow. The drawn core reads
-0.938 / 1.144 / 0.783 MHz. One more fixed unit would centre both, but the
+commit 65f1ce6, before the threshold divider went to 1 uA, not rerun
+since), 1% above the 1.25 MHz bound at slow. The drawn core reads 0.935 /
+1.141 / 0.781 MHz. One more fixed unit would centre both, but the
 trim's upper span then misses its 1.30 bound at slow, so the case stands in
 ``signoff/pending``.
 
@@ -335,7 +374,7 @@ trim's upper span then misses its 1.30 bound at slow, so the case stands in
 The customer reads every current with the one code found at 1 uA, so the
 error at each current is its gain against the gain at 1 uA. The next table
 gives it at code 16 from the linearity bench and at the calibrated code from
-the model bench's transistor runs, both in the clean-clone CI run of commit 65f1ce6 (2026-12-23).
+the model bench's transistor runs, both in the clean-clone CI run of commit 8cc2222 (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -346,50 +385,50 @@ the model bench's transistor runs, both in the clean-clone CI run of commit 65f1
      - fast
      - Source
    * - 30 nA
-     - +1.21%
-     - +1.42%
-     - +0.82%
+     - +1.49%
+     - +1.67%
+     - +1.10%
      - code 16
    * - 100 nA
-     - +1.08%
-     - +1.28%
-     - +0.95%
+     - +1.34%
+     - +1.50%
+     - +1.21%
      - code 16
    * - 300 nA
-     - +0.81%
-     - +0.95%
-     - +0.74%
+     - +0.98%
+     - +1.10%
+     - +0.93%
      - code 16
    * - 2 uA
-     - -0.97%
-     - -1.17%
-     - -0.89%
+     - -0.98%
+     - -1.14%
+     - -0.93%
      - code 16
    * - 3 uA
-     - -1.84%
-     - -2.22%
-     - -1.69%
+     - -1.78%
+     - -2.10%
+     - -1.66%
      - code 16
    * - 30 nA
-     - +1.28%
-     - +1.27%
-     - +1.20%
+     - +1.57%
+     - +1.51%
+     - +1.52%
      - calibrated code (12 / 22 / 5)
    * - 3 uA
+     - -1.86%
+     - -1.89%
      - -1.95%
-     - -1.97%
-     - -2.07%
      - calibrated code (12 / 22 / 5)
 
 The dead time (9.7 / 8.0 / 12.4 ns, node crossing vth to the reset's
 release at 1 uA) bends the top of the range down. The fitted line's
-intercept, expressed as an input current, is an offset of 0.62 / 0.74 /
-0.47 nA at tt / slow / fast, which is 2.1 / 2.5 / 1.6% of 30 nA. It comes
+intercept, expressed as an input current, is an offset of 0.70 / 0.80 /
+0.56 nA at tt / slow / fast, which is 2.3 / 2.7 / 1.9% of 30 nA. It comes
 from the dead time's curvature, not from leakage: the node leaks -0.27 to
 +0.07 nA at fast and under 0.03 nA at tt and slow.
 
-Over temperature the gain after a calibration at 25 C moves by 0.05 / 1.57 /
-0.11% from -20 to 85 C at tt / slow / fast (model, stretch row gain_drift).
+Over temperature the gain after a calibration at 25 C moves by 0.05 / 1.58 /
+0.12% from -20 to 85 C at tt / slow / fast (model, stretch row gain_drift).
 
 7.3 Supply, clock and reference
 -------------------------------
@@ -397,8 +436,9 @@ Over temperature the gain after a calibration at 25 C moves by 0.05 / 1.57 /
 The swing is three quarters of vdd, so after calibration the gain moves
 -1.02% for each +1% of supply: 0.9885 MHz at 1.14 V and 0.8927 MHz at
 1.26 V at tt, code 16 (``signoff sim signoff/converter.toml rate --corner tt
---at vdd=1.14,1.26`` on commit 65f1ce6). A supply that moves after start-up
-needs a new calibration.
+--at vdd=1.14,1.26`` on commit 65f1ce6, before the threshold divider went
+to 1 uA). A supply that moves after start-up needs a new calibration,
+which recal starts without a reset (section 6.1).
 
 The calibration counts spikes in windows of 2048 clock cycles, so the gain
 after calibration is set by the clock and by the reference: it rises by the
@@ -419,7 +459,8 @@ The next table gives the behaviour outside the specified inputs.
      - Source
    * - 10 uA
      - 8.76 MHz at code 16, tt, 6.6% below the gain at 1 uA; no lock-up
-     - rate bench ``--at ipd=10e-6`` on commit 65f1ce6
+     - rate bench ``--at ipd=10e-6`` on commit 65f1ce6, before the divider
+       went to 1 uA
    * - 6 uA
      - within 3.2% of the line fitted to 30 nA to 6 uA
      - row linearity_6u
@@ -434,6 +475,74 @@ The next table gives the behaviour outside the specified inputs.
        search ends at code 0 after six windows (1.58 ms) with done and the
        channel's range flag raised
      - logic bench, section 6.2
+
+7.5 Second channel
+------------------
+
+The two channels of the monitor are the same cell, so every row above
+describes either one. The monitor adds the rows in the next table, from
+``signoff run`` in the clean-clone CI run of commit 8cc2222 (2026-12-23).
+Crosstalk and supply are simulated on transistors (extracted core) with vdd
+fed through a bond wire of 1 nH and 0.5 Ohm. The calibration rows run the
+model with the two-channel logic, each channel taking its parameters from
+its own fixed-seed mismatch sample of the block decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - crosstalk: rx rate at 1 uA, tx at 3 uA against tx at 30 nA
+     - within 0.1%
+     - +0.0009%
+     - +0.0018%
+     - +0.0017%
+   * - monitor_supply: both channels at 1 uA, inputs and logic excluded
+     - at most 50 uA at tt
+     - 45.6 uA
+     - 40.3 uA
+     - 51.3 uA
+   * - monitor_calibration_tx: tx gain error after calibration
+     - within 3%
+     - -0.00% (code 12)
+     - -0.09% (code 22)
+     - -1.11% (code 5)
+   * - monitor_calibration_rx: rx gain error after calibration
+     - within 3%
+     - +0.32% (code 12)
+     - +0.92% (code 22)
+     - -0.77% (code 5)
+   * - monitor_calibration_time: both channels done after release
+     - at most 2 ms
+     - 1.3203 ms
+     - 1.3203 ms
+     - 1.3203 ms
+   * - monitor_range_flags: flags on two good channels
+     - 0
+     - 0
+     - 0
+     - 0
+
+The supply row is stated at tt. At fast (ff, 1.32 V, 85 C) the two channels
+draw 51.3 uA, which the row does not judge. The
+supply figure includes both 2 uA bias currents. The crosstalk comes from
+the tx channel's reset current through the bond wire: vdd rings by about
+15 mV for about 2 ns at each tx reset, and an rx period moves only when a
+tx reset starts within about 1 ns of an rx release (up to 0.25% for that
+period, about 0.0002% averaged over all phases). The bench prints the gap
+from each rx release to the nearest tx reset, which was 14 to 20 ns in this
+run.
+
+The calibration logic draws 78.2 uW at 8 MHz during calibration (flow power
+report at the typical library, 1.20 V, 25 C, default switching activity),
+of which the clock tree takes 27.0 uW and its 119 flip-flops 50.5 uW. Its
+clock is gated off after done, so the logic then draws only its leakage and
+the few flip-flops that sample recal. It is routed in a core of 181.44 by
+181.44 um at 55% utilisation, with 98.24 ns of setup and 0.122 ns of hold
+slack at the slow and fast corners with a 5% derate, and no violation.
 
 8. Typical curves
 =================

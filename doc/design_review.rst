@@ -288,8 +288,12 @@ The table lists every finding with the bench or row that now covers it.
      - With the reference missing or the gain beyond the trim's reach the
        calibration ends at code 0 or 31 with no sign of failure.
      - serious
-     - Range flags with done, with the second channel's logic.
-     - Not built yet; listed in ``signoff/pending``.
+     - A range flag per channel, set with done when the code ends at 0 or 31
+       more than half a step plus one count from 256, or when a window
+       counts fewer than 16 spikes.
+     - Row logic_bench (reference missing on either channel, beyond and just
+       inside the reach at both ends); row monitor_range_flags (no flag on
+       two good channels at the plain corners).
    * - E8
      - The untrimmed rate on the schematic core read 1.268 MHz at slow.
      - minor
@@ -314,8 +318,11 @@ The table lists every finding with the bench or row that now covers it.
      - The logic bench allowed two counts of tolerance and rarely reached a
        sixth window or a tie.
      - minor
-     - Exact counts, codes 0 and 31 and ties, with the two-channel logic.
-     - Not built yet; listed in ``signoff/pending``.
+     - Every case is checked exactly. Each window gets a whole number of
+       spikes from a bench source, and ties of 512 and 513 counts and codes 0
+       and 31 have cases of their own.
+     - Row logic_bench; eight slips tried in scratch copies (target 254,
+       window of 2047 cycles, tie to c + 1 and others) each failed it.
    * - F1
      - A second stage ratioed at the mirror's 4 um length would put 20 to
        30 fF back on x.
@@ -342,26 +349,34 @@ The table lists every finding with the bench or row that now covers it.
      - With one shared result path a channel finished in five windows is
        rewritten in the other's sixth.
      - serious
-     - Per-channel results, with the second channel.
-     - Not built yet; listed in ``signoff/pending``.
+     - Kept and rejected counts, result and a finished flag per channel. A
+       finished channel works its code out again from its held counts.
+     - Row logic_bench (the rx case of count(12) = 260 and count(13) = 254 in
+       both orders); planted fault fault_logic_channel.
    * - F5
      - Doubling the model bench for a second channel would take CI to about
        36 minutes.
      - serious
      - The model bench stays single-channel; the second channel is the same
-       cell.
-     - CI time recorded in the README.
+       cell. The monitor adds only the crosstalk and supply bench (about
+       6 minutes per corner) and the two-channel calibration on the model
+       (about 2.4 CPU-minutes per corner).
+     - CI time recorded in the README: 49 min 41 s for commit 8cc2222, over
+       the 30-minute aim, listed in ``signoff/pending`` (ci_time).
    * - F6
      - A range flag at one fixed threshold misfires at one end of the trim.
      - minor
-     - Half a step from each channel's own counts, with the second channel.
-     - Not built yet; listed in ``signoff/pending``.
+     - Half a step from each channel's own counts: count(0) against count(1),
+       count(31) against count(30).
+     - Row logic_bench, cases just inside and beyond the reach at both ends.
    * - F7
      - About 110 flip-flops at 8 MHz draw about 25 uA.
      - minor
-     - Clock stopped after done; power from the flow, with the second
-       channel.
-     - Not built yet; listed in ``signoff/pending``.
+     - The kit's integrated clock gate stops the logic's clock after done.
+       The flow reports 78.2 uW at 8 MHz during calibration (119
+       flip-flops), kept out of the monitor's supply row.
+     - Flow bench figure logic_power_uw; row logic_bench counts the clock
+       edges after done (none).
    * - F8
      - Once the converter is one drawn cell its top-level wire loads exist
        only in its extraction.

@@ -758,3 +758,48 @@ Fix
    The integrated gate is placed by name for synthesis, with the same latch
    and AND gate as its model in Icarus. Its gating check is timed (123.4 ns
    setup at slow, 0.50 ns hold at fast).
+
+37. Threshold bent by the ramp at 1 uA of divider current
+=========================================================
+
+Symptom
+   With the threshold divider lowered from 4 to 1 uA for the monitor's
+   supply and its 150 fF capacitor units kept, vth at the trip sat 5.2 /
+   9.8 / 11.4 mV low at 1 / 3 / 6 uA at tt, and range_error at slow rose
+   from 2.22 to 2.34% (``signoff sim``, rate and linearity, 2026-12-23).
+
+Cause
+   The falling node couples through the comparator's input pair (about
+   27 fF) into vth, whose source resistance rose from 56 to 225 kOhm. The
+   shift grows with the current and bends the range like extra dead time.
+
+Fix
+   The capacitor divider's units were doubled to 300 fF (1.2 pF in all,
+   270 ns with the resistors). The shift stays within 4.3 to 6.5 mV, and
+   range_error reads 1.78 / 2.10 / 1.66% at tt / slow / fast, below its
+   figures at 4 uA.
+   The model's agreement with the transistors moved from 0.03 to 0.09% at
+   code 16 (CI run of commit 65f1ce6) to 0.30 to 0.40% (CI run of commit
+   8cc2222), still within its 1% budget. The charge deck takes the threshold
+   from vth before the ramp starts, so the ramp's pull on vth at the trip is
+   probably missing from the model's swing. No run has checked this yet.
+
+38. One rx period moved by a coincident tx reset
+================================================
+
+Symptom
+   In 21 runs of the monitor bench at tt that moved the tx channel's phase
+   against rx, one rx period moved by up to 0.25% when a tx reset started
+   within about 1 ns before an rx release.
+
+Cause
+   The tx node's recharge draws about 1.5 mA at its peak through the 1 nH
+   bond wire, so vdd rings by about 15 mV for about 2 ns, and the rx node
+   takes the level of vdd at the moment its reset switch opens.
+
+Fix
+   None in the circuit. Averaged over all phases the effect is about
+   0.0002%, and on-chip decoupling would need about 1 nF to reduce the dip.
+   The monitor bench prints the gap from each rx release to the nearest tx
+   reset (release_gap_ns), so that a measurement hit by a coincidence can
+   be seen. The gap was 14 to 20 ns in the runs behind the crosstalk row.

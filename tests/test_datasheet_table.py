@@ -92,6 +92,11 @@ name       = "flow"
 command    = "flow/run_flow.sh"
 no_corners = "one run"
 
+[[bench]]
+name    = "monitor_calibration"
+command = "python3 bench/monitor_calibration.py"
+cell    = ["core", "bias_mirror"]
+
 [[spec]]
 name   = "rate_mid"
 figure = "rate.rate_mhz"
@@ -192,6 +197,7 @@ def source_column(project, row):
     ("converter", "model.agreement_pct", "schematic", "model against transistors, extracted core"),
     ("converter", "model.trimmed_gain_error_pct", "schematic", "transistors at the calibrated code, extracted core"),
     ("converter", "flow.setup_slack_ns", "configured", "OpenROAD flow"),
+    ("converter", "monitor_calibration.gain_error_tx_pct", "schematic", "model, two channels with the logic"),
 ])
 def test_source_known_answers(project, configuration, figure, netlist, source):
     settings = datasheet_table.read_configuration(str(project), f"signoff/{configuration}.toml")
