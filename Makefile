@@ -23,11 +23,15 @@ $(VENV)/done: requirements.txt
 # Main job: the converter at typical
 # ------------------------------------------------------------------------------
 
+# The three benches run side by side, one core each.
+MAIN := build/signoff/converter.main
+
 converter: $(VENV)/done layout
-	signoff sim $(CONFIG) rate --corner tt
-	signoff sim $(CONFIG) linearity --corner tt
-	signoff sim $(CONFIG) model --corner tt --samples 0
-	$(VPYTHON) bench/plot_converter.py build/signoff/converter.sim.rate/spec/rate/tt build/signoff/converter.sim.linearity/spec/linearity/tt doc/plots
+	signoff sim $(CONFIG) rate linearity model --corner tt --samples 0 -j 3 --out $(MAIN)
+	$(VPYTHON) bench/plot_converter.py $(MAIN)/spec/rate/tt $(MAIN)/spec/linearity/tt doc/plots
+	@sed -n 's/^code = \(.*\)/calibrated code at tt (model): \1/p; s/^gain_error_pct = \(.*\)/gain error at 1 uA after calibration at tt (model): \1 %/p' \
+	  $(MAIN)/spec/model/tt/command.log
+	@echo "plots: doc/plots/rate_vs_current.png and doc/plots/node_and_spike.png; runs: $(MAIN)/spec"
 
 # ------------------------------------------------------------------------------
 # Core layout: build/layout/core.gds and doc/plots/core_layout.png

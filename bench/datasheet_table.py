@@ -180,7 +180,9 @@ def source_of(root, spec, settings, netlist):
     held = held_cells(root, bench, cells)
     if "deck" in bench:
         return "transistors, " + netlist_words(row, netlist, held, drawn)
-    if bench_name == "model":
+    if bench_name == "reset_level":
+        return "transistors, charge deck and converter, " + netlist_words(row, netlist, held, drawn)
+    if bench_name in ("model", "model_range"):
         if "agreement" in figure:
             return "model against transistors, " + netlist_words(row, netlist, held, drawn)
         if figure.startswith(("trimmed_", "range_error_calibrated")):

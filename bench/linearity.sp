@@ -13,7 +13,9 @@ echo "lin_points = 8"
 foreach current 30e-9 100e-9 300e-9 1e-6 2e-6 3e-6 4.5e-6 6e-6
   alterparam ipd = $current
   reset
-  let periods = 8
+  * 4 whole periods after two, 3 below 200 nA: the rate is deterministic,
+  * and 8 periods gave the same range error to 0.001% at slow
+  let periods = 4
   if $current < 2e-7
     let periods = 3
   end

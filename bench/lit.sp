@@ -11,24 +11,24 @@ save v(spike) v(vdd) v(pd)
 set failed = 0
 alterparam calv = 1
 
-* Each run is rated over 4 whole periods. The stop time leaves room for
-* 7 spikes at 0.70 MHz/uA.
+* Each run is rated over 2 whole periods after two, as in the steering
+* bench. The stop time leaves room for 5 spikes at 0.70 MHz/uA.
 foreach current 0 3u
   alterparam ipd = $current
   reset
-  tran 5n 10.5u 0 2n
+  tran 5n 7.7u 0 2n
   let half = 0.5*v(vdd)[length(v(vdd))-1]
   let t_first = -1
   let t_last = -1
   let pd_level = -1
   meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=7
+  meas tran t_last  when v(spike)=$&half rise=5
   if t_first > 0 and t_last > t_first
     meas tran pd_level avg v(pd) from=$&t_first to=$&t_last
     if pd_level <= -1
       set failed = 1
     end
-    let gain = 4/(t_last - t_first)/1e-6
+    let gain = 2/(t_last - t_first)/1e-6
   else
     let gain = 0
     set failed = 1

@@ -1,7 +1,6 @@
 # ==============================================================================
 # model.py   Model bench: block characterisation, calibration, comparison
 # ==============================================================================
-import concurrent.futures
 import os
 import re
 import shutil
@@ -387,24 +386,40 @@ def calibrate(run_dir, name, values, force_code=-1, current=None):
 # Bench
 # ------------------------------------------------------------------------------
 
-def main():
+def run_setting():
+    """The run's folder, header, netlist, supply and temperature, with the kit's .spiceinit in the folder."""
     run_dir = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    temp = parse_number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     # the kit's .spiceinit finds its device models through PDK
     os.environ["PDK"] = "ihp-sg13g2"
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
                 run_dir)
+    return (run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD"),
+            parse_number(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"))
 
-    # Code 31 only in the plain runs, for reset completion and the check on
-    # adding up the bits
-    codes = [0, 1, 2, 4, 8, 16] + ([] if sampled else [31])
+
+def block_model(run_dir, header, netlist, vdd, codes):
+    """Block decks at the run's corner, their model parameters, and the calibration on the model."""
     coupling = couplings(netlist, trim_order())
     node, charge, trip = characterise(run_dir, "", header, netlist, codes)
     values = parameters(node, charge, trip, vdd, coupling)
+    result = calibrate(run_dir, "calibration", values)
+    return coupling, (node, charge, trip), values, result
+
+
+def transistor_rate(run_dir, header, netlist, code, current):
+    """Whole converter on transistors at one code and photocurrent, in MHz."""
+    figures = simulate(run_dir, f"converter_{code}_{1e9 * current:.0f}n", "converter.sp", header, netlist,
+                       settings={"run_code": code, "run_current": current})
+    return need(figures, "rate", f"converter at code {code}, {current:g} A") / 1e6
+
+
+def model_bench(run_dir, header, netlist, vdd, temp, sampled):
+    """Calibration on the model; in plain runs also the comparison at 1 uA and the drift."""
+    # Code 31 only in the plain runs, for reset completion and the check on
+    # adding up the bits
+    codes = [0, 1, 2, 4, 8, 16] + ([] if sampled else [31])
+    coupling, (node, charge, trip), values, result = block_model(run_dir, header, netlist, vdd, codes)
 
     for key in sorted(values):
         print(f"# {key} = {values[key]:.6e}")
@@ -413,7 +428,6 @@ def main():
     print(f"trip_loop_1u_ns = {1e9 * need(charge, 'trip_16', 'charge'):.4f}")
     print(f"reference_gain = {values['GAIN_REF_MID']:.6f}")
 
-    result = calibrate(run_dir, "calibration", values)
     code = int(need(result, "code", "calibration"))
     print(f"code = {code}")
     print(f"cal_time_ms = {need(result, 'cal_time_ms', 'calibration'):.4f}")
@@ -430,49 +444,24 @@ def main():
     print(f"charge_code31_error_pct = {100 * (model_charge(values, 31) / measured - 1):.4f}")
     print(f"start_below_vdd_code31_mv = {1e3 * (vdd - need(charge, 'start_31', 'charge')):.2f}")
 
-    # Whole converter on transistors at code 16 and at the calibrated code,
-    # where the range runs also read the model's leakage and dead-time terms
-    runs = {(16, BENCH_CURRENT)} | {(code, current) for current in (BENCH_CURRENT,) + RANGE_CURRENTS}
-    other_temps = [t for t in DRIFT_TEMPS if abs(t - temp) > 0.5]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        converter = {run: pool.submit(simulate, run_dir, f"converter_{run[0]}_{1e9 * run[1]:.0f}n",
-                                      "converter.sp", header, netlist,
-                                      settings={"run_code": run[0], "run_current": run[1]})
-                     for run in sorted(runs)}
-        drift_runs = {t: pool.submit(characterise, run_dir, f"_{t:+.0f}",
-                                     temperature_header(header, run_dir, t), netlist, codes[:-1])
-                      for t in other_temps}
-        transistor = {run: need(job.result(), "rate", f"converter at code {run[0]}, {run[1]:g} A") / 1e6
-                      for run, job in converter.items()}
-        drift_runs = {t: run.result() for t, run in drift_runs.items()}
-        drift_values = {t: parameters(*figures, vdd, coupling) for t, figures in drift_runs.items()}
-    drift_values[temp] = values
-    drift_runs[temp] = (node, charge, trip)
-
-    transistor_mid = transistor[(16, BENCH_CURRENT)]
-    transistor_calibrated = transistor[(code, BENCH_CURRENT)]
+    # Whole converter on transistors at 1 uA, code 16 and the calibrated code,
+    # one ngspice at a time
+    transistor_mid = transistor_rate(run_dir, header, netlist, 16, BENCH_CURRENT)
+    transistor_calibrated = (transistor_mid if code == 16 else
+                             transistor_rate(run_dir, header, netlist, code, BENCH_CURRENT))
     print(f"transistor_rate_code16_mhz = {transistor_mid:.6f}")
     print(f"transistor_rate_calibrated_mhz = {transistor_calibrated:.6f}")
     print(f"agreement_pct = {deviation_pct(model_mid, transistor_mid):.4f}")
     print(f"agreement_calibrated_pct = {deviation_pct(model_calibrated, transistor_calibrated):.4f}")
     print(f"trimmed_gain_error_pct = {deviation_pct(transistor_calibrated, BENCH_CURRENT * 1e6):.4f}")
 
-    # One calibration at 1 uA, then 30 nA and 3 uA at the same code
-    points = [(1e6 * current, transistor[(code, current)]) for current in (BENCH_CURRENT,) + RANGE_CURRENTS]
-    agreements = []
-    for current in RANGE_CURRENTS:
-        label = f"{1e9 * current:.0f}n"
-        model_rate = need(calibrate(run_dir, f"range_{label}", values, code, current), "rate_mhz",
-                          f"model at {current:g} A")
-        agreements.append(deviation_pct(model_rate, transistor[(code, current)]))
-        print(f"transistor_rate_calibrated_{label}_mhz = {transistor[(code, current)]:.6f}")
-        print(f"model_rate_calibrated_{label}_mhz = {model_rate:.6f}")
-        print(f"range_agreement_{label}_pct = {agreements[-1]:.4f}")
-    range_currents = tuple(1e6 * current for current in RANGE_CURRENTS)
-    for current, error in gain_errors_pct(points, range_currents, 1e6 * BENCH_CURRENT).items():
-        print(f"gain_error_calibrated_{1e3 * current:.0f}n_pct = {error:.4f}")
-    print(f"range_error_calibrated_pct = {range_error_pct(points, range_currents, 1e6 * BENCH_CURRENT):.4f}")
-    print(f"range_agreement_pct = {worst_signed(agreements):.4f}")
+    # Block decks at the other temperatures, for the static trip and the drift
+    drift_runs = {t: characterise(run_dir, f"_{t:+.0f}", temperature_header(header, run_dir, t), netlist,
+                                  codes[:-1])
+                  for t in DRIFT_TEMPS if abs(t - temp) > 0.5}
+    drift_values = {t: parameters(*figures, vdd, coupling) for t, figures in drift_runs.items()}
+    drift_values[temp] = values
+    drift_runs[temp] = (node, charge, trip)
 
     # Static trip over temperature: node level at the trip at 30 nA, against vth
     for t in DRIFT_TEMPS:
@@ -494,9 +483,51 @@ def main():
     return 0
 
 
+def range_bench(run_dir, header, netlist, vdd):
+    """One calibration at 1 uA, then 30 nA and 3 uA at the same code, on transistors and on the model."""
+    _, _, values, result = block_model(run_dir, header, netlist, vdd, [0, 1, 2, 4, 8, 16])
+    code = int(need(result, "code", "calibration"))
+    print(f"code = {code}")
+
+    points = []
+    agreements = []
+    for current in (BENCH_CURRENT,) + RANGE_CURRENTS:
+        transistor = transistor_rate(run_dir, header, netlist, code, current)
+        points.append((1e6 * current, transistor))
+        if current == BENCH_CURRENT:
+            print(f"transistor_rate_calibrated_mhz = {transistor:.6f}")
+            continue
+        label = f"{1e9 * current:.0f}n"
+        model_rate = need(calibrate(run_dir, f"range_{label}", values, code, current), "rate_mhz",
+                          f"model at {current:g} A")
+        agreements.append(deviation_pct(model_rate, transistor))
+        print(f"transistor_rate_calibrated_{label}_mhz = {transistor:.6f}")
+        print(f"model_rate_calibrated_{label}_mhz = {model_rate:.6f}")
+        print(f"range_agreement_{label}_pct = {agreements[-1]:.4f}")
+    range_currents = tuple(1e6 * current for current in RANGE_CURRENTS)
+    for current, error in gain_errors_pct(points, range_currents, 1e6 * BENCH_CURRENT).items():
+        print(f"gain_error_calibrated_{1e3 * current:.0f}n_pct = {error:.4f}")
+    print(f"range_error_calibrated_pct = {range_error_pct(points, range_currents, 1e6 * BENCH_CURRENT):.4f}")
+    print(f"range_agreement_pct = {worst_signed(agreements):.4f}")
+    return 0
+
+
+def main(arguments):
+    """model.py runs the model bench; model.py range runs the range bench, at plain corners only."""
+    run_dir, header, netlist, vdd, temp = run_setting()
+    sampled = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+    if arguments == ["range"]:
+        if sampled:
+            raise MeasureError("the range bench runs at the plain corners")
+        return range_bench(run_dir, header, netlist, vdd)
+    if arguments:
+        raise MeasureError("usage: model.py [range]")
+    return model_bench(run_dir, header, netlist, vdd, temp, sampled)
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (MeasureError, KeyError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

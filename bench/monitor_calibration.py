@@ -4,12 +4,11 @@
 import concurrent.futures
 import os
 import re
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, parse_number  # noqa: E402
-from model import characterise, couplings, need, parameters, run_icarus, trim_order  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model import characterise, couplings, need, parameters, run_icarus, run_setting, trim_order  # noqa: E402
 
 # Each channel is its own mismatch sample. The seeds lie beyond the 20 samples
 # of the model rows, so these two parts are not among those already judged.
@@ -64,15 +63,9 @@ def channel_values(run_dir, channel, header, netlist, vdd, coupling):
 
 
 def main():
-    run_dir = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
     if os.environ.get("SIGNOFF_SEED", "").strip():
         raise MeasureError("the monitor bench draws its own two samples; run it at the plain corners")
-    os.environ["PDK"] = "ihp-sg13g2"
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
-                run_dir)
+    run_dir, header, netlist, vdd, _ = run_setting()
 
     coupling = couplings(netlist, trim_order())
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -10,31 +10,33 @@
 save v(spike) v(vdd) i(vrefm) v(pd) v(iref)
 set failed = 0
 
-* Each path is rated over 4 whole periods. The stop time leaves room for
-* 7 spikes at 0.70 MHz/uA. A path that gives fewer than 7 spikes in the run
-* is rated from its count of spikes, so a path that delivers nothing reads
-* as -100% and not as a failed measure.
+* Each path is rated over 2 whole periods after two. The rate is
+* deterministic: over periods 3 to 7 it differs from periods 3 to 5 by less
+* than 0.003% at tt and slow (design failure 39). The stop time leaves room
+* for 5 spikes at 0.70 MHz/uA. A path that gives fewer than 5 spikes in the
+* run is rated from its count of spikes, so a path that delivers nothing
+* reads as -100% and not as a failed measure.
 
 * photodiode path: cal = 0, 1 uA in pd, reference present and steered away
 alterparam calv = 0
 alterparam ipd = 1u
 reset
-tran 5n 10.5u 0 2n
+tran 5n 7.7u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = -1
 let t_last = -1
 let from = 2u
-let to = 10.5u
+let to = 7.7u
 let gain = 0
 let high = v(spike) gt half
 let points = length(high)
 let edges = high[1,points-1] gt high[0,points-2]
 let rises = mean(edges)*length(edges)
-if rises >= 7
+if rises >= 5
   meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=7
+  meas tran t_last  when v(spike)=$&half rise=5
   if t_first > 0 and t_last > t_first
-    let gain = 4/(t_last - t_first)/1e-6
+    let gain = 2/(t_last - t_first)/1e-6
     let from = t_first
     let to = t_last
   else
@@ -55,22 +57,22 @@ set pd_pin = "$&pd_pin_v"
 alterparam calv = 1
 alterparam ipd = 0
 reset
-tran 5n 10.5u 0 2n
+tran 5n 7.7u 0 2n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let t_first = -1
 let t_last = -1
 let from = 2u
-let to = 10.5u
+let to = 7.7u
 let gain = 0
 let high = v(spike) gt half
 let points = length(high)
 let edges = high[1,points-1] gt high[0,points-2]
 let rises = mean(edges)*length(edges)
-if rises >= 7
+if rises >= 5
   meas tran t_first when v(spike)=$&half rise=3
-  meas tran t_last  when v(spike)=$&half rise=7
+  meas tran t_last  when v(spike)=$&half rise=5
   if t_first > 0 and t_last > t_first
-    let gain = 4/(t_last - t_first)/1e-6
+    let gain = 2/(t_last - t_first)/1e-6
     let from = t_first
     let to = t_last
   else

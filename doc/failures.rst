@@ -803,3 +803,39 @@ Fix
    The monitor bench prints the gap from each rx release to the nearest tx
    reset (release_gap_ns), so that a measurement hit by a coincidence can
    be seen. The gap was 14 to 20 ns in the runs behind the crosstalk row.
+
+39. CI over its 30 minutes
+==========================
+
+Symptom
+   The clean-clone CI run of commit 8cc2222 took 49 min 41 s and 242
+   CPU-minutes on 8 cores: 27.7 minutes of rows, then 21.5 minutes of
+   planted faults. The start-up bench ran 12.4 minutes at slow.
+
+Cause
+   The path fault was aimed at path_agreement, so it reran the 15 sampled
+   steering runs, and the model fault reran the whole plain model bench.
+   The transistor benches rated 4 to 8 periods after two, where the rate,
+   which has no noise, reads the same over fewer. The 200 us start-up ramp
+   passes about 130 spikes at the rate benches' reltol of 1e-4 and ran past
+   its measure by 24 us. The charge deck used the chgtol of 1e-16 that only
+   the 30 and 100 nA reset edges need, and took 2.4 times the timepoints at
+   1 uA. The plain model bench ran four ngspice in one slot.
+
+Fix
+   Each planted circuit fault is aimed at a row of a short bench at the
+   plain corners: the path fault at path_agreement_plain (three steering
+   runs), the model fault at reset_agreement (one block deck and one
+   converter run at 30 nA, which reads the node before the release at
+   -62 to -96 mV from its 1 uA level under the fault, against -0.31 to
+   +0.18 mV without it, ``signoff sim`` reset_level, 2026-12-23).
+   The steering and lit benches rate 2 periods after two (path_diff_pct
+   moved by at most 0.0001%, 100 to 67 s at tt); linearity and the model's
+   converter deck 4 after two (range_error at slow 2.1019% against 2.10%
+   over 8). The start-up bench stops 6 us after vdd reaches 90% and runs at
+   ngspice's default reltol of 1e-3 (first spikes moved by at most 0.003
+   us; 742 to 301 s at slow). The charge deck sets chgtol to ngspice's
+   default (ramp time moved by 0.012%, 6.5 to 3.9 s a code at tt), and the
+   model bench runs one ngspice at a time, with the range runs at 30 nA and
+   3 uA in a bench of their own, model_range (plain model run 840 to 200
+   CPU-seconds at tt; a sampled run about 77 to 39 s at slow).

@@ -88,6 +88,16 @@ command = "python3 bench/model.py"
 cell    = ["core", "bias_mirror"]
 
 [[bench]]
+name    = "model_range"
+command = "python3 bench/model.py range"
+cell    = ["core", "bias_mirror"]
+
+[[bench]]
+name    = "reset_level"
+command = "python3 bench/reset_level.py"
+cell    = ["core", "bias_mirror"]
+
+[[bench]]
 name       = "flow"
 command    = "flow/run_flow.sh"
 no_corners = "one run"
@@ -196,6 +206,10 @@ def source_column(project, row):
     ("converter", "model.gain_error_pct", "schematic", "model"),
     ("converter", "model.agreement_pct", "schematic", "model against transistors, extracted core"),
     ("converter", "model.trimmed_gain_error_pct", "schematic", "transistors at the calibrated code, extracted core"),
+    ("converter", "model_range.range_agreement_pct", "schematic", "model against transistors, extracted core"),
+    ("converter", "model_range.range_error_calibrated_pct", "schematic",
+     "transistors at the calibrated code, extracted core"),
+    ("converter", "reset_level.held_diff_mv", "schematic", "transistors, charge deck and converter, extracted core"),
     ("converter", "flow.setup_slack_ns", "configured", "OpenROAD flow"),
     ("converter", "monitor_calibration.gain_error_tx_pct", "schematic", "model, two channels with the logic"),
 ])

@@ -54,6 +54,12 @@ set codes = ( 0 1 2 4 8 16 )
 foreach code $codes
   alterparam code = $code
   reset
+  * The [spice] options' chgtol of 1e-16 holds the step at the reset edges of
+  * the 30 and 100 nA ramps. On this deck's 1 uA ramps ngspice's default of
+  * 1e-14 moved the ramp time by 0.012% and the start by 0.1 mV at tt and
+  * took 40% of the time (design failure 39). Set after the reset, which
+  * reloads the deck's own options.
+  option chgtol=1e-14
   * at least 12% beyond the second reset at fast, the longest ramps
   let stop = 0.3u + 1.2u*(0.75 + 0.6*$code/31)
   tran 5n $&stop
@@ -77,6 +83,19 @@ foreach code $codes
   if t_open1 > 0
     let t_start = t_open1 + 3n
     meas tran node_start find v(node) at=$&t_start
+  end
+
+  * The node just before the first reset's switch opens (reset_n at 5% of
+  * vdd, rising), where the release kick has barely begun, for the reset bench
+  let low = 0.05*v(vdd)[0]
+  let t_shut = -1
+  let node_held = -1
+  meas tran t_shut when v(reset_n)=$&low rise=1
+  if t_shut > 0
+    meas tran node_held find v(node) at=$&t_shut
+  end
+  if node_held > 0
+    echo "held_$code = $&node_held"
   end
 
   if t_open1 > 0 and t_cross2 > t_open1 and t_cmp2 > t_open1 and t_open2 > t_cmp2 and t_open2 > t_cross2 and spike_fall > spike_rise and spike_rise > 0 and node_start > 0

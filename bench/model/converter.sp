@@ -16,8 +16,9 @@ alterparam code = $&run_code
 alterparam ipd = $&run_current
 reset
 
-* 8 whole periods, 3 below 200 nA; the stop time assumes 0.70 MHz per uA
-let periods = 8
+* 4 whole periods after two, 3 below 200 nA (the rate is deterministic);
+* the stop time assumes 0.70 MHz per uA
+let periods = 4
 if run_current < 2e-7
   let periods = 3
 end
