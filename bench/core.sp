@@ -1,4 +1,4 @@
-* core capacitance bench: node capacitance of the drawn core at codes 0, 16 and 31
+* core capacitance bench: node capacitance of the drawn core at every trim code
 * ==============================================================================
 * core.sp   Node capacitance and trim span of the core alone
 * ==============================================================================
@@ -39,10 +39,9 @@ Iin   node 0 1u
 .control
 set num_threads=1
 save v(node) v(vdd)
-let cnode = vector(3)
+let cnode = vector(32)
 let valid = 0
-let index = 0
-foreach c 0 16 31
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
   tran 1n 1.6u
@@ -54,16 +53,29 @@ foreach c 0 16 31
   meas tran t_hi when v(node)=$&v_hi fall=1
   meas tran t_lo when v(node)=$&v_lo fall=1
   if t_hi > 0 & t_lo > t_hi
-    let cnode[index] = 1e15*1e-6*(t_lo - t_hi)/(v_hi - v_lo)
+    let cnode[$c] = 1e15*1e-6*(t_lo - t_hi)/(v_hi - v_lo)
+    let cval = cnode[$c]
+    echo "cnode_ff_$c = $&cval"
     let valid = valid + 1
   end
-  let index = index + 1
 end
-if valid = 3
-  let cnode16_ff = cnode[1]
-  let trim_low_ratio = cnode[0]/cnode[1]
-  let trim_high_ratio = cnode[2]/cnode[1]
-  print cnode16_ff trim_low_ratio trim_high_ratio
+if valid = 32
+  let cnode16_ff = cnode[16]
+  let trim_low_ratio = cnode[0]/cnode[16]
+  let trim_high_ratio = cnode[31]/cnode[16]
+  * Each of the 31 steps against the mean step, in LSB; the row reads the
+  * largest error of any step
+  let mean_step_ff = (cnode[31] - cnode[0])/31
+  let trim_step_dnl = 0
+  let k = 0
+  repeat 31
+    let step_error = abs((cnode[k+1] - cnode[k])/mean_step_ff - 1)
+    if step_error > trim_step_dnl
+      let trim_step_dnl = step_error
+    end
+    let k = k + 1
+  end
+  print cnode16_ff trim_low_ratio trim_high_ratio mean_step_ff trim_step_dnl
 else
   echo "core bench: a ramp measure failed, no figure printed"
 end

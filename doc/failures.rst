@@ -834,8 +834,11 @@ Fix
    converter deck 4 after two (range_error at slow 2.1019% against 2.10%
    over 8). The start-up bench stops 6 us after vdd reaches 90% and runs at
    ngspice's default reltol of 1e-3 (first spikes moved by at most 0.003
-   us; 742 to 301 s at slow). The charge deck sets chgtol to ngspice's
-   default (ramp time moved by 0.012%, 6.5 to 3.9 s a code at tt), and the
+   us; 742 to 301 s at slow). The charge deck sets chgtol to 1e-15 (ngspice's
+   default of 1e-14 took 3.9 in place of 6.5 s a code at tt and moved the
+   ramp time by 0.012%, but stopped slow sample 14 at code 8 with "Timestep
+   too small" in the CI run of commit b877df2; at 1e-15 all 63 charge decks
+   of that run's model rows ran), and the
    model bench runs one ngspice at a time, with the range runs at 30 nA and
    3 uA in a bench of their own, model_range (plain model run 840 to 200
    CPU-seconds at tt; a sampled run about 77 to 39 s at slow).

@@ -55,11 +55,11 @@ foreach code $codes
   alterparam code = $code
   reset
   * The [spice] options' chgtol of 1e-16 holds the step at the reset edges of
-  * the 30 and 100 nA ramps. On this deck's 1 uA ramps ngspice's default of
-  * 1e-14 moved the ramp time by 0.012% and the start by 0.1 mV at tt and
-  * took 40% of the time (design failure 39). Set after the reset, which
-  * reloads the deck's own options.
-  option chgtol=1e-14
+  * the 30 and 100 nA ramps. This deck's 1 uA ramps need less: 1e-15 ran
+  * every sample of the model rows in about 60% of the time, where the
+  * default 1e-14 stopped one sample in 60 with "Timestep too small" (design
+  * failure 39). Set after the reset, which reloads the deck's own options.
+  option chgtol=1e-15
   * at least 12% beyond the second reset at fast, the longest ramps
   let stop = 0.3u + 1.2u*(0.75 + 0.6*$code/31)
   tran 5n $&stop
