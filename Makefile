@@ -66,6 +66,7 @@ datasheet: $(VENV)/done
 	@test -n "$(RUN)" || { echo "describe the sign-off run: make datasheet RUN=..."; exit 1; }
 	$(VPYTHON) bench/datasheet_table.py doc/datasheet_table.rst --run "$(RUN)" --not-run "$(NOT_RUN)" \
 	  signoff/converter.toml signoff/core.toml
+	$(VPYTHON) bench/step_table.py doc/trim_steps_table.rst --run "$(RUN)"
 	$(VPYTHON) bench/plot_datasheet.py build/signoff/converter/spec doc/plots
 
 # ------------------------------------------------------------------------------

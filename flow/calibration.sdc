@@ -4,8 +4,9 @@
 
 set clk_period   125.0
 
-# Fastest calibrated spike rate, 6 MHz in the stretch range (3 MHz specified)
-set spike_period 166.6
+# Fastest spike rate: an overload of 130 uA spikes at about 78 MHz, so the
+# spike toggles are timed at 100 MHz
+set spike_period 10.0
 
 # ------------------------------------------------------------------------------
 # Clocks
