@@ -74,7 +74,7 @@ datasheet: $(VENV)/done
 
 BLOCKS         := bench/blocks/blocks.toml
 CORNERS        := tt slow fast
-CROSSINGS      := ss_cold_low_wcs ff_hot_low ss_cold_high ff_cold_high sf fs
+CROSSINGS      := ss_cold_low_wcs ss_hot_low ff_hot_low ss_cold_high ff_cold_high sf fs
 CROSSING_BENCH := integrator threshold_divider comparator pulse_generator bias_mirror
 CROSSING_RUN    = make crossings, $(shell date -u +%Y-%m-%d), one run of each block bench per corner (schematic)
 MISMATCH_RUN    = make mismatch, $(shell date -u +%Y-%m-%d), 20 fixed-seed samples per corner (schematic)

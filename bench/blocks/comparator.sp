@@ -1,6 +1,6 @@
 * comparator block testbench
 * ==============================================================================
-* comparator.sp   Delay, release, kick-back and input checks
+* comparator.sp   Delay, release, kick-back, input and headroom checks
 * ==============================================================================
 .include ../../circuit/comparator.spice
 
@@ -78,11 +78,34 @@ let vsup = v(vdd)
 let vq = vsup/4
 set vsup = $&vsup
 set vq = $&vq
-let tail_vds = vsup - v(xdut2.tail)
-let tail_vdsat = @n.xdut2.xmt.nsg13_lv_pmos[vdss]
-let tail_margin_mv = 1000*(tail_vds - tail_vdsat)
 let supply_balance_ua = 1e6*i(vsense2)
-print tail_vds tail_vdsat tail_margin_mv supply_balance_ua
+print supply_balance_ua
+
+* headroom at vth
+* Both figures are Vds less Vdsat at balance with both inputs at vth (vdd/4),
+* and turn negative once the device leaves saturation. tail_margin_mv is
+* XMT's and bounds how far the inputs can rise. pair_headroom_mv is the lesser
+* of XM1's and XM2's and bounds how far they can fall, because the mirror
+* holds x and m near its own gate voltage. Every operating-point value is
+* checked to lie within the supply before a figure is printed.
+let tail_v = v(xdut2.tail)
+let x_v = v(xdut2.x)
+let m_v = v(xdut2.m)
+let tail_vdsat = @n.xdut2.xmt.nsg13_lv_pmos[vdss]
+let pair1_vdsat = @n.xdut2.xm1.nsg13_lv_pmos[vdss]
+let pair2_vdsat = @n.xdut2.xm2.nsg13_lv_pmos[vdss]
+let nodes_ok = (tail_v gt 0)*(tail_v lt vsup)*(x_v gt 0)*(x_v lt vsup)*(m_v gt 0)*(m_v lt vsup)
+let vdsat_ok = (tail_vdsat gt 0)*(tail_vdsat lt vsup)*(pair1_vdsat gt 0)*(pair1_vdsat lt vsup)*(pair2_vdsat gt 0)*(pair2_vdsat lt vsup)
+if nodes_ok*vdsat_ok > 0.5
+  let tail_vds = vsup - tail_v
+  let pair1_margin = tail_v - x_v - pair1_vdsat
+  let pair2_margin = tail_v - m_v - pair2_vdsat
+  let tail_margin_mv = 1000*(tail_vds - tail_vdsat)
+  let pair_headroom_mv = 1000*(pair1_margin + pair2_margin - abs(pair1_margin - pair2_margin))/2
+  print tail_vds tail_vdsat tail_margin_mv pair_headroom_mv
+else
+  echo "error: comparator operating point out of range, no headroom"
+end
 
 * trip point
 let low = vq - 0.03
