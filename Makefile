@@ -81,16 +81,20 @@ MISMATCH_RUN    = make mismatch, $(shell date -u +%Y-%m-%d), 20 fixed-seed sampl
 JITTER_BENCH   := jitter_path jitter_comparator jitter_reset
 JITTER_RUN      = make jitter, $(shell date -u +%Y-%m-%d), one run of each jitter bench per corner (schematic, .noise estimate)
 
+# The commit is recorded before the first sample, so the table names the one
+# the run started on. JOBS=N runs at most N samples at once (default: all cores).
 mismatch: $(VENV)/done
 	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	$(VPYTHON) bench/mismatch.py --stamp build/mismatch/commit
 	set -e; for bench in comparator_offset integrator; do \
 	  for corner in $(CORNERS); do \
-	    signoff sim $(BLOCKS) $$bench --corner $$corner --samples 20; \
+	    signoff sim $(BLOCKS) $$bench --corner $$corner --samples 20 $(if $(JOBS),-j $(JOBS)); \
 	    mkdir -p build/mismatch/$$bench; \
 	    cp -r build/signoff/blocks.sim.$$bench/spec/$$bench/$${corner}_sample_* build/mismatch/$$bench/; \
 	  done; \
 	done
-	$(VPYTHON) bench/mismatch.py doc/mismatch_table.rst "$(MISMATCH_RUN)" \
+	$(VPYTHON) bench/mismatch.py doc/mismatch_table.rst "$(MISMATCH_RUN)" build/mismatch/commit \
 	  build/mismatch/comparator_offset:offset_mv \
 	  build/mismatch/integrator:cnode_code0_ff,cnode_code1_ff,cnode_code2_ff,cnode_code4_ff,cnode_code8_ff,cnode_code16_ff,cnode_code31_ff
 

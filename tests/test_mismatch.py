@@ -54,10 +54,19 @@ def test_one_sample_has_no_spread():
         mismatch.statistics([1.0])
 
 
-def test_command_fails_on_missing_folder(tmp_path):
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "mismatch.py"),
-                           str(tmp_path / "out.rst"), "run", f"{tmp_path / 'absent'}:offset_mv"],
+def run_command(*words):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "bench", "mismatch.py"), *map(str, words)],
                           capture_output=True, text=True)
+
+
+def write_commit(folder, text="1a2b3c4"):
+    path = folder / "commit"
+    path.write_text(text + "\n")
+    return path
+
+
+def test_command_fails_on_missing_folder(tmp_path):
+    done = run_command(tmp_path / "out.rst", "run", write_commit(tmp_path), f"{tmp_path / 'absent'}:offset_mv")
     assert done.returncode == 1 and "error" in done.stderr
     assert not (tmp_path / "out.rst").exists()
 
@@ -65,12 +74,58 @@ def test_command_fails_on_missing_folder(tmp_path):
 def test_command_writes_table(tmp_path):
     write_samples(tmp_path, "tt", [1, 3, 5])
     out = tmp_path / "out.rst"
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "mismatch.py"),
-                           str(out), "the test run", f"{tmp_path}:offset_mv"],
-                          capture_output=True, text=True)
+    done = run_command(out, "the test run", write_commit(tmp_path), f"{tmp_path}:offset_mv")
     assert done.returncode == 0, done.stderr
     text = out.read_text()
-    assert "the test run" in text and "     - 3\n     - 2\n" in text
+    assert "the test run, started on commit 1a2b3c4." in text and "     - 3\n     - 2\n" in text
+
+
+# ------------------------------------------------------------------------------
+# Commit of the run
+# ------------------------------------------------------------------------------
+
+def git(root, *words):
+    environment = dict(os.environ, GIT_AUTHOR_NAME="test", GIT_AUTHOR_EMAIL="test@localhost",
+                       GIT_COMMITTER_NAME="test", GIT_COMMITTER_EMAIL="test@localhost")
+    return subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True, check=True,
+                          env=environment).stdout.strip()
+
+
+def test_commit_of_a_clean_and_a_dirty_tree(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "deck")
+    head = git(tmp_path, "rev-parse", "--short", "HEAD")
+    assert mismatch.commit_of(str(tmp_path)) == head
+    (tmp_path / "deck.sp").write_text("* changed deck\n")
+    assert mismatch.commit_of(str(tmp_path)) == head + " with uncommitted changes"
+
+
+def test_recorded_commit_is_read_back(tmp_path):
+    assert mismatch.read_commit(write_commit(tmp_path, "1a2b3c4 with uncommitted changes")) == \
+        "1a2b3c4 with uncommitted changes"
+
+
+@pytest.mark.parametrize("text", ["", "HEAD", "1a2b", "1a2b3c4 dirty"])
+def test_garbled_commit_fails(tmp_path, text):
+    with pytest.raises(mismatch.MismatchError, match="no commit recorded"):
+        mismatch.read_commit(write_commit(tmp_path, text))
+
+
+def test_command_fails_without_a_commit(tmp_path):
+    write_samples(tmp_path, "tt", [1, 3, 5])
+    out = tmp_path / "out.rst"
+    done = run_command(out, "the test run", tmp_path / "absent", f"{tmp_path}:offset_mv")
+    assert done.returncode == 1 and "absent" in done.stderr
+    assert not out.exists()
+
+
+def test_stamp_names_this_checkout(tmp_path):
+    done = run_command("--stamp", tmp_path / "commit")
+    assert done.returncode == 0, done.stderr
+    head = git(ROOT, "rev-parse", "--short", "HEAD")
+    assert (tmp_path / "commit").read_text().split()[0] == head
 
 
 # ------------------------------------------------------------------------------
