@@ -94,10 +94,11 @@ The table lists every finding with the bench or row that now covers it.
      - minor
      - Pair's well tied to its sources, single long and wide tail.
      - Comparator block bench (schematic, ``signoff sim`` at slow,
-       2026-12-23): the tail's Vds is 220 mV above its Vdsat, against 50 mV
-       required. Its offset sigma is 2.94 to 2.95 mV over 20 samples at each
-       corner (``make mismatch``, 2026-12-23, doc/mismatch.rst), under the
-       3 mV budget with little margin.
+       2026-12-24, tail_margin_mv): the tail's Vds is 185 mV above its
+       Vdsat, against 50 mV required. Its offset sigma is 2.77 to 2.80 mV
+       over 20 samples at each corner (``make mismatch`` on commit 45d1981,
+       the mismatch document), under the 3 mV budget with little margin.
+       The pair's own headroom is row G4.
    * - R8
      - Trim reached only +28.6% at code 31.
      - minor

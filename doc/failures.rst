@@ -842,3 +842,23 @@ Fix
    model bench runs one ngspice at a time, with the range runs at 30 nA and
    3 uA in a bench of their own, model_range (plain model run 840 to 200
    CPU-seconds at tt; a sampled run about 77 to 39 s at slow).
+
+40. Comparator headroom read on the tail
+========================================
+
+Symptom
+   The tail's Vds less its Vdsat read 197 mV at ss, 1.08 V, 85 C and
+   348 mV at sf with both inputs at vth, which meets the 150 mV asked of
+   the input pair (comparator block bench, schematic, 2026-12-24).
+
+Cause
+   With the inputs at vdd/4 the tail is not what runs out of room. The
+   mirror holds x and m at its own gate voltage (0.57 V at ss, 85 C), which
+   leaves XM1 and XM2 only 4.8 mV above their Vdsat there and 48.5 mV at sf.
+
+Fix
+   The block bench prints both figures (tail_margin_mv and
+   pair_headroom_mv) and the headroom is judged on the pair's. The circuit
+   is unchanged, so the pair still misses by 145 mV at ss, 85 C, and the
+   case stands on the pending list until the mirror's gate voltage and the
+   pair's Vgs are set together with the tail's bias.

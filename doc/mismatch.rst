@@ -19,9 +19,11 @@ the blocks alone.
 2. Results
 ==========
 
-The comparator's offset sigma is 2.94 mV (tt), 2.95 mV (slow) and 2.94 mV
-(fast) against the 3 mV budget. Its mean is +1.0, +2.6 and -0.5 mV, the
-systematic part that the second stage's sizing leaves. The node capacitance
+In the run of commit 45d1981 (the comparator with its doubled tail and
+mirror), the comparator's offset sigma is 2.78 mV (tt), 2.80 mV (slow) and
+2.77 mV (fast) against the 3 mV budget. Its mean is +1.3, +3.3 and -0.5 mV,
+the systematic part that the second stage's sizing leaves. The run is on
+the schematic; the offset on the drawn netlist has not been run. The node capacitance
 varies by 0.3 to 0.5 fF (1 sigma) at every code, under 0.05% of C(16), so
 the trim steps keep their order on every sample. The span of the trim is
 set by the cap corner, not by mismatch.
