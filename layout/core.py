@@ -1,682 +1,708 @@
 # ==============================================================================
 # core.py   Layout of the integrator and comparator core
 # ==============================================================================
-# Run from the project root as
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-# It writes build/layout/core.gds and, from the same script, the picture
-# doc/plots/core_layout.png.
 import os
 
 import pya
 
-# ------------------------------------------------------------------------------
-# Device sizes (copied from circuit/integrator.spice and circuit/comparator.spice)
-# ------------------------------------------------------------------------------
-# XMTN, XMTP, XMIN and XMIP are the same in every bit. A and B are the two
-# halves of a stacked switch.
-# name      type    w        l        ng
-SIZES = {
-    "XMRA":   ("pmos", "10u",   "0.13u", 1),
-    "XMRB":   ("pmos", "20u",   "0.13u", 2),
-    "XMHB":   ("pmos", "2u",    "1u",    1),
-    "XMHE":   ("nmos", "0.5u",  "0.13u", 1),
-    "XMHD":   ("nmos", "1u",    "1u",    1),
-    "XMHT":   ("nmos", "1u",    "1u",    1),
-    "XMH1":   ("nmos", "0.3u",  "4u",    1),
-    "XMH2":   ("nmos", "0.3u",  "4u",    1),
-    "XMH3":   ("pmos", "4u",    "1u",    1),
-    "XMH4":   ("pmos", "4u",    "1u",    1),
-    "XMHC":   ("nmos", "2u",    "2u",    1),
-    "XMHP":   ("pmos", "2u",    "1u",    1),
-    "XMHF":   ("pmos", "4u",    "0.5u",  1),
-    "XMS4A":  ("nmos", "2.4u",  "0.13u", 1),
-    "XMS4B":  ("nmos", "2.4u",  "0.13u", 1),
-    "XMS3A":  ("nmos", "1.2u",  "0.13u", 1),
-    "XMS3B":  ("nmos", "1.2u",  "0.13u", 1),
-    "XMS2A":  ("nmos", "0.6u",  "0.13u", 1),
-    "XMS2B":  ("nmos", "0.6u",  "0.13u", 1),
-    "XMS1A":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMS1B":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMS0A":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMS0B":  ("nmos", "0.3u",  "0.13u", 1),
-    "XMTNA":  ("nmos", "0.15u",  "0.13u", 1),
-    "XMTNB":  ("nmos", "0.15u",  "0.13u", 1),
-    "XMTP":   ("pmos", "0.15u",  "0.35u", 1),
-    "XMSP":   ("pmos", "0.3u",  "0.13u", 1),
-    "XMTU":   ("pmos", "0.15u", "2u",    1),
-    "XMIN":   ("nmos", "0.3u",  "0.13u", 1),
-    "XMIP":   ("pmos", "0.6u",  "0.13u", 1),
-    "XMT":    ("pmos", "48u",   "1u",    6),
-    "XM1":    ("pmos", "6u",    "0.4u",  2),
-    "XM2":    ("pmos", "6u",    "0.4u",  2),
-    "XM3":    ("nmos", "1.6u",  "4u",    1),
-    "XM4":    ("nmos", "1.6u",  "4u",    1),
-    "XM5":    ("nmos", "0.27u", "0.5u",  1),
-    "XM6":    ("pmos", "12u",   "0.4u",  4),
-}
-UNIT = "3.95u"      # cap_cmim w and l of every unit
-
-# ------------------------------------------------------------------------------
-# Capacitor array map
-# ------------------------------------------------------------------------------
-# Top row first. Digits are trim bits, F a fixed unit, D a dummy. Bit 4 fills
-# columns 2 and 5, bits 3 to 0 share columns 3 and 4, and every bit of two or
-# more units is point-symmetric about the array centre. Each bit is one run of
-# plates per column, joined on Metal5, so its Metal4 line stays short. Bit 0
-# sits at the top of column 3 so that its mirror, a fixed unit on vss, ends
-# column 4 and no vss plate or line lies among the low bits.
-# The bits are kept in columns because every femtofarad of wiring on a switched
-# bottom plate moves the trim span: a disabled bit's plate carries the node, so
-# its coupling to vss or to an enabled bit adds to the node at code 16.
-ARRAY = [
-    "DD4034FD",
-    "DF4134FF",
-    "FF4234FF",
-    "FF4234FF",
-    "FF4324FF",
-    "FF4324FF",
-    "FF4314FD",
-    "DF43F4FD",
-]
-PITCH       = 5500     # nm; TopMetal1 space of 1.64 um between plates of unlike nets
-COLUMN_GAP  = 1600     # extra space between bit 4 and the low bits' columns
-LINE_PITCH  = 1200     # Metal4 bottom-plate lines under one column
-
-# ------------------------------------------------------------------------------
-# Channels and wiring
-# ------------------------------------------------------------------------------
-# Two device rows and three channels of Metal3 tracks, one track per net. The
-# comparator's tail, x, m and cmp stay out of the channels (see its section). Pins
-# reach a channel above on Metal2 stubs and a channel below on Metal4 stubs;
-# nets that use two channels are joined by Metal4 columns on the left. The
-# node and the bottom plates use only the plates channel, where bits 3 to 0
-# lie next to each other and to the node, nearest the switches.
-BITS = range(5)
-CHANNELS = {
-    "plates": ["bot0", "bot1", "bot2", "bot3", "node", "bot4", "vth", "vss", "vdd"]
-              + [f"sw{b}" for b in BITS] + [f"tg{b}" for b in BITS],
-    "middle": (["reset_n"] + [f"trim{b}" for b in BITS] + [f"trimb{b}" for b in BITS]
-               + ["vss", "vdd"]),
-    "gates":  [f"trim{b}" for b in BITS] + ["vbp"],
-}
-TRACK_PITCH  = {"plates": 800, "middle": 500, "gates": 500}
-COLUMNS      = [f"trim{b}" for b in BITS] + ["vss", "vdd"]
-COLUMN_PITCH = 500
-
-# Reset switch hold. It sits right of every other device, so its own nets reuse
-# the tracks of nets that end further left and join on columns beside it. vbp
-# reaches it on a track of the middle channel between quiet nets, from a column
-# on the left, because its track in the gates channel runs beside m.
-CHANNELS["plates"] += ["mid"]
-CHANNELS["middle"].insert(CHANNELS["middle"].index("vss"), "vbp")
-SHARED_TRACKS = {
-    "plates": {"hold_e": "bot0", "nbias": "bot1", "hold_d": "bot2", "hold_g": "bot3"},
-    "middle": {"hold_s": "trimb0", "hold_g": "trimb1", "hold_d": "trimb2", "nbias": "trimb3"},
-}
-COLUMNS += ["vbp"]
-HOLD_COLUMNS = ["hold_d", "nbias", "hold_g"]
-
-DEVICE_GAP   = 700
-# The DRC deck adds nBuLay 1 um inside every NWell edge. The ntap1 PCell's own
-# nBuLay must stay clear of that edge (NBL.a), so each well tie sits
-# WELL_MARGIN inside the well's sides and TAP_INSET inside its top or bottom.
-WELL_MARGIN  = 1400
-TAP_INSET    = 1600
-PORTS = ["node", "trim4", "trim3", "trim2", "trim1", "trim0", "reset_n", "vth", "cmp", "vbp",
-         "vdd", "vss"]
-
-# ------------------------------------------------------------------------------
-# Layers
-# ------------------------------------------------------------------------------
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("core")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "NWell": (31, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
 def box(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def via(name, x, y, size=190):
-    box(name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+def wire(name, x1, y1, x2, y2, width=200):
+    """Straight wire of the given width from one point to another."""
+    half = width // 2
+    box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def place(pcell, params, x, y):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
-    return cell
+def vias(x, y, low, high, across=False):
+    """Via stack with landing pads from metal low to metal high; across lays the pads
+    along x."""
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last):
+        cut = CUTS[index]
+        size = 420 if cut == "TopVia1" else 190
+        half = size // 2
+        box(cut, x - half, y - half, x + half, y + half)
+        for metal in (METALS[index], METALS[index + 1]):
+            if metal == "TopMetal1":
+                box(metal, x - 820, y - 820, x + 820, y + 820)
+            elif metal == "Metal5" and cut == "TopVia1":
+                box(metal, x - 310, y - 310, x + 310, y + 310)
+            elif across:
+                box(metal, x - 250, y - 145, x + 250, y + 145)
+            else:
+                box(metal, x - 145, y - 250, x + 145, y + 250)
 
 
-def extent(cell, name, x, y):
-    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
-    boxes = [p.bbox() for p in region.each()]
-    return sorted((b.left + x, b.bottom + y, b.right + x, b.top + y) for b in boxes)
+def label(net, name, x, y):
+    text_layer = layout.layer(LAYERS[name][0], 25)
+    pin_layer = layout.layer(LAYERS[name][0], 2)
+    top.shapes(text_layer).insert(pya.Text(net, pya.Trans(x, y)))
+    top.shapes(pin_layer).insert(pya.Box(x - 100, y - 100, x + 100, y + 100))
 
 
-def finger(name):
-    """Finger width in nm."""
-    kind, w, l, ng = SIZES[name]
-    return round(float(w[:-1]) * 1000 / ng)
+def region(cell, name, trans):
+    return pya.Region(cell.begin_shapes_rec(layer[name])).merged().transformed(trans)
 
 
-# ------------------------------------------------------------------------------
-# Pins, stubs and device helpers
-# ------------------------------------------------------------------------------
-# A pin is (net, x, y, stub layer). Stubs and tracks are drawn at the end,
-# once every pin of a channel is known.
-pins = {name: [] for name in CHANNELS}
+class Device:
+    """One kit PCell. strips are its Metal1 source and drain strips, left to right."""
+
+    def __init__(self, kind, w, l, ng, x, y, rotate=False):
+        params = {"w": w, "l": l, "ng": str(ng)} if kind in ("nmos", "pmos") else {"w": w, "l": l}
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        trans = pya.Trans(pya.Trans.R90, x, y) if rotate else pya.Trans(x, y)
+        top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        key = (lambda b: b.bottom) if rotate else (lambda b: b.left)
+        self.strips = sorted((p.bbox() for p in region(cell, "Metal1", trans).each()), key=key)
+        self.gates = sorted((p.bbox() for p in region(cell, "GatPoly", trans).each()), key=key)
+        self.active = region(cell, "Activ", trans).bbox()
+
+    def strip_x(self, index):
+        return self.strips[index].center().x
+
+    def gate_x(self, index):
+        return self.gates[index].center().x
 
 
-def pin_up(x, y_end, net, channel):
-    """Metal1 pad and Via1 above y_end; the Metal2 stub rises to the channel."""
-    y_via = y_end + 195
-    box("Metal1", x - 145, y_end - 10, x + 145, y_end + 340)
-    via("Via1", x, y_via)
-    box("Metal2", x - 100, y_via - 145, x + 100, y_via + 145)
-    pins[channel].append((net, x, y_via, "Metal2"))
+def gate_bar(gates, y_bar, ties=()):
+    """Poly from each gate end to a horizontal poly bar at y_bar, with contacts and Metal1.
 
-
-def pin_down(x, y_end, net, channel, metal1=True):
-    """Pad below y_end with a Via1 to Via3 stack; the Metal4 stub drops to the channel."""
-    y_via = y_end - 195 if metal1 else y_end
-    if metal1:
-        box("Metal1", x - 145, y_end + 10, x + 145, y_end - 340)
-    via("Via1", x, y_via)
-    box("Metal2", x - 100, y_via - 360, x + 100, y_via + 360)
-    via("Via2", x, y_via)
-    box("Metal3", x - 145, y_via - 250, x + 145, y_via + 250)
-    via("Via3", x, y_via)
-    box("Metal4", x - 100, y_via - 145, x + 100, y_via + 145)
-    pins[channel].append((net, x, y_via, "Metal4"))
-
-
-def gate_contact(gates, edge, side):
-    """Poly bar joining the fingers beyond the gate ends, its contact and Metal1 pad."""
-    left, right = gates[0][0], gates[-1][2]
-    centre = (left + right) // 2
-    left, right = min(left, centre - 150), max(right, centre + 150)
-    for g in gates:
-        box("GatPoly", g[0], edge, g[2], edge + side * 560)
-    box("GatPoly", left, edge + side * 260, right, edge + side * 560)
-    via("Cont", centre, edge + side * 410, 160)
-    box("Metal1", centre - 145, edge + side * 280, centre + 145, edge + side * 1000)
-    return centre, edge + side * 855
-
-
-def transistor(name, x, y, drain, gate, source, above, below, flip=False, width=None, top=None):
-    """One PCell. Source and drain go up and the gate down, or the reverse with flip.
-
-    With top given, the active area ends at top instead of starting at y.
+    The Metal1 bar also reaches down or up to every strip in ties (diodes, dummies).
     """
-    kind, w, l, ng = SIZES[name]
-    if width:
-        w, ng = width, 1
-    if top is not None:
-        y = top - max(round(float(w[:-1]) * 1000 / ng), 300)
-    cell = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
-    strips = extent(cell, "Metal1", x, y)
-    gates = extent(cell, "GatPoly", x, y)
-    for index, strip in enumerate(strips):
-        net = drain if index % 2 else source
-        centre = (strip[0] + strip[2]) // 2
-        if flip:
-            pin_down(centre, strip[1], net, below)
-        else:
-            pin_up(centre, strip[3], net, above)
-    if flip:
-        centre, y_via = gate_contact(gates, max(g[3] for g in gates), 1)
-        via("Via1", centre, y_via)
-        box("Metal2", centre - 100, y_via - 145, centre + 100, y_via + 145)
-        pins[above].append((gate, centre, y_via, "Metal2"))
-    else:
-        centre, y_via = gate_contact(gates, min(g[1] for g in gates), -1)
-        pin_down(centre, y_via, gate, below, metal1=False)
-    active = extent(cell, "Activ", x, y)
-    return max(a[2] for a in active) + DEVICE_GAP, max(a[3] for a in active)
+    for gate in gates:
+        box("GatPoly", gate.left, y_bar, gate.right, gate.bottom if gate.bottom > y_bar else gate.top)
+    left, right = min(g.left for g in gates), max(g.right for g in gates)
+    box("GatPoly", left - 90, y_bar - 150, right + 90, y_bar + 150)
+    for gate in gates:
+        x = gate.center().x
+        box("Cont", x - 80, y_bar - 80, x + 80, y_bar + 80)
+    left = min([left - 50] + [s.left for s in ties])
+    right = max([right + 50] + [s.right for s in ties])
+    box("Metal1", left, y_bar - 130, right, y_bar + 130)
+    for strip in ties:
+        box("Metal1", strip.left, y_bar, strip.right, strip.bottom if strip.bottom > y_bar else strip.top)
 
 
-def stack(name_a, name_b, x, y, first, gate, last, above, below, top=None, middle_net=None):
-    """Two equal series devices as one two-finger PCell; the middle strip is their shared node."""
-    kind, w, l, ng = SIZES[name_a]
-    assert SIZES[name_b] == SIZES[name_a] and ng == 1
-    if top is not None:
-        y = top - max(round(float(w[:-1]) * 1000), 300)
-    cell = place(kind, {"w": "%gu" % (2 * float(w[:-1])), "l": l, "ng": "2"}, x, y)
-    strips = extent(cell, "Metal1", x, y)
-    # the middle strip is too short for Metal1 area (M1.d) on narrow fingers
-    middle = strips[1]
-    if middle_net:
-        pin_up((middle[0] + middle[2]) // 2, middle[3], middle_net, above)
-    else:
-        box("Metal1", middle[0], middle[1], middle[2], middle[3] + 340)
-    for strip, net in zip((strips[0], strips[2]), (first, last)):
-        pin_up((strip[0] + strip[2]) // 2, strip[3], net, above)
-    gates = extent(cell, "GatPoly", x, y)
-    centre, y_via = gate_contact(gates, min(g[1] for g in gates), -1)
-    pin_down(centre, y_via, gate, below, metal1=False)
-    return max(a[2] for a in extent(cell, "Activ", x, y)) + DEVICE_GAP
+def strip_pad(strip, y_pad):
+    """Metal1 from a strip to a Via1 and Metal2 pad centred at y_pad."""
+    x = strip.center().x
+    box("Metal1", strip.left, min(y_pad, strip.bottom), strip.right, max(y_pad, strip.top))
+    box("Metal1", x - 150, y_pad - 150, x + 150, y_pad + 150)
+    box("Via1", x - 95, y_pad - 95, x + 95, y_pad + 95)
+    box("Metal2", x - 100, y_pad - 145, x + 100, y_pad + 145)
+    return x
 
-
-def tap(kind, x, y, net, channel, down=False):
-    """Well or substrate tie with its own pad."""
-    size = "1u" if kind == "ntap1" else "0.78u"
-    cell = place(kind, {"w": size, "l": size}, x, y)
-    metal = extent(cell, "Metal1", x, y)[0]
-    centre = (metal[0] + metal[2]) // 2
-    if down:
-        pin_down(centre, metal[1], net, channel)
-    else:
-        pin_up(centre, metal[3], net, channel)
-    return max(a[2] for a in extent(cell, "Activ", x, y)) + DEVICE_GAP
-
-
-# ------------------------------------------------------------------------------
-# Floorplan
-# ------------------------------------------------------------------------------
-def channel_height(name):
-    return (len(CHANNELS[name]) - 1) * TRACK_PITCH[name]
-
-
-# The comparator hangs from the upper row's top edge: the pair, four bars,
-# then the mirror and the second stage's input with their vss strap.
-BAR_PITCH = 600
-COMPARATOR_DEPTH = (finger("XM1") + 4 * BAR_PITCH + 1400
-                    + max(finger(name) for name in ("XM3", "XM4", "XM5")) + 1400)
-UPPER_HEIGHT = max([finger(name) for name in SIZES
-                    if name.startswith(("XMR", "XMS", "XMTN", "XMTP", "XM1", "XM2", "XMT", "XM6"))]
-                   + [COMPARATOR_DEPTH])
-LOWER_HEIGHT = max(finger(name) for name in ("XMIN", "XMIP"))
-X_ROWS   = 500 + len(COLUMNS) * COLUMN_PITCH + 1500
-Y_GATES  = 500
-Y_LOWER  = Y_GATES + channel_height("gates") + 2100
-Y_MIDDLE = Y_LOWER + LOWER_HEIGHT + 1100
-Y_UPPER  = Y_MIDDLE + channel_height("middle") + 2100
-Y_PLATES = Y_UPPER + UPPER_HEIGHT + 1100
-Y_DROP   = Y_PLATES + channel_height("plates") + 900
-Y_ARRAY  = Y_DROP + 1400
-X_ARRAY  = X_ROWS + 600
-BASE = {"gates": Y_GATES, "middle": Y_MIDDLE, "plates": Y_PLATES}
-
-
-def track_y(channel, net):
-    net = SHARED_TRACKS.get(channel, {}).get(net, net)
-    return BASE[channel] + CHANNELS[channel].index(net) * TRACK_PITCH[channel]
-
-
-def column_x(net):
-    if net in HOLD_COLUMNS:
-        return X_RIGHT + (1 + HOLD_COLUMNS.index(net)) * COLUMN_PITCH
-    return 500 + COLUMNS.index(net) * COLUMN_PITCH
-
-
-# ------------------------------------------------------------------------------
-# Upper row: trim switches, reset switch
-# ------------------------------------------------------------------------------
-# The devices hang from the row's top edge, so the stubs of the node and the
-# bottom plates stay short and the long stubs are the gates' and the pair's.
-Y_TOP = Y_UPPER + UPPER_HEIGHT
-upper = {"above": "plates", "below": "middle", "top": Y_TOP}
-x = tap("ptap1", X_ROWS, Y_TOP - 780, "vss", "plates")
-for bit in BITS:
-    x = stack(f"XMS{bit}A", f"XMS{bit}B", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "vss", **upper,
-              middle_net=f"sw{bit}")
-    x = stack("XMTNA", "XMTNB", x, Y_UPPER, f"bot{bit}", f"trimb{bit}", "node", **upper,
-              middle_net=f"tg{bit}")
-    if bit in (2, 4):
-        x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
-
-# vdd well
-x += WELL_MARGIN
-well_left = x - WELL_MARGIN
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-for bit in BITS:
-    x = transistor("XMTP", x, Y_UPPER, f"bot{bit}", f"trim{bit}", "node", **upper)[0]
-for bit in BITS:
-    x = transistor("XMSP", x, Y_UPPER, f"sw{bit}", f"trim{bit}", "vdd", **upper)[0]
-for bit in BITS:
-    x = transistor("XMTU", x, Y_UPPER, f"tg{bit}", f"trimb{bit}", "vdd", **upper)[0]
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMRA", x, Y_UPPER, "mid", "reset_n", "vdd", **upper)[0]
-x = transistor("XMRB", x, Y_UPPER, "node", "reset_n", "mid", **upper)[0]
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
-box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
-
-# ------------------------------------------------------------------------------
-# Comparator, right of the upper row
-# ------------------------------------------------------------------------------
-# The pair's fingers run A B B A from the top edge, gates up to the node and
-# vth tracks. Under them four Metal2 bars (tail, x, m, cmp) take Metal1 stubs
-# from the strips above and below, so x, m and tail never enter a channel.
-# The mirror and XM5 sit under the bars, XMT and XM6 in a vdd well to the
-# right, with the tail and cmp bars running across to them.
-bars = {}
-BAR_NETS = ["tail", "x", "m", "cmp"]
-stubs = []
-pair_bottom = Y_TOP - finger("XM1")
-
-
-def bar_y(net):
-    return pair_bottom - BAR_PITCH * (BAR_NETS.index(net) + 1)
-
-
-def to_bar(x_stub, y_from, net):
-    """Metal1 stub from y_from to the net's bar, with a Via1 and a Metal2 landing."""
-    y_bar = bar_y(net)
-    low_y, high_y = min(y_from, y_bar - 145), max(y_from, y_bar + 145)
-    for other_x, other_low, other_high, other_net in stubs:
-        assert (other_net == net or abs(other_x - x_stub) >= 470 or other_high < low_y - 200
-                or other_low > high_y + 200), "stub of %s meets %s at x %d" % (net, other_net, x_stub)
-    # a stub that overlaps one of its own net shares that stub's via
-    shared = any(other_net == net and abs(other_x - x_stub) < 400 and other_low <= y_bar <= other_high
-                 for other_x, other_low, other_high, other_net in stubs)
-    stubs.append((x_stub, low_y, high_y, net))
-    box("Metal1", x_stub - 145, low_y, x_stub + 145, high_y)
-    if not shared:
-        via("Via1", x_stub, y_bar)
-    low, high = bars.get(net, (x_stub, x_stub))
-    bars[net] = (min(low, x_stub), max(high, x_stub))
-
-
-def comparator_device(name, x, top, nets, gate, gate_side, width=None):
-    """One PCell hanging from top; nets lists the strip nets left to right.
-
-    A strip net in BAR_NETS gets a stub to its bar; vdd goes up to the plates
-    channel, vss down to the middle channel. gate is a bar net, or a channel
-    pin (net, channel) reached on Metal4.
-    """
-    kind, w, l, ng = SIZES[name]
-    if width:
-        w, ng = width, 1
-    y = top - max(round(float(w[:-1]) * 1000 / ng), 300)
-    cell = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
-    strips = extent(cell, "Metal1", x, y)
-    assert len(strips) == len(nets)
-    for strip, net in zip(strips, nets):
-        centre = (strip[0] + strip[2]) // 2
-        if net in BAR_NETS:
-            to_bar(centre, strip[3] if bar_y(net) > strip[3] else strip[1], net)
-        elif net == "vdd":
-            pin_up(centre, strip[3], net, "plates")
-        else:
-            pin_down(centre, strip[1], net, "middle")
-    gates = extent(cell, "GatPoly", x, y)
-    if gate_side > 0:
-        centre, y_pad = gate_contact(gates, max(g[3] for g in gates), 1)
-    else:
-        centre, y_pad = gate_contact(gates, min(g[1] for g in gates), -1)
-    if gate in BAR_NETS:
-        to_bar(centre, y_pad, gate)
-    elif gate_side > 0:
-        via("Via1", centre, y_pad)
-        box("Metal2", centre - 100, y_pad - 145, centre + 100, y_pad + 145)
-        pins[gate[1]].append((gate[0], centre, y_pad, "Metal2"))
-    else:
-        pin_down(centre, y_pad, gate[0], gate[1], metal1=False)
-    active = extent(cell, "Activ", x, y)
-    return max(a[2] for a in active) + DEVICE_GAP
-
-
-# pair well tied to the tail
-assert SIZES["XM1"] == SIZES["XM2"] and SIZES["XM1"][3] % 2 == 0
-x += 2 * WELL_MARGIN + 2000
-well_left = x - WELL_MARGIN
-x_pair_start = x
-tap_y = pair_bottom - 1000 + TAP_INSET
-
-
-def tail_tap(x):
-    cell = place("ntap1", {"w": "1u", "l": "1u"}, x, tap_y)
-    metal = extent(cell, "Metal1", x, tap_y)[0]
-    to_bar((metal[0] + metal[2]) // 2, metal[1], "tail")
-    return max(a[2] for a in extent(cell, "Activ", x, tap_y)) + DEVICE_GAP
-
-
-x = tail_tap(x)
-for name in ["XM1", "XM2", "XM2", "XM1"] * (SIZES["XM1"][3] // 2):
-    gate, drain = ("vth", "x") if name == "XM1" else ("node", "m")
-    x = comparator_device(name, x, Y_TOP, ["tail", drain], (gate, "plates"), 1,
-                          width="%gu" % (finger(name) / 1000))
-x = tail_tap(x) - DEVICE_GAP
-box("NWell", well_left, pair_bottom - 1000, x + WELL_MARGIN, Y_TOP + 400)
-x_pair_end = x + WELL_MARGIN
-
-# mirror and second-stage input under the bars
-lower_top = bar_y("cmp") - 1400
-x = x_pair_start
-x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
-x = comparator_device("XM3", x, lower_top, ["vss", "m"], "m", 1)
-x = comparator_device("XM4", x, lower_top, ["vss", "x"], "m", 1)
-x = comparator_device("XM5", x, lower_top, ["vss", "cmp"], "x", 1)
-x = tap("ptap1", x, lower_top - 780, "vss", "middle", down=True)
-x_comparator_end = max(x, x_pair_end)
-
-# tail current source and second-stage load in a vdd well of their own
-x = x_comparator_end + 2 * WELL_MARGIN + 2000
-well_left = x - WELL_MARGIN
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = comparator_device("XMT", x, Y_TOP, (["vdd", "tail"] * SIZES["XMT"][3])[:SIZES["XMT"][3] + 1],
-                      ("vbp", "gates"), -1)
-x = comparator_device("XM6", x, Y_TOP, (["vdd", "cmp"] * SIZES["XM6"][3])[:SIZES["XM6"][3] + 1],
-                      ("vbp", "gates"), -1)
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
-box("NWell", well_left, Y_TOP - max(finger("XMT"), finger("XM6")) - 1000, x + WELL_MARGIN,
-    Y_TOP + 400)
-X_RIGHT = x + WELL_MARGIN + 1000
-
-for net, (low, high) in bars.items():
-    box("Metal2", low - 145, bar_y(net) - 145, high + 145, bar_y(net) + 145)
-
-# cmp leaves the core from the right end of its bar
-x_cmp = bars["cmp"][1]
-via("Via2", x_cmp, bar_y("cmp"))
-box("Metal3", x_cmp - 200, bar_y("cmp") - 200, x_cmp + 200, bar_y("cmp") + 200)
-
-# ------------------------------------------------------------------------------
-# Lower row: trim inverters
-# ------------------------------------------------------------------------------
-lower = {"above": "middle", "below": "gates"}
-x = tap("ptap1", X_ROWS, Y_LOWER, "vss", "middle")
-for bit in BITS:
-    x = transistor("XMIN", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vss", **lower)[0]
-x = tap("ptap1", x, Y_LOWER, "vss", "middle")
-
-x += WELL_MARGIN
-well_left = x - WELL_MARGIN
-x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle")
-for bit in BITS:
-    x = transistor("XMIP", x, Y_LOWER, f"trimb{bit}", f"trim{bit}", "vdd", **lower)[0]
-x = tap("ntap1", x, Y_LOWER - 400 + TAP_INSET, "vdd", "middle") - DEVICE_GAP
-box("NWell", well_left, Y_LOWER - 400, x + WELL_MARGIN, Y_LOWER + LOWER_HEIGHT + 400)
-
-# ------------------------------------------------------------------------------
-# Reset switch hold, upper row right of the comparator's columns
-# ------------------------------------------------------------------------------
-# Placed here so that the input pair keeps its place over the mirror and the
-# comparator's inner wires keep their length.
-x = X_RIGHT + len(HOLD_COLUMNS) * COLUMN_PITCH + 2 * WELL_MARGIN
-well_left = x - WELL_MARGIN
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates")
-x = transistor("XMHB", x, Y_UPPER, "nbias", "vbp", "vdd", **upper)[0]
-x = transistor("XMHP", x, Y_UPPER, "mid", "vbp", "vdd", **upper)[0]
-x = transistor("XMH3", x, Y_UPPER, "hold_d", "hold_d", "vdd", **upper)[0]
-x = transistor("XMH4", x, Y_UPPER, "hold_g", "hold_d", "vdd", **upper)[0]
-x = transistor("XMHF", x, Y_UPPER, "hold_e", "hold_g", "mid", **upper)[0]
-x = tap("ntap1", x, Y_TOP + 400 - TAP_INSET - 1000, "vdd", "plates") - DEVICE_GAP
-box("NWell", well_left, Y_UPPER - 400, x + WELL_MARGIN, Y_TOP + 400)
-
-x += 2 * WELL_MARGIN
-x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
-x = transistor("XMHE", x, Y_UPPER, "hold_e", "reset_n", "vss", **upper)[0]
-x = transistor("XMHD", x, Y_UPPER, "nbias", "nbias", "vss", **upper)[0]
-x = transistor("XMHT", x, Y_UPPER, "hold_s", "nbias", "vss", flip=True, **upper)[0]
-x = transistor("XMH1", x, Y_UPPER, "hold_d", "node", "hold_s", flip=True, **upper)[0]
-x = transistor("XMH2", x, Y_UPPER, "hold_g", "mid", "hold_s", flip=True, **upper)[0]
-x = transistor("XMHC", x, Y_UPPER, "vss", "hold_g", "vss", **upper)[0]
-x = tap("ptap1", x, Y_TOP - 780, "vss", "plates")
 
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-unit_nets = {"F": "vss", "D": "vss"}
-unit_nets.update({str(b): f"bot{b}" for b in BITS})
+# Top row first; digits are trim bits, F fixed units, D dummies. Above and
+# below the band every bit's units start at the band, so each bit is one run
+# of plates per column half, and every bit of two or more units is
+# point-symmetric about the array centre. The switch band runs between rows
+# 4 and 3.
+ARRAY = [
+    "D4FDD34D",
+    "F4FFF34F",
+    "F42FF34F",
+    "F420134F",
+    "F431F24F",
+    "F43FF24F",
+    "F43FFF4F",
+    "D43FDF4D",
+]
+UNIT   = 3950       # cap_cmim w and l
+RIM    = 600        # Metal5 plate beyond the MIM
+PLATE  = UNIT + 2 * RIM
+GAP    = 280        # Metal5 plate to node grid strip
+STRIP  = 290        # node grid strip width
+PITCH  = PLATE + 2 * GAP + STRIP
+BAND   = 7200       # plate edge to plate edge across the switch band
+X0     = 3000       # MIM corner of column 0
+Y0     = 3000       # MIM corner of row 0
+BITS   = range(5)
+
 grid = list(reversed(ARRAY))
-unit_size = int(float(UNIT[:-1]) * 1000)
-half = unit_size // 2
 for bit, count in zip(BITS, (1, 2, 4, 8, 16)):
     assert "".join(ARRAY).count(str(bit)) == count
-assert "".join(ARRAY).count("F") == 26 and "".join(ARRAY).count("D") == 7
+FIXED = "".join(ARRAY).count("F")
+DUMMIES = "".join(ARRAY).count("D")
 
 
 def unit_x(col):
-    return X_ARRAY + col * PITCH + COLUMN_GAP * ((col >= 3) + (col >= 5))
+    return X0 + col * PITCH
 
 
 def unit_y(row):
-    return Y_ARRAY + row * PITCH
+    return Y0 + row * PITCH + (BAND + PLATE - PITCH if row >= 4 else 0)
 
+
+RING        = 1300       # vss ring on Metal4, this far outside the plates
+BAND_BOTTOM = unit_y(3) + UNIT + RIM
+BAND_TOP    = unit_y(4) - RIM
+LEFT        = unit_x(0) - RIM
+RIGHT       = unit_x(7) + UNIT + RIM
+BOTTOM      = unit_y(0) - RIM
+TOP         = unit_y(7) + UNIT + RIM
 
 for row in range(8):
     for col in range(8):
-        place("cmim", {"w": UNIT, "l": UNIT}, unit_x(col), unit_y(row))
+        Device("cmim", "3.95u", "3.95u", 0, unit_x(col), unit_y(row))
 
-# bottom plates: plates of one net that touch in a column are joined on Metal5,
-# and the lowest plate of each such run takes a Via4 onto the net's Metal4 line
+# node grid: Metal5 strips around every plate, and along both edges of the band
+grid_shapes = pya.Region()
+for col in range(9):
+    x = unit_x(col) - RIM - GAP - STRIP
+    if col in (0, 8):
+        grid_shapes.insert(pya.Box(x, BOTTOM - GAP - STRIP, x + STRIP, TOP + GAP + STRIP))
+        continue
+    grid_shapes.insert(pya.Box(x, BOTTOM - GAP - STRIP, x + STRIP, BAND_BOTTOM + GAP + STRIP))
+    grid_shapes.insert(pya.Box(x, BAND_TOP - GAP - STRIP, x + STRIP, TOP + GAP + STRIP))
+for y in [unit_y(row) - RIM - GAP - STRIP for row in range(8)] + [BAND_BOTTOM + GAP, TOP + GAP]:
+    grid_shapes.insert(pya.Box(LEFT - GAP - STRIP, y, RIGHT + GAP + STRIP, y + STRIP))
+top.shapes(layer["Metal5"]).insert(grid_shapes.merged())
+
+box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
+box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
+box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, LEFT - RING + 250, TOP + RING + 250)
+box("Metal4", RIGHT + RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, TOP + RING + 250)
+
+box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
+box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
+box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, LEFT - RING + 250, TOP + RING + 250)
+box("Metal4", RIGHT + RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, TOP + RING + 250)
+
+# Bottom-plate lines: Metal4 under the column half's own plates, a Via4 in
+# the rim of each plate on the band side. A bit's line ends in the band; the
+# fixed units and dummies beyond it take their own line out to the vss ring.
+HALVES = {"top": range(4, 8), "bottom": range(3, -1, -1)}
+line_x = {}
 for col in range(8):
-    nets = []
-    for row in range(8):
-        if unit_nets[grid[row][col]] not in nets:
-            nets.append(unit_nets[grid[row][col]])
-    for index, net in enumerate(nets):
-        x_line = unit_x(col) - 300 + index * LINE_PITCH
-        rows = [row for row in range(8) if unit_nets[grid[row][col]] == net]
+    for half, rows in HALVES.items():
+        x = unit_x(col) + (2950 if (col, half) == (5, "bottom") else 1000)
+        runs = []
         for row in rows:
-            if row - 1 in rows:
-                box("Metal5", unit_x(col) - 600, unit_y(row) - 1000, unit_x(col) + unit_size + 600,
-                    unit_y(row) - 500)
+            net = "vss" if grid[row][col] in "FD" else grid[row][col]
+            if not runs or runs[-1][0] != net:
+                runs.append([net, []])
+            runs[-1][1].append(row)
+        for net, run in runs:
+            for row in run:
+                y_rim = unit_y(row) - RIM // 2 if half == "top" else unit_y(row) + UNIT + RIM // 2
+                box("Via4", x - 95, y_rim - 95, x + 95, y_rim + 95)
+            y_far = unit_y(run[-1]) - RIM // 2 if half == "top" else unit_y(run[-1]) + UNIT + RIM // 2
+            y_near = unit_y(run[0]) - RIM // 2 if half == "top" else unit_y(run[0]) + UNIT + RIM // 2
+            if net == "vss":
+                y_ring = TOP + RING if half == "top" else BOTTOM - RING
+                wire("Metal4", x, y_near, x, y_ring, 290)
             else:
-                via("Via4", x_line, unit_y(row) - 405)
-        y_top = unit_y(max(row for row in rows if row - 1 not in rows)) - 405 + 145
-        pins["plates"].append((net, x_line, y_top, "Metal4"))
+                line_x[(int(net), half, col)] = x
+                wire("Metal4", x, y_far, x, y_near, 290)
 
-# top plates of the active units joined on TopMetal1
-active = [[grid[row][col] != "D" for col in range(8)] for row in range(8)]
+
+# Top plates: one TopMetal1 sheet over the array, cut back from each dummy to
+# the edges of its neighbours' plates. A dummy's top plate reaches its own vss
+# pad beyond the grid.
+dummy_plates = pya.Region()
+keepout = pya.Region()
 for row in range(8):
     for col in range(8):
-        if not active[row][col]:
+        if grid[row][col] != "D":
             continue
-        x0, y0 = unit_x(col) + half, unit_y(row) + half
-        if col < 7 and active[row][col + 1]:
-            box("TopMetal1", x0, y0 - 1000, unit_x(col + 1) + half, y0 + 1000)
-        if row < 7 and active[row + 1][col]:
-            box("TopMetal1", x0 - 1000, y0, x0 + 1000, unit_y(row + 1) + half)
-
-# dummies: top plate to its own bottom plate through a TopVia1 outside the MIM
-for row in range(8):
-    for col in range(8):
-        if active[row][col]:
-            continue
-        x0, y0 = unit_x(col), unit_y(row)
-        if row == 7 and 0 < col < 7:
-            y_via = y0 + unit_size + 1250
-            box("Metal5", x0 + half - 600, y0 + unit_size, x0 + half + 600, y_via + 650)
-            box("TopMetal1", x0 + half - 1000, y0 + half, x0 + half + 1000, y_via + 650)
-            via("TopVia1", x0 + half, y_via, 420)
+        cx, cy = unit_x(col) + UNIT // 2, unit_y(row) + UNIT // 2
+        if col in (0, 7):
+            px, py = (LEFT - RING, cy) if col == 0 else (RIGHT + RING, cy)
         else:
-            side = -1 if col == 0 else 1
-            edge = x0 if col == 0 else x0 + unit_size
-            x_via = edge + side * 1250
-            box("Metal5", edge, y0 + half - 600, x_via + side * 650, y0 + half + 600)
-            box("TopMetal1", x0 + half, y0 + half - 1000, x_via + side * 650, y0 + half + 1000)
-            via("TopVia1", x_via, y0 + half, 420)
+            px, py = (cx, TOP + RING) if row == 7 else (cx, BOTTOM - RING)
+        reach = pya.Box(min(cx, px) - 820, min(cy, py) - 820, max(cx, px) + 820, max(cy, py) + 820)
+        dummy_plates.insert(reach)
+        keepout.insert(reach.enlarged(1640, 1640))
+        keepout.insert(pya.Box(cx - 4110, cy - 4110, cx + 4110, cy + 4110))
+        vias(px, py, "Metal4", "TopMetal1")
+top.shapes(layer["TopMetal1"]).insert(dummy_plates)
+sheet = pya.Region(pya.Box(LEFT - GAP - STRIP, BOTTOM - GAP - STRIP, RIGHT + GAP + STRIP, TOP + GAP + STRIP))
+sheet -= keepout
+top.shapes(layer["TopMetal1"]).insert(sheet)
 
-# node: TopMetal1 from the bottom units of columns 4 and 5 down to a TopVia1,
-# Via4 and a Metal4 drop onto the node track, between the two columns' lines
-x_drop = (unit_x(4) + 3300 + unit_x(5) - 300) // 2
-box("TopMetal1", unit_x(4) + 2000, Y_DROP - 1000, unit_x(5) + 2000, unit_y(0) + half)
-via("TopVia1", x_drop, Y_DROP, 420)
-box("Metal5", x_drop - 500, Y_DROP - 500, x_drop + 500, Y_DROP + 500)
-via("Via4", x_drop, Y_DROP)
-box("Metal4", x_drop - 145, Y_DROP - 145, x_drop + 145, Y_DROP + 145)
-pins["plates"].append(("node", x_drop, Y_DROP, "Metal4"))
-
-# node floor: Metal3 under the trim columns, so the trim plates face the node
-# instead of the substrate. A disabled bit then adds nothing through its plate,
-# where a plate over bare substrate adds its whole parasitic. The floor is slit
-# under every Metal4 line, because a line on the floor would weight its bit by
-# the line's length rather than by its units.
-floor_bottom = unit_y(0) - 600
-floor = pya.Region(pya.Box(unit_x(2) - 600, floor_bottom,
-                           unit_x(5) + unit_size + 600, unit_y(7) + unit_size + 600))
-for net, x_line, y_top, metal in pins["plates"]:
-    if metal == "Metal4" and unit_x(2) - 600 < x_line < unit_x(6) - 600:
-        floor -= pya.Region(pya.Box(x_line - 400, floor_bottom, x_line + 400, y_top + 400))
-top.shapes(layer["Metal3"]).insert(floor)
-box("Metal4", x_drop - 100, Y_DROP, x_drop + 100, floor_bottom + 345)
-via("Via3", x_drop, floor_bottom + 200)
+# Node floor: Metal3 under every trim plate and half the gap around it, so a
+# plate faces the node rather than the substrate and a disabled bit adds
+# nothing through its own area. It stops at the band's edges and reaches the
+# node through stacks under the grid strips between two trim columns.
+floor = pya.Region()
+for row in range(8):
+    for col in range(8):
+        if grid[row][col] in "FD":
+            continue
+        cell = pya.Box(unit_x(col), unit_y(row), unit_x(col) + UNIT, unit_y(row) + UNIT).enlarged(1025, 1025)
+        floor.insert(cell & pya.Box(0, 0 if row < 4 else BAND_TOP, 10**6, BAND_BOTTOM if row < 4 else 10**6))
+top.shapes(layer["Metal3"]).insert(floor.merged())
+for col, row in ((2, 6), (6, 6), (2, 1), (6, 1)):
+    vias(unit_x(col) - RIM - GAP - STRIP // 2, unit_y(row) + UNIT // 2, "Metal3", "Metal5")
 
 # ------------------------------------------------------------------------------
-# Stubs, tracks and columns
+# Band: bottom-plate lines between node strips
 # ------------------------------------------------------------------------------
-spans = {}
-for channel, entries in pins.items():
-    for net, x_pin, y_pin, metal in entries:
-        y_track = track_y(channel, net)
-        box(metal, x_pin - 100, min(y_pin, y_track) - 145, x_pin + 100, max(y_pin, y_track) + 145)
-        via("Via2" if metal == "Metal2" else "Via3", x_pin, y_track)
-        low_x, high_x = spans.get((channel, net), (x_pin, x_pin))
-        spans[(channel, net)] = (min(low_x, x_pin), max(high_x, x_pin))
+# Seven Metal5 tracks between the band's two edge strips: a bit line, a node
+# strip, and so on. A bit line joins the Metal4 line of its upper column half
+# to that of its lower one, so that no line passes under another bit's
+# plates. Bit 0 has one unit and no line.
+TRACKS = [BAND_BOTTOM + 1220 + 790 * index for index in range(7)]
+TRACK_OF = {3: TRACKS[0], 4: TRACKS[2], 1: TRACKS[4], 2: TRACKS[6]}
+for index in (1, 3, 5):
+    box("Metal5", LEFT - RING, TRACKS[index] - 145, RIGHT + RING, TRACKS[index] + 145)
+    vias(LEFT - RING, TRACKS[index], "Metal5", "TopMetal1")
+    vias(RIGHT + RING, TRACKS[index], "Metal5", "TopMetal1")
 
-column_span = {}
-for (channel, net), (low_x, high_x) in spans.items():
-    y_track = track_y(channel, net)
-    if net in COLUMNS + HOLD_COLUMNS:
-        via("Via3", column_x(net), y_track)
-        low_x, high_x = min(low_x, column_x(net)), max(high_x, column_x(net))
-        y_low, y_high = column_span.get(net, (y_track, y_track))
-        column_span[net] = (min(y_low, y_track), max(y_high, y_track))
-    high_x = max(high_x, low_x + 400)
-    box("Metal3", low_x - 300, y_track - 100, high_x + 300, y_track + 100)
-    spans[(channel, net)] = (low_x, high_x)
-
-for net, (y_low, y_high) in column_span.items():
-    box("Metal4", column_x(net) - 100, y_low - 145, column_x(net) + 100, y_high + 145)
-
-# ------------------------------------------------------------------------------
-# Port labels
-# ------------------------------------------------------------------------------
-for net in PORTS:
-    if net == "node":
-        x_label, y_label, metal = x_drop, Y_DROP, "TopMetal1"
-    elif net == "cmp":
-        x_label, y_label, metal = x_cmp, bar_y("cmp"), "Metal3"
+Y_HOOK = BAND_BOTTOM + 6150     # where a cluster meets its bit's upper Metal4 line
+for bit in BITS:
+    upper = [(col, x) for (b, half, col), x in line_x.items() if b == bit and half == "top"]
+    lower = [(col, x) for (b, half, col), x in line_x.items() if b == bit and half == "bottom"]
+    if bit == 4:
+        for (col, x), _ in zip(upper, lower):
+            wire("Metal4", x, BAND_BOTTOM - RIM // 2, x, BAND_TOP + RIM // 2, 290)
+            box("Via4", x - 95, TRACK_OF[bit] - 95, x + 95, TRACK_OF[bit] + 95)
+        xs = [x for col, x in upper]
+    elif bit == 0:
+        (col, x), = upper
+        wire("Metal4", x, Y_HOOK, x, BAND_TOP + RIM // 2, 290)
+        continue
     else:
-        channel = next(c for c in ("middle", "gates", "plates") if (c, net) in spans)
-        x_label, y_label, metal = spans[(channel, net)][0] - 200, track_y(channel, net), "Metal3"
-    via(metal + ".pin", x_label, y_label, 200)
-    top.shapes(layer[metal + ".text"]).insert(pya.Text(net, pya.Trans(x_label, y_label)))
+        (col_up, x_up), = upper
+        (col_low, x_low), = lower
+        y = TRACK_OF[bit]
+        wire("Metal4", x_up, y, x_up, BAND_TOP + RIM // 2, 290)
+        wire("Metal4", x_low, y, x_low, BAND_BOTTOM - RIM // 2, 290)
+        for x in (x_up, x_low):
+            box("Via4", x - 95, y - 95, x + 95, y + 95)
+        xs = [x_up, x_low]
+    wire("Metal5", min(xs), TRACK_OF[bit], max(xs), TRACK_OF[bit], 290)
 
 # ------------------------------------------------------------------------------
-# Output
+# Switch clusters
 # ------------------------------------------------------------------------------
+# One cluster per bit in the band: an NMOS row (inverter, plate switch stack,
+# plate-short gate pair) over a PMOS row (inverter, lift of the switch stack,
+# plate-short PMOS, lift of the gate pair). Heights are from the band's lower
+# edge; strips take Metal1 up (NMOS) or down (PMOS) to Via1 and Metal2.
+SWITCH_W = {4: 2400, 3: 1200, 2: 600, 1: 300, 0: 300}     # XMSnA and XMSnB, each
+CLUSTER_X = {4: X0 - 240, 2: X0 + 7360, 0: X0 + 14960, 1: X0 + 22560, 3: X0 + 30160}
+Y_VDD    = 450           # vdd rail, Metal1
+Y_PPAD   = 945           # PMOS strip pads
+Y_PTOP   = 1800          # PMOS active top
+Y_GATE   = 2150          # gate bars of both rows
+Y_NODE   = 2445          # node jog, Metal3
+Y_NBOT   = 2500          # NMOS active bottom
+Y_TRIMB  = 3600          # trimb jog, Metal3
+Y_VSS    = 5650          # vss rail, Metal1
+Y_NSTACK = 6775          # node stack onto the band's upper edge strip
+Y_BUS    = {4: 150, 2: 610, 0: 1070, 1: 1530, 3: 1990}      # trim inputs, Metal3
+WELL_TOP = 2160
+
+
+for bit in BITS:
+    xc, yb = CLUSTER_X[bit], BAND_BOTTOM
+
+    # PMOS row, active tops aligned
+    ip = Device("pmos", "0.6u", "0.13u", 1, xc, yb + Y_PTOP - 600)
+    sp = Device("pmos", "0.3u", "0.13u", 1, xc + 1300, yb + Y_PTOP - 300)
+    tp = Device("pmos", "0.15u", "0.35u", 1, xc + 2600, yb + Y_PTOP - 300)
+    tu = Device("pmos", "0.15u", "2u", 1, xc + 4200, yb + Y_PTOP - 300)
+
+    # NMOS row, active bottoms aligned; the stacks are two-finger PCells whose
+    # middle strip is the stack's inner node
+    width = SWITCH_W[bit]
+    inv = Device("nmos", "0.3u", "0.13u", 1, xc, yb + Y_NBOT)
+    ss = Device("nmos", "%gu" % (2 * width / 1000), "0.13u", 2, xc + 1300, yb + Y_NBOT)
+    ts = Device("nmos", "0.3u", "0.13u", 2, xc + 3630, yb + Y_NBOT)
+
+    # gates
+    gate_bar(ip.gates + sp.gates + tp.gates + inv.gates + ss.gates, yb + Y_GATE)
+    gate_bar(tu.gates + ts.gates, yb + Y_GATE)
+
+    # strip pads
+    y_pad = yb + Y_PPAD
+    x_trimb = strip_pad(ip.strips[0], y_pad)
+    x_sw = strip_pad(sp.strips[1], y_pad)
+    x_node = strip_pad(tp.strips[0], y_pad)
+    x_bot = strip_pad(tp.strips[1], y_pad)
+    x_tg = strip_pad(tu.strips[0], y_pad)
+    for strip in (ip.strips[1], sp.strips[0], tu.strips[1]):
+        box("Metal1", strip.left, yb + Y_VDD, strip.right, strip.bottom)
+    y_low = yb + Y_NBOT + 300 + 265
+    y_high = yb + Y_NBOT + width + 265
+    strip_pad(inv.strips[0], y_low)
+    strip_pad(ss.strips[1], y_high)
+    x_bot_ss = strip_pad(ss.strips[2], y_high)
+    x_bot_ts = strip_pad(ts.strips[0], y_low)
+    strip_pad(ts.strips[1], y_low)
+    x_node_ts = strip_pad(ts.strips[2], y_low)
+    for strip in (inv.strips[1], ss.strips[0]):
+        box("Metal1", strip.left, strip.top, strip.right, yb + Y_VSS)
+
+    # trimb: inverter drains, then over to the gate pair's bar on Metal3
+    wire("Metal2", x_trimb, y_pad, x_trimb, yb + Y_TRIMB)
+    vias(x_trimb, yb + Y_TRIMB, "Metal2", "Metal3")
+    wire("Metal3", x_trimb, yb + Y_TRIMB, xc + 5600, yb + Y_TRIMB)
+    vias(xc + 5600, yb + Y_TRIMB, "Metal2", "Metal3")
+    wire("Metal2", xc + 5600, yb + Y_GATE, xc + 5600, yb + Y_TRIMB)
+    vias(xc + 5600, yb + Y_GATE, "Metal1", "Metal2")
+
+    # sw and tg
+    wire("Metal2", x_sw, y_pad, x_sw, y_high)
+    wire("Metal2", x_tg, y_pad, x_tg, y_low)
+
+    # bot: both stacks and the PMOS short, then up to the bit's line
+    wire("Metal2", x_bot_ss, y_high, x_bot, y_high)
+    box("Metal2", x_bot - 100, y_low - 145, x_bot_ts + 100, y_low + 145)
+    wire("Metal2", x_bot, y_pad, x_bot, Y_HOOK)
+    vias(x_bot, Y_HOOK, "Metal2", "Metal3", across=True)
+    x_line = line_x[(bit, "top", {4: 1, 2: 2, 0: 3, 1: 4, 3: 5}[bit])]
+    wire("Metal3", x_bot, Y_HOOK, x_line, Y_HOOK)
+    vias(x_line, Y_HOOK, "Metal3", "Metal4", across=True)
+
+    # node: PMOS short to the gate pair on Metal3, then up to the band's edge strip
+    wire("Metal2", x_node, y_pad, x_node, yb + Y_NODE)
+    vias(x_node, yb + Y_NODE, "Metal2", "Metal3", across=True)
+    wire("Metal3", x_node, yb + Y_NODE, x_node_ts, yb + Y_NODE)
+    vias(x_node_ts, yb + Y_NODE, "Metal2", "Metal3", across=True)
+    wire("Metal2", x_node_ts, yb + Y_NODE, x_node_ts, yb + Y_NSTACK)
+    vias(x_node_ts, yb + Y_NSTACK, "Metal2", "Metal5", across=True)
+
+    # trim from its input line
+    wire("Metal2", xc + 1050, yb + Y_BUS[bit], xc + 1050, yb + Y_GATE)
+    vias(xc + 1050, yb + Y_GATE, "Metal1", "Metal2")
+    vias(xc + 1050, yb + Y_BUS[bit], "Metal2", "Metal3", across=True)
+    wire("Metal3", LEFT - 2500, yb + Y_BUS[bit], xc + 1050, yb + Y_BUS[bit])
+
+    # well tie and substrate tie
+    box("Activ", xc + 5300, yb + Y_VDD - 180, xc + 5800, yb + Y_VDD + 180)
+    box("Cont", xc + 5470, yb + Y_VDD - 80, xc + 5630, yb + Y_VDD + 80)
+    Device("ptap1", "0.78u", "0.78u", 0, xc + 5400, yb + Y_VSS - 500)
+
+# well, PMOS implant and rails along the band
+box("NWell", LEFT, BAND_BOTTOM, RIGHT, BAND_BOTTOM + WELL_TOP)
+box("pSD", CLUSTER_X[4] - 180, BAND_BOTTOM + Y_PTOP - 900, CLUSTER_X[3] + 7120, BAND_BOTTOM + Y_PTOP + 300)
+box("Metal1", LEFT - 2500, BAND_BOTTOM + Y_VDD - 150, RIGHT + RING - 400, BAND_BOTTOM + Y_VDD + 150)
+box("Metal1", LEFT - 2500, BAND_BOTTOM + Y_VSS - 150, RIGHT + RING + 22700, BAND_BOTTOM + Y_VSS + 150)
+vias(LEFT - RING, BAND_BOTTOM + Y_VSS, "Metal1", "Metal4")
+vias(RIGHT + RING, BAND_BOTTOM + Y_VSS, "Metal1", "Metal4")
+
+
+# ------------------------------------------------------------------------------
+# Node exit, reset T-switch
+# ------------------------------------------------------------------------------
+# The node leaves the band on its middle node strip and turns into one
+# Metal5 riser at X_NODE: down to the hold's input gate, through the reset
+# switch's drain strip, up to the comparator's input gates. XMRA and both
+# halves of XMRB are one three-finger PCell laid on its side, strips vdd,
+# mid, node, mid from the bottom.
+XR      = RIGHT + RING + 900               # left edge of the devices beside the array
+Y_TRUNK = TRACKS[3]
+X_NODE  = XR + 3010
+Y_HOLD_IN = Y_TRUNK - 1530                 # gate bar of XMH1
+Y_CMP_IN  = Y_TRUNK + 5060                 # gate bar of the pair's XM2 fingers
+box("Metal5", RIGHT + RING, Y_TRUNK - 145, X_NODE + 145, Y_TRUNK + 145)
+box("Metal5", X_NODE - 145, Y_HOLD_IN, X_NODE + 145, Y_CMP_IN)
+
+reset = Device("pmos", "30u", "0.13u", 3, XR + 10800, Y_TRUNK - 1170, rotate=True)
+box("Metal1", X_NODE - 145, Y_TRUNK - 145, X_NODE + 145, Y_TRUNK + 145)
+vias(X_NODE, Y_TRUNK, "Metal1", "Metal5", across=True)
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+# Rows from the vss rail up: mirror and second-stage input on the substrate,
+# the input pair in a well tied to the tail, then the tail source and the
+# second-stage load in a vdd well. The pair is XM1 XM2 XM2 XM1 in one
+# four-finger PCell (strips x, tail, m, tail, x) between two dummies tied to
+# the tail; the mirror is XM3 XM4 sharing their source strip, between two
+# dummies tied to vss.
+Y_MIRROR = BAND_BOTTOM + Y_VSS + 450        # mirror active bottom
+Y_PAIR   = Y_CMP_IN + 510                  # pair active bottom
+Y_TAIL   = Y_PAIR + 3310 + 1800 + 310       # tail source active bottom, a well apart
+
+# mirror row
+dummy_n1 = Device("nmos", "1.6u", "4u", 1, XR - 300, Y_MIRROR)
+mirror = Device("nmos", "3.2u", "4u", 2, XR + 4880, Y_MIRROR)
+dummy_n2 = Device("nmos", "1.6u", "4u", 1, XR + 14440, Y_MIRROR)
+m5 = Device("nmos", "0.27u", "0.5u", 1, XR + 19620, Y_MIRROR)
+for strip in dummy_n1.strips + dummy_n2.strips + [mirror.strips[1], m5.strips[0]]:
+    box("Metal1", strip.left, BAND_BOTTOM + Y_VSS, strip.right, strip.bottom)
+y_bar = Y_MIRROR + 1600 + 330
+gate_bar(mirror.gates, y_bar, ties=mirror.strips[:1])
+gate_bar(dummy_n1.gates, y_bar, ties=dummy_n1.strips[1:])
+gate_bar(dummy_n2.gates, y_bar, ties=dummy_n2.strips[:1])
+gate_bar(m5.gates, Y_MIRROR + 300 + 330)
+
+# pair row
+x_pair = XR + 1300
+pair = Device("pmos", "12u", "0.4u", 4, x_pair, Y_PAIR)
+dummy_p1 = Device("pmos", "3u", "0.4u", 1, x_pair - 1480, Y_PAIR)
+dummy_p2 = Device("pmos", "3u", "0.4u", 1, x_pair + 3820, Y_PAIR)
+gate_bar(pair.gates[1:3], Y_CMP_IN)
+y_vth = Y_PAIR + 3000 + 510
+gate_bar(pair.gates[0:4:3], y_vth)
+gate_bar(dummy_p1.gates, y_vth, ties=dummy_p1.strips[1:])
+gate_bar(dummy_p2.gates, y_vth, ties=dummy_p2.strips[:1])
+box("pSD", dummy_p1.active.left - 180, Y_PAIR - 300, dummy_p2.active.right + 180, Y_PAIR + 3300)
+vias(X_NODE, Y_CMP_IN, "Metal1", "Metal5", across=True)
+
+# tail source and second-stage load
+tail_source = Device("pmos", "48u", "1u", 6, XR, Y_TAIL)
+load = Device("pmos", "12u", "0.4u", 4, XR + 9300, Y_TAIL)
+gate_bar(tail_source.gates + load.gates, Y_TAIL - 330)
+Y_VDD_TOP = Y_TAIL + 8000 + 400
+box("Metal1", RIGHT + RING - 700, Y_VDD_TOP - 150, XR + 13550, Y_VDD_TOP + 150)
+for strip in tail_source.strips[0::2] + load.strips[0::2]:
+    box("Metal1", strip.left, strip.top, strip.right, Y_VDD_TOP)
+
+# wells, implant and ties
+box("NWell", dummy_p1.active.left - 310, Y_PAIR - 310, XR + 7450, Y_PAIR + 3310)
+box("NWell", XR - 1100, Y_TAIL - 310, XR + 13800, Y_VDD_TOP + 450)
+box("pSD", XR - 180, Y_TAIL - 300, XR + 12900, Y_TAIL + 8300)
+
+
+def well_tie(x, y):
+    """N+ tie of 0.5 x 0.36 um with one contact, under Metal1."""
+    box("Activ", x - 250, y - 180, x + 250, y + 180)
+    box("Cont", x - 80, y - 80, x + 80, y + 80)
+    box("Metal1", x - 250, y - 130, x + 250, y + 130)
+
+
+well_tie(XR + 6900, Y_PAIR + 500)
+well_tie(XR - 600, Y_VDD_TOP)
+well_tie(XR + 13300, Y_VDD_TOP)
+Device("ptap1", "0.78u", "0.78u", 0, XR + 21100, Y_MIRROR - 140)
+box("Metal1", XR + 21240, BAND_BOTTOM + Y_VSS, XR + 21740, Y_MIRROR + 300)
+
+# tail: pair sources, dummies and tie on one Metal2 line, up to the source's drains
+y_tail = Y_PAIR + 500
+for strip in dummy_p1.strips + dummy_p2.strips + pair.strips[1:4:2]:
+    strip_pad(strip, y_tail)
+box("Metal2", dummy_p1.strip_x(0) - 100, y_tail - 145, XR + 6900, y_tail + 145)
+vias(XR + 6900, y_tail, "Metal1", "Metal2", across=True)
+x_up = dummy_p1.strip_x(1)
+y_drain = Y_TAIL + 400
+wire("Metal2", x_up, y_tail, x_up, y_drain)
+for strip in tail_source.strips[1::2]:
+    strip_pad(strip, y_drain)
+wire("Metal2", x_up, y_drain, tail_source.strip_x(5), y_drain)
+
+# x: outer pair drains, mirror output and XM5's gate
+y_x = Y_PAIR + 2500
+for strip in (pair.strips[0], pair.strips[4]):
+    strip_pad(strip, y_x)
+    vias(strip.center().x, y_x, "Metal2", "Metal3", across=True)
+x_out = mirror.strip_x(2)
+y_low = Y_MIRROR + 800
+wire("Metal3", pair.strip_x(0), y_x, x_out, y_x)
+wire("Metal3", x_out, y_x, x_out, y_low)
+strip_pad(mirror.strips[2], y_low)
+vias(x_out, y_low, "Metal2", "Metal3")
+y_m5 = Y_MIRROR + 630
+vias(m5.gate_x(0) - 180, y_m5, "Metal1", "Metal2", across=True)
+wire("Metal2", x_out, y_m5, m5.gate_x(0) - 180, y_m5)
+
+# m: middle pair drain to the mirror's diode
+y_m = Y_PAIR + 1500
+strip_pad(pair.strips[2], y_m)
+vias(pair.strip_x(2), y_m, "Metal2", "Metal3", across=True)
+x_diode = mirror.strip_x(0)
+wire("Metal3", pair.strip_x(2), y_m, x_diode, y_m)
+wire("Metal3", x_diode, y_m, x_diode, y_low)
+strip_pad(mirror.strips[0], y_low)
+vias(x_diode, y_low, "Metal2", "Metal3")
+
+# cmp: load drains down to XM5's drain and out at the right edge
+X_EDGE = XR + 21800
+for strip in load.strips[1::2]:
+    strip_pad(strip, y_drain)
+x_cmp = m5.strip_x(1)
+wire("Metal2", load.strip_x(1), y_drain, x_cmp, y_drain)
+strip_pad(m5.strips[1], Y_MIRROR + 150)
+wire("Metal2", x_cmp, Y_MIRROR + 150, x_cmp, y_drain)
+wire("Metal2", x_cmp, y_drain, X_EDGE, y_drain)
+
+# vth: outer pair gates out at the right edge on Metal3
+vias(pair.gate_x(3), y_vth, "Metal1", "Metal3", across=True)
+wire("Metal3", pair.gate_x(3), y_vth, X_EDGE, y_vth)
+
+# ------------------------------------------------------------------------------
+# Middle node hold, below the reset switch
+# ------------------------------------------------------------------------------
+# NMOS row with its tops under the reset switch's well: the pair XMH1 (node)
+# and XMH2 (mid) take their gates from above, the rest from below. The PMOS
+# row under it has its gates on top and its sources on a vdd rail below.
+Y_HN = Y_HOLD_IN - 510                     # NMOS active tops
+h1 = Device("nmos", "0.3u", "4u", 1, XR + 1800, Y_HN - 300)
+h2 = Device("nmos", "0.3u", "4u", 1, XR + 6980, Y_HN - 300)
+ht = Device("nmos", "1u", "1u", 1, XR + 12160, Y_HN - 1000)
+hd = Device("nmos", "1u", "1u", 1, XR + 14340, Y_HN - 1000)
+hc = Device("nmos", "2u", "2u", 1, XR + 16520, Y_HN - 2000)
+he = Device("nmos", "0.5u", "0.13u", 1, XR + 19700, Y_HN - 500)
+gate_bar(h1.gates, Y_HOLD_IN)
+gate_bar(h2.gates, Y_HOLD_IN)
+vias(X_NODE, Y_HOLD_IN, "Metal1", "Metal5", across=True)
+gate_bar(ht.gates + hd.gates, Y_HN - 1000 - 330, ties=hd.strips[:1])
+gate_bar(hc.gates, Y_HN - 2000 - 330)
+gate_bar(he.gates, Y_HN - 500 - 330)
+Y_HOLD_VSS = Y_HN + 400
+box("Metal1", ht.strips[1].left, Y_HOLD_VSS - 150, XR + 21740, Y_HOLD_VSS + 150)
+for strip in (ht.strips[1], hd.strips[1], hc.strips[0], hc.strips[1], he.strips[1]):
+    box("Metal1", strip.left, strip.top, strip.right, Y_HOLD_VSS)
+box("Metal1", XR + 21240, Y_HOLD_VSS, XR + 21740, BAND_BOTTOM + Y_VSS)
+Device("ptap1", "0.78u", "0.78u", 0, XR + 21100, Y_HN - 1900)
+box("Metal1", XR + 21240, Y_HN - 1800, XR + 21740, Y_HOLD_VSS)
+
+y_hp = Y_HN - 2000 - 330 - 150 - 180 - 150 - 330     # PMOS active tops
+h3 = Device("pmos", "4u", "1u", 1, XR + 1200, y_hp - 4000)
+h4 = Device("pmos", "4u", "1u", 1, XR + 3100, y_hp - 4000)
+hb = Device("pmos", "2u", "1u", 1, XR + 5500, y_hp - 2000)
+hp = Device("pmos", "2u", "1u", 1, XR + 7400, y_hp - 2000)
+hf = Device("pmos", "4u", "0.5u", 1, XR + 9300, y_hp - 4000)
+y_pbar = y_hp + 330
+gate_bar(h3.gates + h4.gates, y_pbar, ties=h3.strips[:1])
+gate_bar(hb.gates + hp.gates, y_pbar)
+gate_bar(hf.gates, y_pbar)
+Y_HOLD_VDD = y_hp - 4000 - 500
+box("Metal1", RIGHT + RING - 700, Y_HOLD_VDD - 150, XR + 11000, Y_HOLD_VDD + 150)
+for strip in (h3.strips[1], h4.strips[0], hb.strips[0], hp.strips[0]):
+    box("Metal1", strip.left, Y_HOLD_VDD, strip.right, strip.bottom)
+box("NWell", XR - 1100, Y_HOLD_VDD - 450, XR + 11550, y_hp + 310)
+box("pSD", XR + 1020, y_hp - 4300, XR + 10660, y_hp + 300)
+well_tie(XR - 600, Y_HOLD_VDD)
+well_tie(XR + 11050, Y_HOLD_VDD)
+
+# reset switch well, its tie and vdd strip
+y_s0 = reset.strips[0].center().y
+box("NWell", XR - 300, Y_TRUNK - 1480, XR + 11110, Y_TRUNK + 970)
+well_tie(XR + 200, y_s0)
+box("Metal1", RIGHT + RING - 700, y_s0 - 130, reset.strips[0].left + 200, y_s0 + 130)
+
+# vdd spine on Metal3 between the ring and the devices
+X_SPINE = RIGHT + RING - 550
+wire("Metal3", X_SPINE, Y_HOLD_VDD, X_SPINE, Y_VDD_TOP)
+for y in (Y_HOLD_VDD, BAND_BOTTOM + Y_VDD, y_s0, Y_VDD_TOP):
+    vias(X_SPINE, y, "Metal1", "Metal3")
+
+# mid: both outer strips of the reset switch, XMH2's gate, XMHP and XMHF
+x_mid = hf.strip_x(1)
+for y in (reset.strips[1].center().y, reset.strips[3].center().y):
+    box("Metal1", x_mid - 170, y - 145, x_mid + 170, y + 145)
+    vias(x_mid, y, "Metal1", "Metal3", across=True)
+vias(x_mid, Y_HOLD_IN, "Metal1", "Metal3", across=True)
+y_mid = y_hp - 1000
+strip_pad(hf.strips[1], y_mid)
+vias(x_mid, y_mid, "Metal2", "Metal3", across=True)
+wire("Metal3", x_mid, y_mid, x_mid, reset.strips[3].center().y)
+strip_pad(hp.strips[1], y_mid)
+vias(hp.strip_x(1), y_mid, "Metal2", "Metal3", across=True)
+wire("Metal3", hp.strip_x(1), y_mid, x_mid, y_mid)
+
+# hold_s: pair sources and the tail device's drain
+y_hs = Y_HN - 150
+for strip in (h1.strips[1], h2.strips[0], ht.strips[0]):
+    strip_pad(strip, y_hs)
+wire("Metal2", h1.strip_x(1), y_hs, ht.strip_x(0), y_hs)
+
+# hold_d: XMH1's drain to the PMOS mirror's diode
+y_hd = y_hp - 1000
+strip_pad(h1.strips[0], y_hs)
+strip_pad(h3.strips[0], y_hd)
+wire("Metal2", h3.strip_x(0), y_hd, h3.strip_x(0), y_hs)
+wire("Metal2", h3.strip_x(0), y_hs, h1.strip_x(0), y_hs)
+
+# hold_g: XMH2's drain, XMH4's drain, the cap and XMHF's gate on one Metal2 line
+y_hg = Y_HN - 2300
+strip_pad(h4.strips[1], y_hd)
+wire("Metal2", h4.strip_x(1), y_hd, h4.strip_x(1), y_hg)
+box("Metal1", h2.strips[1].left, y_hs - 900, h2.strips[1].right, h2.strips[1].bottom)
+strip_pad(h2.strips[1], y_hs - 900)
+wire("Metal2", h2.strip_x(1), y_hs - 900, h2.strip_x(1), y_hg)
+x_hf = hf.gate_x(0)
+vias(x_hf, y_pbar, "Metal1", "Metal2")
+x_hc = hc.gate_x(0)
+vias(x_hc, Y_HN - 2000 - 330, "Metal1", "Metal2")
+wire("Metal2", h4.strip_x(1), y_hg, x_hc, y_hg)
+wire("Metal2", x_hf, y_pbar, x_hf, y_hg, 290)
+wire("Metal2", x_hc, Y_HN - 2000 - 330, x_hc, y_hg, 290)
+
+# nbias: XMHB's drain up to the bar of XMHT and XMHD on Metal4
+strip_pad(hb.strips[1], y_hd)
+vias(hb.strip_x(1), y_hd, "Metal2", "Metal4", across=True)
+x_nb = ht.gate_x(0)
+wire("Metal4", hb.strip_x(1), y_hd, x_nb, y_hd)
+wire("Metal4", x_nb, y_hd, x_nb, Y_HN - 1330)
+vias(x_nb, Y_HN - 1330, "Metal1", "Metal4", across=True)
+
+# hold_e: XMHF's other strip to the enable device
+y_he = y_hp - 3000
+strip_pad(hf.strips[0], y_he)
+vias(hf.strip_x(0), y_he, "Metal2", "Metal3", across=True)
+x_he = he.strip_x(0)
+wire("Metal3", hf.strip_x(0), y_he, x_he, y_he)
+strip_pad(he.strips[0], Y_HN - 250)
+vias(x_he, Y_HN - 250, "Metal2", "Metal3")
+wire("Metal3", x_he, y_he, x_he, Y_HN - 250)
+
+# reset_n: switch gates on a vertical bar at the fingers' far ends, out at the
+# right edge and down to the enable device
+x_rg = reset.active.right + 330
+for gate in reset.gates:
+    box("GatPoly", gate.right, gate.bottom, x_rg, gate.top)
+    box("Cont", x_rg - 80, gate.center().y - 80, x_rg + 80, gate.center().y + 80)
+box("GatPoly", x_rg - 150, reset.gates[0].bottom - 90, x_rg + 150, reset.gates[-1].top + 90)
+box("Metal1", x_rg - 130, reset.gates[0].bottom - 50, x_rg + 130, reset.gates[-1].top + 50)
+y_rn = Y_TRUNK
+vias(x_rg, y_rn, "Metal1", "Metal2")
+x_rn = he.gate_x(0) + 750
+wire("Metal2", x_rg, y_rn, X_EDGE, y_rn)
+wire("Metal2", x_rn, y_rn, x_rn, Y_HN - 830)
+box("Metal1", he.gate_x(0), Y_HN - 960, x_rn + 150, Y_HN - 700)
+vias(x_rn, Y_HN - 830, "Metal1", "Metal2")
+
+# vbp: comparator bar to the hold's bar on Metal4, and out at the right edge
+x_vbp = hp.gate_x(0)
+vias(x_vbp, y_pbar, "Metal1", "Metal4", across=True)
+vias(x_vbp, Y_TAIL - 330, "Metal1", "Metal4", across=True)
+wire("Metal4", x_vbp, y_pbar, x_vbp, Y_TAIL - 330)
+vias(load.gate_x(3), Y_TAIL - 330, "Metal1", "Metal3", across=True)
+wire("Metal3", load.gate_x(3), Y_TAIL - 330, X_EDGE, Y_TAIL - 330)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+for bit in BITS:
+    label(f"trim{bit}", "Metal3", LEFT - 2400, BAND_BOTTOM + Y_BUS[bit])
+label("vdd", "Metal1", LEFT - 2400, BAND_BOTTOM + Y_VDD)
+label("vss", "Metal1", LEFT - 2400, BAND_BOTTOM + Y_VSS)
+label("node", "TopMetal1", LEFT, (BAND_BOTTOM + BAND_TOP) // 2)
+label("cmp", "Metal2", X_EDGE - 100, y_drain)
+label("vth", "Metal3", X_EDGE - 100, y_vth)
+label("vbp", "Metal3", X_EDGE - 100, Y_TAIL - 330)
+label("reset_n", "Metal2", X_EDGE - 100, y_rn)
+
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/core.gds")
-
-# picture for the datasheet, made by this same script
-view = pya.LayoutView()
-view.load_layout("build/layout/core.gds", "sg13g2")
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image("doc/plots/core_layout.png", 400, 600)
 print("core: %.2f x %.2f um" % (top.dbbox().width(), top.dbbox().height()))
