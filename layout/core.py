@@ -135,10 +135,9 @@ ARRAY = [
 UNIT   = 3950       # cap_cmim w and l
 RIM    = 600        # Metal5 plate beyond the MIM
 PLATE  = UNIT + 2 * RIM
-GAP    = 280        # Metal5 plate to node grid strip
-STRIP  = 290        # node grid strip width
-PITCH  = PLATE + 2 * GAP + STRIP
-BAND   = 7200       # plate edge to plate edge across the switch band
+PITCH  = PLATE + 2290
+BAND   = 10310      # plate edge to plate edge across the switch band
+EDGE   = 1145       # plate edge to the centre of the band's edge strips
 X0     = 3000       # MIM corner of column 0
 Y0     = 3000       # MIM corner of row 0
 BITS   = range(5)
@@ -158,35 +157,19 @@ def unit_y(row):
     return Y0 + row * PITCH + (BAND + PLATE - PITCH if row >= 4 else 0)
 
 
-RING        = 1300       # vss ring on Metal4, this far outside the plates
+RING        = 1990       # vss ring on Metal4, this far outside the plates
 BAND_BOTTOM = unit_y(3) + UNIT + RIM
 BAND_TOP    = unit_y(4) - RIM
 LEFT        = unit_x(0) - RIM
 RIGHT       = unit_x(7) + UNIT + RIM
 BOTTOM      = unit_y(0) - RIM
 TOP         = unit_y(7) + UNIT + RIM
+EDGE_LOW    = BAND_BOTTOM + EDGE
+EDGE_HIGH   = BAND_TOP - EDGE
 
 for row in range(8):
     for col in range(8):
         Device("cmim", "3.95u", "3.95u", 0, unit_x(col), unit_y(row))
-
-# node grid: Metal5 strips around every plate, and along both edges of the band
-grid_shapes = pya.Region()
-for col in range(9):
-    x = unit_x(col) - RIM - GAP - STRIP
-    if col in (0, 8):
-        grid_shapes.insert(pya.Box(x, BOTTOM - GAP - STRIP, x + STRIP, TOP + GAP + STRIP))
-        continue
-    grid_shapes.insert(pya.Box(x, BOTTOM - GAP - STRIP, x + STRIP, BAND_BOTTOM + GAP + STRIP))
-    grid_shapes.insert(pya.Box(x, BAND_TOP - GAP - STRIP, x + STRIP, TOP + GAP + STRIP))
-for y in [unit_y(row) - RIM - GAP - STRIP for row in range(8)] + [BAND_BOTTOM + GAP, TOP + GAP]:
-    grid_shapes.insert(pya.Box(LEFT - GAP - STRIP, y, RIGHT + GAP + STRIP, y + STRIP))
-top.shapes(layer["Metal5"]).insert(grid_shapes.merged())
-
-box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
-box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
-box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, LEFT - RING + 250, TOP + RING + 250)
-box("Metal4", RIGHT + RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, TOP + RING + 250)
 
 box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
 box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
@@ -221,60 +204,50 @@ for col in range(8):
                 wire("Metal4", x, y_far, x, y_near, 290)
 
 
-# Top plates: one TopMetal1 sheet over the array, cut back from each dummy to
-# the edges of its neighbours' plates. A dummy's top plate reaches its own vss
-# pad beyond the grid.
-dummy_plates = pya.Region()
-keepout = pya.Region()
+# Top plates: TopMetal1 bars from each active plate to its active neighbours,
+# across the band too; a dummy's top plate reaches its own vss pad beyond the
+# ring. Bars rather than a sheet keep TopMetal1 off most of the plate rims.
+active = [[grid[row][col] != "D" for col in range(8)] for row in range(8)]
 for row in range(8):
     for col in range(8):
-        if grid[row][col] != "D":
-            continue
         cx, cy = unit_x(col) + UNIT // 2, unit_y(row) + UNIT // 2
-        if col in (0, 7):
-            px, py = (LEFT - RING, cy) if col == 0 else (RIGHT + RING, cy)
-        else:
-            px, py = (cx, TOP + RING) if row == 7 else (cx, BOTTOM - RING)
-        reach = pya.Box(min(cx, px) - 820, min(cy, py) - 820, max(cx, px) + 820, max(cy, py) + 820)
-        dummy_plates.insert(reach)
-        keepout.insert(reach.enlarged(1640, 1640))
-        keepout.insert(pya.Box(cx - 4110, cy - 4110, cx + 4110, cy + 4110))
-        vias(px, py, "Metal4", "TopMetal1")
-top.shapes(layer["TopMetal1"]).insert(dummy_plates)
-sheet = pya.Region(pya.Box(LEFT - GAP - STRIP, BOTTOM - GAP - STRIP, RIGHT + GAP + STRIP, TOP + GAP + STRIP))
-sheet -= keepout
-top.shapes(layer["TopMetal1"]).insert(sheet)
-
-# Node floor: Metal3 under every trim plate and half the gap around it, so a
-# plate faces the node rather than the substrate and a disabled bit adds
-# nothing through its own area. It stops at the band's edges and reaches the
-# node through stacks under the grid strips between two trim columns.
-floor = pya.Region()
-for row in range(8):
-    for col in range(8):
-        if grid[row][col] in "FD":
+        if not active[row][col]:
+            if col in (0, 7):
+                px, py = (LEFT - RING, cy) if col == 0 else (RIGHT + RING, cy)
+            else:
+                px, py = (cx, TOP + RING) if row == 7 else (cx, BOTTOM - RING)
+            box("TopMetal1", min(cx, px) - 820, min(cy, py) - 820, max(cx, px) + 820, max(cy, py) + 820)
+            vias(px, py, "Metal4", "TopMetal1")
             continue
-        cell = pya.Box(unit_x(col), unit_y(row), unit_x(col) + UNIT, unit_y(row) + UNIT).enlarged(1025, 1025)
-        floor.insert(cell & pya.Box(0, 0 if row < 4 else BAND_TOP, 10**6, BAND_BOTTOM if row < 4 else 10**6))
-top.shapes(layer["Metal3"]).insert(floor.merged())
-for col, row in ((2, 6), (6, 6), (2, 1), (6, 1)):
-    vias(unit_x(col) - RIM - GAP - STRIP // 2, unit_y(row) + UNIT // 2, "Metal3", "Metal5")
-
+        if col < 7 and active[row][col + 1]:
+            box("TopMetal1", cx, cy - 820, cx + PITCH, cy + 820)
+        if row < 7 and active[row + 1][col]:
+            box("TopMetal1", cx - 820, cy, cx + 820, unit_y(row + 1) + UNIT // 2)
 # ------------------------------------------------------------------------------
 # Band: bottom-plate lines between node strips
 # ------------------------------------------------------------------------------
-# Seven Metal5 tracks between the band's two edge strips: a bit line, a node
-# strip, and so on. A bit line joins the Metal4 line of its upper column half
-# to that of its lower one, so that no line passes under another bit's
-# plates. Bit 0 has one unit and no line.
-TRACKS = [BAND_BOTTOM + 1220 + 790 * index for index in range(7)]
-TRACK_OF = {3: TRACKS[0], 4: TRACKS[2], 1: TRACKS[4], 2: TRACKS[6]}
-for index in (1, 3, 5):
-    box("Metal5", LEFT - RING, TRACKS[index] - 145, RIGHT + RING, TRACKS[index] + 145)
-    vias(LEFT - RING, TRACKS[index], "Metal5", "TopMetal1")
-    vias(RIGHT + RING, TRACKS[index], "Metal5", "TopMetal1")
+# Metal5 tracks between the band's two edge strips, from the bottom: bit 3's
+# line, a node strip, bit 4's, a node strip, bit 1's, a node strip, bit 2's.
+# A bit line joins the Metal4 line of its upper column half to that of its
+# lower one, so that no line passes under another bit's plates. Bit 0 has
+# one unit and no line. Bit 2's line is as long as bit 3's for half the
+# units, so it gets 1.2 um to its strips where the others get 0.55 um.
+TRACK_OF = {3: EDGE_LOW + 840, 4: EDGE_LOW + 2520, 1: EDGE_LOW + 4200, 2: EDGE_LOW + 6530}
+NODE_TRACKS = [EDGE_LOW, EDGE_LOW + 1680, EDGE_LOW + 3360, EDGE_LOW + 5040, EDGE_HIGH]
+Y_TRUNK = NODE_TRACKS[2]                   # node strip that leaves the array
+for y in NODE_TRACKS:
+    box("Metal5", LEFT - RING, y - 145, RIGHT + RING, y + 145)
+box("Metal5", LEFT - RING - 145, EDGE_LOW, LEFT - RING + 145, EDGE_HIGH)
+box("Metal5", RIGHT + RING - 145, EDGE_LOW, RIGHT + RING + 145, EDGE_HIGH)
+for y in NODE_TRACKS[1:4]:
+    vias(LEFT - RING, y, "Metal5", "TopMetal1")
+    vias(RIGHT + RING, y, "Metal5", "TopMetal1")
+for col, x_pad in ((0, LEFT - RING), (7, RIGHT + RING)):
+    box("TopMetal1", min(x_pad, unit_x(col) + UNIT // 2) - 820, NODE_TRACKS[1] - 820,
+        max(x_pad, unit_x(col) + UNIT // 2) + 820, NODE_TRACKS[3] + 820)
+box("TopMetal1", LEFT - 2500, Y_TRUNK - 820, LEFT - RING, Y_TRUNK + 820)
 
-Y_HOOK = BAND_BOTTOM + 6150     # where a cluster meets its bit's upper Metal4 line
+Y_HOOK = BAND_BOTTOM + 6620     # where a cluster meets its bit's upper Metal4 line
 for bit in BITS:
     upper = [(col, x) for (b, half, col), x in line_x.items() if b == bit and half == "top"]
     lower = [(col, x) for (b, half, col), x in line_x.items() if b == bit and half == "bottom"]
@@ -291,7 +264,7 @@ for bit in BITS:
         (col_up, x_up), = upper
         (col_low, x_low), = lower
         y = TRACK_OF[bit]
-        wire("Metal4", x_up, y, x_up, BAND_TOP + RIM // 2, 290)
+        wire("Metal4", x_up, min(y, Y_HOOK), x_up, BAND_TOP + RIM // 2, 290)
         wire("Metal4", x_low, y, x_low, BAND_BOTTOM - RIM // 2, 290)
         for x in (x_up, x_low):
             box("Via4", x - 95, y - 95, x + 95, y + 95)
@@ -306,7 +279,8 @@ for bit in BITS:
 # plate-short PMOS, lift of the gate pair). Heights are from the band's lower
 # edge; strips take Metal1 up (NMOS) or down (PMOS) to Via1 and Metal2.
 SWITCH_W = {4: 2400, 3: 1200, 2: 600, 1: 300, 0: 300}     # XMSnA and XMSnB, each
-CLUSTER_X = {4: X0 - 240, 2: X0 + 7360, 0: X0 + 14960, 1: X0 + 22560, 3: X0 + 30160}
+COLUMN_OF = {4: 1, 2: 2, 0: 3, 1: 4, 3: 5}                # upper column half of each bit
+CLUSTER_X = {bit: unit_x(col) - 3400 for bit, col in COLUMN_OF.items()}
 Y_VDD    = 450           # vdd rail, Metal1
 Y_PPAD   = 945           # PMOS strip pads
 Y_PTOP   = 1800          # PMOS active top
@@ -315,7 +289,7 @@ Y_NODE   = 2445          # node jog, Metal3
 Y_NBOT   = 2500          # NMOS active bottom
 Y_TRIMB  = 3600          # trimb jog, Metal3
 Y_VSS    = 5650          # vss rail, Metal1
-Y_NSTACK = 6775          # node stack onto the band's upper edge strip
+Y_NSTACK = EDGE_HIGH - BAND_BOTTOM       # node stack onto the band's upper edge strip
 Y_BUS    = {4: 150, 2: 610, 0: 1070, 1: 1530, 3: 1990}      # trim inputs, Metal3
 WELL_TOP = 2160
 
@@ -377,7 +351,7 @@ for bit in BITS:
     box("Metal2", x_bot - 100, y_low - 145, x_bot_ts + 100, y_low + 145)
     wire("Metal2", x_bot, y_pad, x_bot, Y_HOOK)
     vias(x_bot, Y_HOOK, "Metal2", "Metal3", across=True)
-    x_line = line_x[(bit, "top", {4: 1, 2: 2, 0: 3, 1: 4, 3: 5}[bit])]
+    x_line = line_x[(bit, "top", COLUMN_OF[bit])]
     wire("Metal3", x_bot, Y_HOOK, x_line, Y_HOOK)
     vias(x_line, Y_HOOK, "Metal3", "Metal4", across=True)
 
@@ -387,7 +361,7 @@ for bit in BITS:
     wire("Metal3", x_node, yb + Y_NODE, x_node_ts, yb + Y_NODE)
     vias(x_node_ts, yb + Y_NODE, "Metal2", "Metal3", across=True)
     wire("Metal2", x_node_ts, yb + Y_NODE, x_node_ts, yb + Y_NSTACK)
-    vias(x_node_ts, yb + Y_NSTACK, "Metal2", "Metal5", across=True)
+    vias(x_node_ts, yb + Y_NSTACK, "Metal2", "Metal5")
 
     # trim from its input line
     wire("Metal2", xc + 1050, yb + Y_BUS[bit], xc + 1050, yb + Y_GATE)
@@ -418,7 +392,6 @@ vias(RIGHT + RING, BAND_BOTTOM + Y_VSS, "Metal1", "Metal4")
 # halves of XMRB are one three-finger PCell laid on its side, strips vdd,
 # mid, node, mid from the bottom.
 XR      = RIGHT + RING + 900               # left edge of the devices beside the array
-Y_TRUNK = TRACKS[3]
 X_NODE  = XR + 3010
 Y_HOLD_IN = Y_TRUNK - 1530                 # gate bar of XMH1
 Y_CMP_IN  = Y_TRUNK + 5060                 # gate bar of the pair's XM2 fingers
@@ -697,7 +670,7 @@ for bit in BITS:
     label(f"trim{bit}", "Metal3", LEFT - 2400, BAND_BOTTOM + Y_BUS[bit])
 label("vdd", "Metal1", LEFT - 2400, BAND_BOTTOM + Y_VDD)
 label("vss", "Metal1", LEFT - 2400, BAND_BOTTOM + Y_VSS)
-label("node", "TopMetal1", LEFT, (BAND_BOTTOM + BAND_TOP) // 2)
+label("node", "TopMetal1", LEFT - 2400, Y_TRUNK)
 label("cmp", "Metal2", X_EDGE - 100, y_drain)
 label("vth", "Metal3", X_EDGE - 100, y_vth)
 label("vbp", "Metal3", X_EDGE - 100, Y_TAIL - 330)
