@@ -1,11 +1,11 @@
 * ==============================================================================
 * integrator.spice   Integrating node, 5-bit cap_cmim trim and reset switch
 * ==============================================================================
-* Unit cell of the 8 x 8 array: cap_cmim 3.95u x 3.95u, about 24 fF.
-* 26 fixed units, trim bits of 16, 8, 4, 2 and 1 units, 7 dummies. Two
-* fixed units became dummies once the drawn core added about 1 fF of fringe
-* per unit and a node floor, which had pulled the untrimmed rate at fast to
-* within 1.3% of its bound.
+* Unit cell of the 8 x 8 array: cap_cmim 4.01u x 4.01u, about 24.5 fF.
+* 26 fixed units, trim bits of 16, 8, 4, 2 and 1 units, 7 dummies. The unit
+* size centres the untrimmed rate between the schematic at slow and the
+* drawn core at fast. It scales the trim units with the fixed ones, where a
+* 27th fixed unit would have lowered the trim's upper reach.
 * A disabled bit has its bottom plate shorted to the node by a transmission
 * gate, so no plate floats and the bit adds only its switch junctions. Its
 * stacked plate switch then has its middle lifted to vdd by XMSP, so the
@@ -50,50 +50,50 @@ XMHF  hold_e  hold_g  mid     vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=1  as=1.36p
 XMHE  hold_e  reset_n vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u    $ hold enable
 
 * fixed units
-XCF00 node vss cap_cmim w=3.95u l=3.95u
-XCF01 node vss cap_cmim w=3.95u l=3.95u
-XCF02 node vss cap_cmim w=3.95u l=3.95u
-XCF03 node vss cap_cmim w=3.95u l=3.95u
-XCF04 node vss cap_cmim w=3.95u l=3.95u
-XCF05 node vss cap_cmim w=3.95u l=3.95u
-XCF06 node vss cap_cmim w=3.95u l=3.95u
-XCF07 node vss cap_cmim w=3.95u l=3.95u
-XCF08 node vss cap_cmim w=3.95u l=3.95u
-XCF09 node vss cap_cmim w=3.95u l=3.95u
-XCF10 node vss cap_cmim w=3.95u l=3.95u
-XCF11 node vss cap_cmim w=3.95u l=3.95u
-XCF12 node vss cap_cmim w=3.95u l=3.95u
-XCF13 node vss cap_cmim w=3.95u l=3.95u
-XCF14 node vss cap_cmim w=3.95u l=3.95u
-XCF15 node vss cap_cmim w=3.95u l=3.95u
-XCF16 node vss cap_cmim w=3.95u l=3.95u
-XCF17 node vss cap_cmim w=3.95u l=3.95u
-XCF18 node vss cap_cmim w=3.95u l=3.95u
-XCF19 node vss cap_cmim w=3.95u l=3.95u
-XCF20 node vss cap_cmim w=3.95u l=3.95u
-XCF21 node vss cap_cmim w=3.95u l=3.95u
-XCF22 node vss cap_cmim w=3.95u l=3.95u
-XCF23 node vss cap_cmim w=3.95u l=3.95u
-XCF24 node vss cap_cmim w=3.95u l=3.95u
-XCF25 node vss cap_cmim w=3.95u l=3.95u
+XCF00 node vss cap_cmim w=4.01u l=4.01u
+XCF01 node vss cap_cmim w=4.01u l=4.01u
+XCF02 node vss cap_cmim w=4.01u l=4.01u
+XCF03 node vss cap_cmim w=4.01u l=4.01u
+XCF04 node vss cap_cmim w=4.01u l=4.01u
+XCF05 node vss cap_cmim w=4.01u l=4.01u
+XCF06 node vss cap_cmim w=4.01u l=4.01u
+XCF07 node vss cap_cmim w=4.01u l=4.01u
+XCF08 node vss cap_cmim w=4.01u l=4.01u
+XCF09 node vss cap_cmim w=4.01u l=4.01u
+XCF10 node vss cap_cmim w=4.01u l=4.01u
+XCF11 node vss cap_cmim w=4.01u l=4.01u
+XCF12 node vss cap_cmim w=4.01u l=4.01u
+XCF13 node vss cap_cmim w=4.01u l=4.01u
+XCF14 node vss cap_cmim w=4.01u l=4.01u
+XCF15 node vss cap_cmim w=4.01u l=4.01u
+XCF16 node vss cap_cmim w=4.01u l=4.01u
+XCF17 node vss cap_cmim w=4.01u l=4.01u
+XCF18 node vss cap_cmim w=4.01u l=4.01u
+XCF19 node vss cap_cmim w=4.01u l=4.01u
+XCF20 node vss cap_cmim w=4.01u l=4.01u
+XCF21 node vss cap_cmim w=4.01u l=4.01u
+XCF22 node vss cap_cmim w=4.01u l=4.01u
+XCF23 node vss cap_cmim w=4.01u l=4.01u
+XCF24 node vss cap_cmim w=4.01u l=4.01u
+XCF25 node vss cap_cmim w=4.01u l=4.01u
 
 * trim bit 4, 16 units
-XCT4_00 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_01 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_02 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_03 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_04 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_05 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_06 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_07 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_08 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_09 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_10 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_11 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_12 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_13 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_14 node bot4 cap_cmim w=3.95u l=3.95u
-XCT4_15 node bot4 cap_cmim w=3.95u l=3.95u
+XCT4_00 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_01 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_02 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_03 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_04 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_05 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_06 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_07 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_08 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_09 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_10 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_11 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_12 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_13 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_14 node bot4 cap_cmim w=4.01u l=4.01u
+XCT4_15 node bot4 cap_cmim w=4.01u l=4.01u
 XMS4A bot4 trim4 sw4  vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ stacked pair; l=0.13u leaks least in this kit
 XMS4B sw4  trim4 vss  vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u    $ under 0.6 ns with the bit's units at ss
 XMSP4 sw4  trim4 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ lifts the pair's middle to vdd while the bit is off
@@ -105,14 +105,14 @@ XMIN4 trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMIP4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trim bit 3, 8 units
-XCT3_00 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_01 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_02 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_03 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_04 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_05 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_06 node bot3 cap_cmim w=3.95u l=3.95u
-XCT3_07 node bot3 cap_cmim w=3.95u l=3.95u
+XCT3_00 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_01 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_02 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_03 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_04 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_05 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_06 node bot3 cap_cmim w=4.01u l=4.01u
+XCT3_07 node bot3 cap_cmim w=4.01u l=4.01u
 XMS3A bot3 trim3 sw3  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ stacked pair; l=0.13u leaks least in this kit
 XMS3B sw3  trim3 vss  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u    $ under 0.6 ns with the bit's units at ss
 XMSP3 sw3  trim3 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -124,10 +124,10 @@ XMIN3 trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMIP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trim bit 2, 4 units
-XCT2_00 node bot2 cap_cmim w=3.95u l=3.95u
-XCT2_01 node bot2 cap_cmim w=3.95u l=3.95u
-XCT2_02 node bot2 cap_cmim w=3.95u l=3.95u
-XCT2_03 node bot2 cap_cmim w=3.95u l=3.95u
+XCT2_00 node bot2 cap_cmim w=4.01u l=4.01u
+XCT2_01 node bot2 cap_cmim w=4.01u l=4.01u
+XCT2_02 node bot2 cap_cmim w=4.01u l=4.01u
+XCT2_03 node bot2 cap_cmim w=4.01u l=4.01u
 XMS2A bot2 trim2 sw2  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ stacked pair; l=0.13u leaks least in this kit
 XMS2B sw2  trim2 vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ under 0.6 ns with the bit's units at ss
 XMSP2 sw2  trim2 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -139,8 +139,8 @@ XMIN2 trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMIP2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trim bit 1, 2 units
-XCT1_00 node bot1 cap_cmim w=3.95u l=3.95u
-XCT1_01 node bot1 cap_cmim w=3.95u l=3.95u
+XCT1_00 node bot1 cap_cmim w=4.01u l=4.01u
+XCT1_01 node bot1 cap_cmim w=4.01u l=4.01u
 XMS1A bot1 trim1 sw1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ stacked pair; l=0.13u leaks least in this kit
 XMS1B sw1  trim1 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.6 ns with the bit's units at ss
 XMSP1 sw1  trim1 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -152,7 +152,7 @@ XMIN1 trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMIP1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * trim bit 0, 1 unit
-XCT0_00 node bot0 cap_cmim w=3.95u l=3.95u
+XCT0_00 node bot0 cap_cmim w=4.01u l=4.01u
 XMS0A bot0 trim0 sw0  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ stacked pair; l=0.13u leaks least in this kit
 XMS0B sw0  trim0 vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ under 0.6 ns with the bit's units at ss
 XMSP0 sw0  trim0 vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -164,13 +164,13 @@ XMIN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XMIP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * dummies, plates tied to vss
-XCD0 vss vss cap_cmim w=3.95u l=3.95u
-XCD1 vss vss cap_cmim w=3.95u l=3.95u
-XCD2 vss vss cap_cmim w=3.95u l=3.95u
-XCD3 vss vss cap_cmim w=3.95u l=3.95u
-XCD4 vss vss cap_cmim w=3.95u l=3.95u
-XCD5 vss vss cap_cmim w=3.95u l=3.95u
-XCD6 vss vss cap_cmim w=3.95u l=3.95u
+XCD0 vss vss cap_cmim w=4.01u l=4.01u
+XCD1 vss vss cap_cmim w=4.01u l=4.01u
+XCD2 vss vss cap_cmim w=4.01u l=4.01u
+XCD3 vss vss cap_cmim w=4.01u l=4.01u
+XCD4 vss vss cap_cmim w=4.01u l=4.01u
+XCD5 vss vss cap_cmim w=4.01u l=4.01u
+XCD6 vss vss cap_cmim w=4.01u l=4.01u
 
 
 .ends integrator

@@ -132,7 +132,7 @@ ARRAY = [
     "F43FFF4F",
     "D43FDF4D",
 ]
-UNIT   = 3950       # cap_cmim w and l
+UNIT   = 4010       # cap_cmim w and l, as in the integrator
 RIM    = 600        # Metal5 plate beyond the MIM
 PLATE  = UNIT + 2 * RIM
 PITCH  = PLATE + 2290
@@ -169,7 +169,7 @@ EDGE_HIGH   = BAND_TOP - EDGE
 
 for row in range(8):
     for col in range(8):
-        Device("cmim", "3.95u", "3.95u", 0, unit_x(col), unit_y(row))
+        Device("cmim", "%gu" % (UNIT / 1000), "%gu" % (UNIT / 1000), 0, unit_x(col), unit_y(row))
 
 box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
 box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
