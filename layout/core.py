@@ -117,11 +117,14 @@ def strip_pad(strip, y_pad):
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-# Top row first; digits are trim bits, F fixed units, D dummies. Above and
-# below the band every bit's units start at the band, so each bit is one run
-# of plates per column half, and every bit of two or more units is
-# point-symmetric about the array centre. The switch band runs between rows
-# 4 and 3.
+# Top row first: digits are trim bits, F fixed units, D dummies. The switch
+# band runs between the fourth and fifth rows. Each bit's units start at the
+# band, so a column half holds one run of a bit and its Metal4 line never
+# passes under another bit's plate. Bits 1 to 4 are point-symmetric about
+# the array centre. Plates stand 2.29 um apart with nothing between them:
+# node strips or a node floor around the trim plates would take the plates'
+# fringe off the substrate, but bit 4 would carry them at code 16 and the
+# drawn untrimmed rate at fast would fall below 0.75 MHz.
 ARRAY = [
     "D4FDD34D",
     "F4FFF34F",
@@ -145,8 +148,6 @@ BITS   = range(5)
 grid = list(reversed(ARRAY))
 for bit, count in zip(BITS, (1, 2, 4, 8, 16)):
     assert "".join(ARRAY).count(str(bit)) == count
-FIXED = "".join(ARRAY).count("F")
-DUMMIES = "".join(ARRAY).count("D")
 
 
 def unit_x(col):
@@ -167,18 +168,20 @@ TOP         = unit_y(7) + UNIT + RIM
 EDGE_LOW    = BAND_BOTTOM + EDGE
 EDGE_HIGH   = BAND_TOP - EDGE
 
+# units and vss ring
 for row in range(8):
     for col in range(8):
         Device("cmim", "%gu" % (UNIT / 1000), "%gu" % (UNIT / 1000), 0, unit_x(col), unit_y(row))
-
 box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, BOTTOM - RING + 250)
 box("Metal4", LEFT - RING - 250, TOP + RING - 250, RIGHT + RING + 250, TOP + RING + 250)
 box("Metal4", LEFT - RING - 250, BOTTOM - RING - 250, LEFT - RING + 250, TOP + RING + 250)
 box("Metal4", RIGHT + RING - 250, BOTTOM - RING - 250, RIGHT + RING + 250, TOP + RING + 250)
 
-# Bottom-plate lines: Metal4 under the column half's own plates, a Via4 in
-# the rim of each plate on the band side. A bit's line ends in the band; the
-# fixed units and dummies beyond it take their own line out to the vss ring.
+# Bottom-plate lines on Metal4 under each column half's own plates, a Via4
+# in every plate's rim on the band side. Fixed units and dummies beyond a
+# bit's run take their own line out to the vss ring. The lower half of
+# column 5 moves its line right, clear of bit 3's line from the upper half,
+# which runs down through the band.
 HALVES = {"top": range(4, 8), "bottom": range(3, -1, -1)}
 line_x = {}
 for col in range(8):
@@ -204,9 +207,8 @@ for col in range(8):
                 wire("Metal4", x, y_far, x, y_near, 290)
 
 
-# Top plates: TopMetal1 bars from each active plate to its active neighbours,
-# across the band too; a dummy's top plate reaches its own vss pad beyond the
-# ring. Bars rather than a sheet keep TopMetal1 off most of the plate rims.
+# Top plates joined by TopMetal1 bars to their active neighbours, across the
+# band too. A dummy's top plate goes to its own vss pad beyond the ring.
 active = [[grid[row][col] != "D" for col in range(8)] for row in range(8)]
 for row in range(8):
     for col in range(8):
@@ -228,10 +230,10 @@ for row in range(8):
 # ------------------------------------------------------------------------------
 # Metal5 tracks between the band's two edge strips, from the bottom: bit 3's
 # line, a node strip, bit 4's, a node strip, bit 1's, a node strip, bit 2's.
-# A bit line joins the Metal4 line of its upper column half to that of its
-# lower one, so that no line passes under another bit's plates. Bit 0 has
-# one unit and no line. Bit 2's line is as long as bit 3's for half the
-# units, so it gets 1.2 um to its strips where the others get 0.55 um.
+# Each line joins its bit's upper and lower Metal4 lines. Bit 2's line is as
+# long as bit 3's for half the units, so it stands 1.2 um from its strips
+# where the others stand 0.55 um, which brings its step error from 0.23 to
+# 0.11 LSB at typical.
 TRACK_OF = {3: EDGE_LOW + 840, 4: EDGE_LOW + 2520, 1: EDGE_LOW + 4200, 2: EDGE_LOW + 6530}
 NODE_TRACKS = [EDGE_LOW, EDGE_LOW + 1680, EDGE_LOW + 3360, EDGE_LOW + 5040, EDGE_HIGH]
 Y_TRUNK = NODE_TRACKS[2]                   # node strip that leaves the array
@@ -274,10 +276,10 @@ for bit in BITS:
 # ------------------------------------------------------------------------------
 # Switch clusters
 # ------------------------------------------------------------------------------
-# One cluster per bit in the band: an NMOS row (inverter, plate switch stack,
-# plate-short gate pair) over a PMOS row (inverter, lift of the switch stack,
-# plate-short PMOS, lift of the gate pair). Heights are from the band's lower
-# edge; strips take Metal1 up (NMOS) or down (PMOS) to Via1 and Metal2.
+# One cluster per bit under its upper column: an NMOS row (inverter, plate
+# switch stack, plate-short gate pair) over a PMOS row (inverter, lift of the
+# switch stack, plate-short PMOS, lift of the gate pair). Heights are from
+# the band's lower edge.
 SWITCH_W = {4: 2400, 3: 1200, 2: 600, 1: 300, 0: 300}     # XMSnA and XMSnB, each
 COLUMN_OF = {4: 1, 2: 2, 0: 3, 1: 4, 3: 5}                # upper column half of each bit
 CLUSTER_X = {bit: unit_x(col) - 3400 for bit, col in COLUMN_OF.items()}
@@ -295,58 +297,57 @@ WELL_TOP = 2160
 
 
 for bit in BITS:
-    xc, yb = CLUSTER_X[bit], BAND_BOTTOM
+    x_cluster, y_band = CLUSTER_X[bit], BAND_BOTTOM
 
     # PMOS row, active tops aligned
-    ip = Device("pmos", "0.6u", "0.13u", 1, xc, yb + Y_PTOP - 600)
-    sp = Device("pmos", "0.3u", "0.13u", 1, xc + 1300, yb + Y_PTOP - 300)
-    tp = Device("pmos", "0.15u", "0.35u", 1, xc + 2600, yb + Y_PTOP - 300)
-    tu = Device("pmos", "0.15u", "2u", 1, xc + 4200, yb + Y_PTOP - 300)
+    inv_p = Device("pmos", "0.6u", "0.13u", 1, x_cluster, y_band + Y_PTOP - 600)
+    lift_s = Device("pmos", "0.3u", "0.13u", 1, x_cluster + 1300, y_band + Y_PTOP - 300)
+    short_p = Device("pmos", "0.15u", "0.35u", 1, x_cluster + 2600, y_band + Y_PTOP - 300)
+    lift_t = Device("pmos", "0.15u", "2u", 1, x_cluster + 4200, y_band + Y_PTOP - 300)
 
-    # NMOS row, active bottoms aligned; the stacks are two-finger PCells whose
-    # middle strip is the stack's inner node
+    # NMOS row, active bottoms aligned; each stack is one two-finger PCell
     width = SWITCH_W[bit]
-    inv = Device("nmos", "0.3u", "0.13u", 1, xc, yb + Y_NBOT)
-    ss = Device("nmos", "%gu" % (2 * width / 1000), "0.13u", 2, xc + 1300, yb + Y_NBOT)
-    ts = Device("nmos", "0.3u", "0.13u", 2, xc + 3630, yb + Y_NBOT)
+    inv_n = Device("nmos", "0.3u", "0.13u", 1, x_cluster, y_band + Y_NBOT)
+    switch = Device("nmos", "%gu" % (2 * width / 1000), "0.13u", 2, x_cluster + 1300, y_band + Y_NBOT)
+    short_n = Device("nmos", "0.3u", "0.13u", 2, x_cluster + 3630, y_band + Y_NBOT)
 
     # gates
-    gate_bar(ip.gates + sp.gates + tp.gates + inv.gates + ss.gates, yb + Y_GATE)
-    gate_bar(tu.gates + ts.gates, yb + Y_GATE)
+    gate_bar(inv_p.gates + lift_s.gates + short_p.gates + inv_n.gates + switch.gates, y_band + Y_GATE)
+    gate_bar(lift_t.gates + short_n.gates, y_band + Y_GATE)
 
     # strip pads
-    y_pad = yb + Y_PPAD
-    x_trimb = strip_pad(ip.strips[0], y_pad)
-    x_sw = strip_pad(sp.strips[1], y_pad)
-    x_node = strip_pad(tp.strips[0], y_pad)
-    x_bot = strip_pad(tp.strips[1], y_pad)
-    x_tg = strip_pad(tu.strips[0], y_pad)
-    for strip in (ip.strips[1], sp.strips[0], tu.strips[1]):
-        box("Metal1", strip.left, yb + Y_VDD, strip.right, strip.bottom)
-    y_low = yb + Y_NBOT + 300 + 265
-    y_high = yb + Y_NBOT + width + 265
-    strip_pad(inv.strips[0], y_low)
-    strip_pad(ss.strips[1], y_high)
-    x_bot_ss = strip_pad(ss.strips[2], y_high)
-    x_bot_ts = strip_pad(ts.strips[0], y_low)
-    strip_pad(ts.strips[1], y_low)
-    x_node_ts = strip_pad(ts.strips[2], y_low)
-    for strip in (inv.strips[1], ss.strips[0]):
-        box("Metal1", strip.left, strip.top, strip.right, yb + Y_VSS)
+    y_pad = y_band + Y_PPAD
+    x_trimb = strip_pad(inv_p.strips[0], y_pad)
+    x_sw = strip_pad(lift_s.strips[1], y_pad)
+    x_node = strip_pad(short_p.strips[0], y_pad)
+    x_bot = strip_pad(short_p.strips[1], y_pad)
+    x_tg = strip_pad(lift_t.strips[0], y_pad)
+    for strip in (inv_p.strips[1], lift_s.strips[0], lift_t.strips[1]):
+        box("Metal1", strip.left, y_band + Y_VDD, strip.right, strip.bottom)
+    y_low = y_band + Y_NBOT + 300 + 265
+    y_high = y_band + Y_NBOT + width + 265
+    strip_pad(inv_n.strips[0], y_low)
+    strip_pad(switch.strips[1], y_high)
+    x_bot_ss = strip_pad(switch.strips[2], y_high)
+    x_bot_ts = strip_pad(short_n.strips[0], y_low)
+    strip_pad(short_n.strips[1], y_low)
+    x_node_ts = strip_pad(short_n.strips[2], y_low)
+    for strip in (inv_n.strips[1], switch.strips[0]):
+        box("Metal1", strip.left, strip.top, strip.right, y_band + Y_VSS)
 
-    # trimb: inverter drains, then over to the gate pair's bar on Metal3
-    wire("Metal2", x_trimb, y_pad, x_trimb, yb + Y_TRIMB)
-    vias(x_trimb, yb + Y_TRIMB, "Metal2", "Metal3")
-    wire("Metal3", x_trimb, yb + Y_TRIMB, xc + 5600, yb + Y_TRIMB)
-    vias(xc + 5600, yb + Y_TRIMB, "Metal2", "Metal3")
-    wire("Metal2", xc + 5600, yb + Y_GATE, xc + 5600, yb + Y_TRIMB)
-    vias(xc + 5600, yb + Y_GATE, "Metal1", "Metal2")
+    # trimb
+    wire("Metal2", x_trimb, y_pad, x_trimb, y_band + Y_TRIMB)
+    vias(x_trimb, y_band + Y_TRIMB, "Metal2", "Metal3")
+    wire("Metal3", x_trimb, y_band + Y_TRIMB, x_cluster + 5600, y_band + Y_TRIMB)
+    vias(x_cluster + 5600, y_band + Y_TRIMB, "Metal2", "Metal3")
+    wire("Metal2", x_cluster + 5600, y_band + Y_GATE, x_cluster + 5600, y_band + Y_TRIMB)
+    vias(x_cluster + 5600, y_band + Y_GATE, "Metal1", "Metal2")
 
     # sw and tg
     wire("Metal2", x_sw, y_pad, x_sw, y_high)
     wire("Metal2", x_tg, y_pad, x_tg, y_low)
 
-    # bot: both stacks and the PMOS short, then up to the bit's line
+    # bot, up to the bit's line
     wire("Metal2", x_bot_ss, y_high, x_bot, y_high)
     box("Metal2", x_bot - 100, y_low - 145, x_bot_ts + 100, y_low + 145)
     wire("Metal2", x_bot, y_pad, x_bot, Y_HOOK)
@@ -355,26 +356,26 @@ for bit in BITS:
     wire("Metal3", x_bot, Y_HOOK, x_line, Y_HOOK)
     vias(x_line, Y_HOOK, "Metal3", "Metal4", across=True)
 
-    # node: PMOS short to the gate pair on Metal3, then up to the band's edge strip
-    wire("Metal2", x_node, y_pad, x_node, yb + Y_NODE)
-    vias(x_node, yb + Y_NODE, "Metal2", "Metal3", across=True)
-    wire("Metal3", x_node, yb + Y_NODE, x_node_ts, yb + Y_NODE)
-    vias(x_node_ts, yb + Y_NODE, "Metal2", "Metal3", across=True)
-    wire("Metal2", x_node_ts, yb + Y_NODE, x_node_ts, yb + Y_NSTACK)
-    vias(x_node_ts, yb + Y_NSTACK, "Metal2", "Metal5")
+    # node, up to the band's upper edge strip
+    wire("Metal2", x_node, y_pad, x_node, y_band + Y_NODE)
+    vias(x_node, y_band + Y_NODE, "Metal2", "Metal3", across=True)
+    wire("Metal3", x_node, y_band + Y_NODE, x_node_ts, y_band + Y_NODE)
+    vias(x_node_ts, y_band + Y_NODE, "Metal2", "Metal3", across=True)
+    wire("Metal2", x_node_ts, y_band + Y_NODE, x_node_ts, y_band + Y_NSTACK)
+    vias(x_node_ts, y_band + Y_NSTACK, "Metal2", "Metal5")
 
-    # trim from its input line
-    wire("Metal2", xc + 1050, yb + Y_BUS[bit], xc + 1050, yb + Y_GATE)
-    vias(xc + 1050, yb + Y_GATE, "Metal1", "Metal2")
-    vias(xc + 1050, yb + Y_BUS[bit], "Metal2", "Metal3", across=True)
-    wire("Metal3", LEFT - 2500, yb + Y_BUS[bit], xc + 1050, yb + Y_BUS[bit])
+    # trim
+    wire("Metal2", x_cluster + 1050, y_band + Y_BUS[bit], x_cluster + 1050, y_band + Y_GATE)
+    vias(x_cluster + 1050, y_band + Y_GATE, "Metal1", "Metal2")
+    vias(x_cluster + 1050, y_band + Y_BUS[bit], "Metal2", "Metal3", across=True)
+    wire("Metal3", LEFT - 2500, y_band + Y_BUS[bit], x_cluster + 1050, y_band + Y_BUS[bit])
 
-    # well tie and substrate tie
-    box("Activ", xc + 5300, yb + Y_VDD - 180, xc + 5800, yb + Y_VDD + 180)
-    box("Cont", xc + 5470, yb + Y_VDD - 80, xc + 5630, yb + Y_VDD + 80)
-    Device("ptap1", "0.78u", "0.78u", 0, xc + 5400, yb + Y_VSS - 500)
+    # ties
+    box("Activ", x_cluster + 5300, y_band + Y_VDD - 180, x_cluster + 5800, y_band + Y_VDD + 180)
+    box("Cont", x_cluster + 5470, y_band + Y_VDD - 80, x_cluster + 5630, y_band + Y_VDD + 80)
+    Device("ptap1", "0.78u", "0.78u", 0, x_cluster + 5400, y_band + Y_VSS - 500)
 
-# well, PMOS implant and rails along the band
+# well, implant and rails
 box("NWell", LEFT, BAND_BOTTOM, RIGHT, BAND_BOTTOM + WELL_TOP)
 box("pSD", CLUSTER_X[4] - 180, BAND_BOTTOM + Y_PTOP - 900, CLUSTER_X[3] + 7120, BAND_BOTTOM + Y_PTOP + 300)
 box("Metal1", LEFT - 2500, BAND_BOTTOM + Y_VDD - 150, RIGHT + RING - 400, BAND_BOTTOM + Y_VDD + 150)
@@ -405,12 +406,12 @@ vias(X_NODE, Y_TRUNK, "Metal1", "Metal5", across=True)
 # ------------------------------------------------------------------------------
 # Comparator
 # ------------------------------------------------------------------------------
-# Rows from the vss rail up: mirror and second-stage input on the substrate,
-# the input pair in a well tied to the tail, then the tail source and the
-# second-stage load in a vdd well. The pair is XM1 XM2 XM2 XM1 in one
-# four-finger PCell (strips x, tail, m, tail, x) between two dummies tied to
-# the tail; the mirror is XM3 XM4 sharing their source strip, between two
-# dummies tied to vss.
+# Rows from the vss rail up: mirror and second-stage input, the input pair
+# in a well tied to the tail, then the tail source and the second-stage load.
+# The pair is XM1 XM2 XM2 XM1 in one four-finger PCell (strips x, tail, m,
+# tail, x) between two dummies tied to the tail. The mirror is XM3 XM4 on a
+# shared source strip between two dummies tied to vss. Dummies have all
+# terminals on one net, so LVS drops them and the schematic has none.
 Y_MIRROR = BAND_BOTTOM + Y_VSS + 450        # mirror active bottom
 Y_PAIR   = Y_CMP_IN + 510                  # pair active bottom
 Y_TAIL   = Y_PAIR + 3310 + 1800 + 310       # tail source active bottom, a well apart
@@ -419,14 +420,14 @@ Y_TAIL   = Y_PAIR + 3310 + 1800 + 310       # tail source active bottom, a well 
 dummy_n1 = Device("nmos", "1.6u", "4u", 1, XR - 300, Y_MIRROR)
 mirror = Device("nmos", "3.2u", "4u", 2, XR + 4880, Y_MIRROR)
 dummy_n2 = Device("nmos", "1.6u", "4u", 1, XR + 14440, Y_MIRROR)
-m5 = Device("nmos", "0.27u", "0.5u", 1, XR + 19620, Y_MIRROR)
-for strip in dummy_n1.strips + dummy_n2.strips + [mirror.strips[1], m5.strips[0]]:
+stage_two = Device("nmos", "0.27u", "0.5u", 1, XR + 19620, Y_MIRROR)
+for strip in dummy_n1.strips + dummy_n2.strips + [mirror.strips[1], stage_two.strips[0]]:
     box("Metal1", strip.left, BAND_BOTTOM + Y_VSS, strip.right, strip.bottom)
 y_bar = Y_MIRROR + 1600 + 330
 gate_bar(mirror.gates, y_bar, ties=mirror.strips[:1])
 gate_bar(dummy_n1.gates, y_bar, ties=dummy_n1.strips[1:])
 gate_bar(dummy_n2.gates, y_bar, ties=dummy_n2.strips[:1])
-gate_bar(m5.gates, Y_MIRROR + 300 + 330)
+gate_bar(stage_two.gates, Y_MIRROR + 300 + 330)
 
 # pair row
 x_pair = XR + 1300
@@ -469,7 +470,7 @@ well_tie(XR + 13300, Y_VDD_TOP)
 Device("ptap1", "0.78u", "0.78u", 0, XR + 21100, Y_MIRROR - 140)
 box("Metal1", XR + 21240, BAND_BOTTOM + Y_VSS, XR + 21740, Y_MIRROR + 300)
 
-# tail: pair sources, dummies and tie on one Metal2 line, up to the source's drains
+# tail
 y_tail = Y_PAIR + 500
 for strip in dummy_p1.strips + dummy_p2.strips + pair.strips[1:4:2]:
     strip_pad(strip, y_tail)
@@ -482,7 +483,7 @@ for strip in tail_source.strips[1::2]:
     strip_pad(strip, y_drain)
 wire("Metal2", x_up, y_drain, tail_source.strip_x(5), y_drain)
 
-# x: outer pair drains, mirror output and XM5's gate
+# x
 y_x = Y_PAIR + 2500
 for strip in (pair.strips[0], pair.strips[4]):
     strip_pad(strip, y_x)
@@ -493,11 +494,11 @@ wire("Metal3", pair.strip_x(0), y_x, x_out, y_x)
 wire("Metal3", x_out, y_x, x_out, y_low)
 strip_pad(mirror.strips[2], y_low)
 vias(x_out, y_low, "Metal2", "Metal3")
-y_m5 = Y_MIRROR + 630
-vias(m5.gate_x(0) - 180, y_m5, "Metal1", "Metal2", across=True)
-wire("Metal2", x_out, y_m5, m5.gate_x(0) - 180, y_m5)
+y_stage_two = Y_MIRROR + 630
+vias(stage_two.gate_x(0) - 180, y_stage_two, "Metal1", "Metal2", across=True)
+wire("Metal2", x_out, y_stage_two, stage_two.gate_x(0) - 180, y_stage_two)
 
-# m: middle pair drain to the mirror's diode
+# m
 y_m = Y_PAIR + 1500
 strip_pad(pair.strips[2], y_m)
 vias(pair.strip_x(2), y_m, "Metal2", "Metal3", across=True)
@@ -507,159 +508,158 @@ wire("Metal3", x_diode, y_m, x_diode, y_low)
 strip_pad(mirror.strips[0], y_low)
 vias(x_diode, y_low, "Metal2", "Metal3")
 
-# cmp: load drains down to XM5's drain and out at the right edge
+# cmp
 X_EDGE = XR + 21800
 for strip in load.strips[1::2]:
     strip_pad(strip, y_drain)
-x_cmp = m5.strip_x(1)
+x_cmp = stage_two.strip_x(1)
 wire("Metal2", load.strip_x(1), y_drain, x_cmp, y_drain)
-strip_pad(m5.strips[1], Y_MIRROR + 150)
+strip_pad(stage_two.strips[1], Y_MIRROR + 150)
 wire("Metal2", x_cmp, Y_MIRROR + 150, x_cmp, y_drain)
 wire("Metal2", x_cmp, y_drain, X_EDGE, y_drain)
 
-# vth: outer pair gates out at the right edge on Metal3
+# vth
 vias(pair.gate_x(3), y_vth, "Metal1", "Metal3", across=True)
 wire("Metal3", pair.gate_x(3), y_vth, X_EDGE, y_vth)
 
 # ------------------------------------------------------------------------------
 # Middle node hold, below the reset switch
 # ------------------------------------------------------------------------------
-# NMOS row with its tops under the reset switch's well: the pair XMH1 (node)
-# and XMH2 (mid) take their gates from above, the rest from below. The PMOS
-# row under it has its gates on top and its sources on a vdd rail below.
+# NMOS row under the reset switch's well: the pair XMH1 (node) and XMH2
+# (mid) take their gates from above, the rest from below. The PMOS row under
+# it has its gates on top and its sources on a vdd rail below.
 Y_HN = Y_HOLD_IN - 510                     # NMOS active tops
-h1 = Device("nmos", "0.3u", "4u", 1, XR + 1800, Y_HN - 300)
-h2 = Device("nmos", "0.3u", "4u", 1, XR + 6980, Y_HN - 300)
-ht = Device("nmos", "1u", "1u", 1, XR + 12160, Y_HN - 1000)
-hd = Device("nmos", "1u", "1u", 1, XR + 14340, Y_HN - 1000)
-hc = Device("nmos", "2u", "2u", 1, XR + 16520, Y_HN - 2000)
-he = Device("nmos", "0.5u", "0.13u", 1, XR + 19700, Y_HN - 500)
-gate_bar(h1.gates, Y_HOLD_IN)
-gate_bar(h2.gates, Y_HOLD_IN)
+pair_node = Device("nmos", "0.3u", "4u", 1, XR + 1800, Y_HN - 300)
+pair_mid = Device("nmos", "0.3u", "4u", 1, XR + 6980, Y_HN - 300)
+hold_tail = Device("nmos", "1u", "1u", 1, XR + 12160, Y_HN - 1000)
+hold_diode = Device("nmos", "1u", "1u", 1, XR + 14340, Y_HN - 1000)
+hold_cap = Device("nmos", "2u", "2u", 1, XR + 16520, Y_HN - 2000)
+hold_enable = Device("nmos", "0.5u", "0.13u", 1, XR + 19700, Y_HN - 500)
+gate_bar(pair_node.gates, Y_HOLD_IN)
+gate_bar(pair_mid.gates, Y_HOLD_IN)
 vias(X_NODE, Y_HOLD_IN, "Metal1", "Metal5", across=True)
-gate_bar(ht.gates + hd.gates, Y_HN - 1000 - 330, ties=hd.strips[:1])
-gate_bar(hc.gates, Y_HN - 2000 - 330)
-gate_bar(he.gates, Y_HN - 500 - 330)
+gate_bar(hold_tail.gates + hold_diode.gates, Y_HN - 1000 - 330, ties=hold_diode.strips[:1])
+gate_bar(hold_cap.gates, Y_HN - 2000 - 330)
+gate_bar(hold_enable.gates, Y_HN - 500 - 330)
 Y_HOLD_VSS = Y_HN + 400
-box("Metal1", ht.strips[1].left, Y_HOLD_VSS - 150, XR + 21740, Y_HOLD_VSS + 150)
-for strip in (ht.strips[1], hd.strips[1], hc.strips[0], hc.strips[1], he.strips[1]):
+box("Metal1", hold_tail.strips[1].left, Y_HOLD_VSS - 150, XR + 21740, Y_HOLD_VSS + 150)
+for strip in (hold_tail.strips[1], hold_diode.strips[1], hold_cap.strips[0], hold_cap.strips[1], hold_enable.strips[1]):
     box("Metal1", strip.left, strip.top, strip.right, Y_HOLD_VSS)
 box("Metal1", XR + 21240, Y_HOLD_VSS, XR + 21740, BAND_BOTTOM + Y_VSS)
 Device("ptap1", "0.78u", "0.78u", 0, XR + 21100, Y_HN - 1900)
 box("Metal1", XR + 21240, Y_HN - 1800, XR + 21740, Y_HOLD_VSS)
 
-y_hp = Y_HN - 2000 - 330 - 150 - 180 - 150 - 330     # PMOS active tops
-h3 = Device("pmos", "4u", "1u", 1, XR + 1200, y_hp - 4000)
-h4 = Device("pmos", "4u", "1u", 1, XR + 3100, y_hp - 4000)
-hb = Device("pmos", "2u", "1u", 1, XR + 5500, y_hp - 2000)
-hp = Device("pmos", "2u", "1u", 1, XR + 7400, y_hp - 2000)
-hf = Device("pmos", "4u", "0.5u", 1, XR + 9300, y_hp - 4000)
-y_pbar = y_hp + 330
-gate_bar(h3.gates + h4.gates, y_pbar, ties=h3.strips[:1])
-gate_bar(hb.gates + hp.gates, y_pbar)
-gate_bar(hf.gates, y_pbar)
-Y_HOLD_VDD = y_hp - 4000 - 500
+y_hold_p = Y_HN - 2000 - 330 - 150 - 180 - 150 - 330     # PMOS active tops
+load_diode = Device("pmos", "4u", "1u", 1, XR + 1200, y_hold_p - 4000)
+load_out = Device("pmos", "4u", "1u", 1, XR + 3100, y_hold_p - 4000)
+hold_bias = Device("pmos", "2u", "1u", 1, XR + 5500, y_hold_p - 2000)
+pull_up = Device("pmos", "2u", "1u", 1, XR + 7400, y_hold_p - 2000)
+follower = Device("pmos", "4u", "0.5u", 1, XR + 9300, y_hold_p - 4000)
+y_hold_bar = y_hold_p + 330
+gate_bar(load_diode.gates + load_out.gates, y_hold_bar, ties=load_diode.strips[:1])
+gate_bar(hold_bias.gates + pull_up.gates, y_hold_bar)
+gate_bar(follower.gates, y_hold_bar)
+Y_HOLD_VDD = y_hold_p - 4000 - 500
 box("Metal1", RIGHT + RING - 700, Y_HOLD_VDD - 150, XR + 11000, Y_HOLD_VDD + 150)
-for strip in (h3.strips[1], h4.strips[0], hb.strips[0], hp.strips[0]):
+for strip in (load_diode.strips[1], load_out.strips[0], hold_bias.strips[0], pull_up.strips[0]):
     box("Metal1", strip.left, Y_HOLD_VDD, strip.right, strip.bottom)
-box("NWell", XR - 1100, Y_HOLD_VDD - 450, XR + 11550, y_hp + 310)
-box("pSD", XR + 1020, y_hp - 4300, XR + 10660, y_hp + 300)
+box("NWell", XR - 1100, Y_HOLD_VDD - 450, XR + 11550, y_hold_p + 310)
+box("pSD", XR + 1020, y_hold_p - 4300, XR + 10660, y_hold_p + 300)
 well_tie(XR - 600, Y_HOLD_VDD)
 well_tie(XR + 11050, Y_HOLD_VDD)
 
-# reset switch well, its tie and vdd strip
-y_s0 = reset.strips[0].center().y
+# reset switch well and vdd
+y_reset_vdd = reset.strips[0].center().y
 box("NWell", XR - 300, Y_TRUNK - 1480, XR + 11110, Y_TRUNK + 970)
-well_tie(XR + 200, y_s0)
-box("Metal1", RIGHT + RING - 700, y_s0 - 130, reset.strips[0].left + 200, y_s0 + 130)
+well_tie(XR + 200, y_reset_vdd)
+box("Metal1", RIGHT + RING - 700, y_reset_vdd - 130, reset.strips[0].left + 200, y_reset_vdd + 130)
 
 # vdd spine on Metal3 between the ring and the devices
 X_SPINE = RIGHT + RING - 550
 wire("Metal3", X_SPINE, Y_HOLD_VDD, X_SPINE, Y_VDD_TOP)
-for y in (Y_HOLD_VDD, BAND_BOTTOM + Y_VDD, y_s0, Y_VDD_TOP):
+for y in (Y_HOLD_VDD, BAND_BOTTOM + Y_VDD, y_reset_vdd, Y_VDD_TOP):
     vias(X_SPINE, y, "Metal1", "Metal3")
 
-# mid: both outer strips of the reset switch, XMH2's gate, XMHP and XMHF
-x_mid = hf.strip_x(1)
+# mid
+x_mid = follower.strip_x(1)
 for y in (reset.strips[1].center().y, reset.strips[3].center().y):
     box("Metal1", x_mid - 170, y - 145, x_mid + 170, y + 145)
     vias(x_mid, y, "Metal1", "Metal3", across=True)
 vias(x_mid, Y_HOLD_IN, "Metal1", "Metal3", across=True)
-y_mid = y_hp - 1000
-strip_pad(hf.strips[1], y_mid)
+y_mid = y_hold_p - 1000
+strip_pad(follower.strips[1], y_mid)
 vias(x_mid, y_mid, "Metal2", "Metal3", across=True)
 wire("Metal3", x_mid, y_mid, x_mid, reset.strips[3].center().y)
-strip_pad(hp.strips[1], y_mid)
-vias(hp.strip_x(1), y_mid, "Metal2", "Metal3", across=True)
-wire("Metal3", hp.strip_x(1), y_mid, x_mid, y_mid)
+strip_pad(pull_up.strips[1], y_mid)
+vias(pull_up.strip_x(1), y_mid, "Metal2", "Metal3", across=True)
+wire("Metal3", pull_up.strip_x(1), y_mid, x_mid, y_mid)
 
-# hold_s: pair sources and the tail device's drain
-y_hs = Y_HN - 150
-for strip in (h1.strips[1], h2.strips[0], ht.strips[0]):
-    strip_pad(strip, y_hs)
-wire("Metal2", h1.strip_x(1), y_hs, ht.strip_x(0), y_hs)
+# hold_s
+y_hold_s = Y_HN - 150
+for strip in (pair_node.strips[1], pair_mid.strips[0], hold_tail.strips[0]):
+    strip_pad(strip, y_hold_s)
+wire("Metal2", pair_node.strip_x(1), y_hold_s, hold_tail.strip_x(0), y_hold_s)
 
-# hold_d: XMH1's drain to the PMOS mirror's diode
-y_hd = y_hp - 1000
-strip_pad(h1.strips[0], y_hs)
-strip_pad(h3.strips[0], y_hd)
-wire("Metal2", h3.strip_x(0), y_hd, h3.strip_x(0), y_hs)
-wire("Metal2", h3.strip_x(0), y_hs, h1.strip_x(0), y_hs)
+# hold_d
+y_hold_d = y_hold_p - 1000
+strip_pad(pair_node.strips[0], y_hold_s)
+strip_pad(load_diode.strips[0], y_hold_d)
+wire("Metal2", load_diode.strip_x(0), y_hold_d, load_diode.strip_x(0), y_hold_s)
+wire("Metal2", load_diode.strip_x(0), y_hold_s, pair_node.strip_x(0), y_hold_s)
 
-# hold_g: XMH2's drain, XMH4's drain, the cap and XMHF's gate on one Metal2 line
-y_hg = Y_HN - 2300
-strip_pad(h4.strips[1], y_hd)
-wire("Metal2", h4.strip_x(1), y_hd, h4.strip_x(1), y_hg)
-box("Metal1", h2.strips[1].left, y_hs - 900, h2.strips[1].right, h2.strips[1].bottom)
-strip_pad(h2.strips[1], y_hs - 900)
-wire("Metal2", h2.strip_x(1), y_hs - 900, h2.strip_x(1), y_hg)
-x_hf = hf.gate_x(0)
-vias(x_hf, y_pbar, "Metal1", "Metal2")
-x_hc = hc.gate_x(0)
-vias(x_hc, Y_HN - 2000 - 330, "Metal1", "Metal2")
-wire("Metal2", h4.strip_x(1), y_hg, x_hc, y_hg)
-wire("Metal2", x_hf, y_pbar, x_hf, y_hg, 290)
-wire("Metal2", x_hc, Y_HN - 2000 - 330, x_hc, y_hg, 290)
+# hold_g
+y_hold_g = Y_HN - 2300
+strip_pad(load_out.strips[1], y_hold_d)
+wire("Metal2", load_out.strip_x(1), y_hold_d, load_out.strip_x(1), y_hold_g)
+box("Metal1", pair_mid.strips[1].left, y_hold_s - 900, pair_mid.strips[1].right, pair_mid.strips[1].bottom)
+strip_pad(pair_mid.strips[1], y_hold_s - 900)
+wire("Metal2", pair_mid.strip_x(1), y_hold_s - 900, pair_mid.strip_x(1), y_hold_g)
+x_follower = follower.gate_x(0)
+vias(x_follower, y_hold_bar, "Metal1", "Metal2")
+x_cap = hold_cap.gate_x(0)
+vias(x_cap, Y_HN - 2000 - 330, "Metal1", "Metal2")
+wire("Metal2", load_out.strip_x(1), y_hold_g, x_cap, y_hold_g)
+wire("Metal2", x_follower, y_hold_bar, x_follower, y_hold_g, 290)
+wire("Metal2", x_cap, Y_HN - 2000 - 330, x_cap, y_hold_g, 290)
 
-# nbias: XMHB's drain up to the bar of XMHT and XMHD on Metal4
-strip_pad(hb.strips[1], y_hd)
-vias(hb.strip_x(1), y_hd, "Metal2", "Metal4", across=True)
-x_nb = ht.gate_x(0)
-wire("Metal4", hb.strip_x(1), y_hd, x_nb, y_hd)
-wire("Metal4", x_nb, y_hd, x_nb, Y_HN - 1330)
-vias(x_nb, Y_HN - 1330, "Metal1", "Metal4", across=True)
+# nbias
+strip_pad(hold_bias.strips[1], y_hold_d)
+vias(hold_bias.strip_x(1), y_hold_d, "Metal2", "Metal4", across=True)
+x_nbias = hold_tail.gate_x(0)
+wire("Metal4", hold_bias.strip_x(1), y_hold_d, x_nbias, y_hold_d)
+wire("Metal4", x_nbias, y_hold_d, x_nbias, Y_HN - 1330)
+vias(x_nbias, Y_HN - 1330, "Metal1", "Metal4", across=True)
 
-# hold_e: XMHF's other strip to the enable device
-y_he = y_hp - 3000
-strip_pad(hf.strips[0], y_he)
-vias(hf.strip_x(0), y_he, "Metal2", "Metal3", across=True)
-x_he = he.strip_x(0)
-wire("Metal3", hf.strip_x(0), y_he, x_he, y_he)
-strip_pad(he.strips[0], Y_HN - 250)
-vias(x_he, Y_HN - 250, "Metal2", "Metal3")
-wire("Metal3", x_he, y_he, x_he, Y_HN - 250)
+# hold_e
+y_hold_e = y_hold_p - 3000
+strip_pad(follower.strips[0], y_hold_e)
+vias(follower.strip_x(0), y_hold_e, "Metal2", "Metal3", across=True)
+x_enable = hold_enable.strip_x(0)
+wire("Metal3", follower.strip_x(0), y_hold_e, x_enable, y_hold_e)
+strip_pad(hold_enable.strips[0], Y_HN - 250)
+vias(x_enable, Y_HN - 250, "Metal2", "Metal3")
+wire("Metal3", x_enable, y_hold_e, x_enable, Y_HN - 250)
 
-# reset_n: switch gates on a vertical bar at the fingers' far ends, out at the
-# right edge and down to the enable device
-x_rg = reset.active.right + 330
+# reset_n: a vertical gate bar at the switch fingers' far ends
+x_reset_gate = reset.active.right + 330
 for gate in reset.gates:
-    box("GatPoly", gate.right, gate.bottom, x_rg, gate.top)
-    box("Cont", x_rg - 80, gate.center().y - 80, x_rg + 80, gate.center().y + 80)
-box("GatPoly", x_rg - 150, reset.gates[0].bottom - 90, x_rg + 150, reset.gates[-1].top + 90)
-box("Metal1", x_rg - 130, reset.gates[0].bottom - 50, x_rg + 130, reset.gates[-1].top + 50)
-y_rn = Y_TRUNK
-vias(x_rg, y_rn, "Metal1", "Metal2")
-x_rn = he.gate_x(0) + 750
-wire("Metal2", x_rg, y_rn, X_EDGE, y_rn)
-wire("Metal2", x_rn, y_rn, x_rn, Y_HN - 830)
-box("Metal1", he.gate_x(0), Y_HN - 960, x_rn + 150, Y_HN - 700)
-vias(x_rn, Y_HN - 830, "Metal1", "Metal2")
+    box("GatPoly", gate.right, gate.bottom, x_reset_gate, gate.top)
+    box("Cont", x_reset_gate - 80, gate.center().y - 80, x_reset_gate + 80, gate.center().y + 80)
+box("GatPoly", x_reset_gate - 150, reset.gates[0].bottom - 90, x_reset_gate + 150, reset.gates[-1].top + 90)
+box("Metal1", x_reset_gate - 130, reset.gates[0].bottom - 50, x_reset_gate + 130, reset.gates[-1].top + 50)
+y_reset = Y_TRUNK
+vias(x_reset_gate, y_reset, "Metal1", "Metal2")
+x_reset_drop = hold_enable.gate_x(0) + 750
+wire("Metal2", x_reset_gate, y_reset, X_EDGE, y_reset)
+wire("Metal2", x_reset_drop, y_reset, x_reset_drop, Y_HN - 830)
+box("Metal1", hold_enable.gate_x(0), Y_HN - 960, x_reset_drop + 150, Y_HN - 700)
+vias(x_reset_drop, Y_HN - 830, "Metal1", "Metal2")
 
-# vbp: comparator bar to the hold's bar on Metal4, and out at the right edge
-x_vbp = hp.gate_x(0)
-vias(x_vbp, y_pbar, "Metal1", "Metal4", across=True)
-vias(x_vbp, Y_TAIL - 330, "Metal1", "Metal4", across=True)
-wire("Metal4", x_vbp, y_pbar, x_vbp, Y_TAIL - 330)
+# vbp
+x_bias = pull_up.gate_x(0)
+vias(x_bias, y_hold_bar, "Metal1", "Metal4", across=True)
+vias(x_bias, Y_TAIL - 330, "Metal1", "Metal4", across=True)
+wire("Metal4", x_bias, y_hold_bar, x_bias, Y_TAIL - 330)
 vias(load.gate_x(3), Y_TAIL - 330, "Metal1", "Metal3", across=True)
 wire("Metal3", load.gate_x(3), Y_TAIL - 330, X_EDGE, Y_TAIL - 330)
 
@@ -674,8 +674,42 @@ label("node", "TopMetal1", LEFT - 2400, Y_TRUNK)
 label("cmp", "Metal2", X_EDGE - 100, y_drain)
 label("vth", "Metal3", X_EDGE - 100, y_vth)
 label("vbp", "Metal3", X_EDGE - 100, Y_TAIL - 330)
-label("reset_n", "Metal2", X_EDGE - 100, y_rn)
+label("reset_n", "Metal2", X_EDGE - 100, y_reset)
 
+# ------------------------------------------------------------------------------
+# Output and picture
+# ------------------------------------------------------------------------------
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/core.gds")
+
+view = pya.LayoutView()
+view.load_layout("build/layout/core.gds", "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (50, 0), (67, 0), (36, 0)}
+node = view.begin_layers()
+while not node.at_end():
+    props = node.current()
+    props.visible = (props.source_layer, props.source_datatype) in SHOWN
+    view.set_layer_properties(node, props)
+    node.next()
+
+# block names on a layer of the picture only
+cellview = view.cellview(0)
+names = cellview.layout().layer(255, 0)
+um = 0.001
+for text, x, y in (("capacitor array", LEFT - 14000, unit_y(6)), ("switch band", LEFT - 14000, BAND_BOTTOM + 1000),
+                   ("bits 4 2 0 1 3", LEFT - 14000, BAND_BOTTOM - 3000), ("comparator", X_EDGE + 600, Y_TAIL),
+                   ("reset switch", X_EDGE + 600, Y_TRUNK - 1500), ("hold", X_EDGE + 600, y_hold_p - 2000)):
+    cellview.cell.shapes(names).insert(pya.DText(text, pya.DTrans(pya.DVector(x * um, y * um))))
+props = pya.LayerPropertiesNode()
+props.source = "255/0"
+view.insert_layer(view.end_layers(), props)
+view.set_config("default-text-size", "3.5")
+view.set_config("text-color", "#ffffff")
+view.set_config("background-color", "#000000")
+view.set_config("grid-visible", "false")
+view.max_hier()
+width, height = (X_EDGE + 16000 - (LEFT - 15000)) * um, top.dbbox().height() + 8
+view.zoom_box(pya.DBox((LEFT - 15000) * um, -4, (X_EDGE + 16000) * um, -4 + max(height, width / 1.45)))
+view.save_image("doc/plots/core_layout.png", 1600, 1100)
 print("core: %.2f x %.2f um" % (top.dbbox().width(), top.dbbox().height()))
