@@ -399,6 +399,14 @@ Y_CMP_IN  = Y_TRUNK + 5060                 # gate bar of the pair's XM2 fingers
 box("Metal5", RIGHT + RING, Y_TRUNK - 145, X_NODE + 145, Y_TRUNK + 145)
 box("Metal5", X_NODE - 145, Y_HOLD_IN, X_NODE + 145, Y_CMP_IN)
 
+# vss shield on Metal4 under the trunk and the riser, from the ring, open
+# only around the three drops
+shield = pya.Region(pya.Box(RIGHT + RING, Y_TRUNK - 700, X_NODE + 700, Y_TRUNK + 700))
+shield.insert(pya.Box(X_NODE - 400, Y_HOLD_IN - 400, X_NODE + 400, Y_CMP_IN + 400))
+for y in (Y_HOLD_IN, Y_TRUNK, Y_CMP_IN):
+    shield -= pya.Region(pya.Box(X_NODE - 500, y - 400, X_NODE + 500, y + 400))
+top.shapes(layer["Metal4"]).insert(shield)
+
 reset = Device("pmos", "30u", "0.13u", 3, XR + 10800, Y_TRUNK - 1170, rotate=True)
 box("Metal1", X_NODE - 145, Y_TRUNK - 145, X_NODE + 145, Y_TRUNK + 145)
 vias(X_NODE, Y_TRUNK, "Metal1", "Metal5", across=True)
