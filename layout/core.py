@@ -114,6 +114,13 @@ def strip_pad(strip, y_pad):
     return x
 
 
+def well_tie(x, y):
+    """N+ tie of 0.5 x 0.36 um with one contact, under Metal1."""
+    box("Activ", x - 250, y - 180, x + 250, y + 180)
+    box("Cont", x - 80, y - 80, x + 80, y + 80)
+    box("Metal1", x - 250, y - 130, x + 250, y + 130)
+
+
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
@@ -371,8 +378,7 @@ for bit in BITS:
     wire("Metal3", LEFT - 2500, y_band + Y_BUS[bit], x_cluster + 1050, y_band + Y_BUS[bit])
 
     # ties
-    box("Activ", x_cluster + 5300, y_band + Y_VDD - 180, x_cluster + 5800, y_band + Y_VDD + 180)
-    box("Cont", x_cluster + 5470, y_band + Y_VDD - 80, x_cluster + 5630, y_band + Y_VDD + 80)
+    well_tie(x_cluster + 5550, y_band + Y_VDD)
     Device("ptap1", "0.78u", "0.78u", 0, x_cluster + 5400, y_band + Y_VSS - 500)
 
 # well, implant and rails
@@ -463,13 +469,6 @@ for strip in tail_source.strips[0::2] + load.strips[0::2]:
 box("NWell", dummy_p1.active.left - 310, Y_PAIR - 310, XR + 7450, Y_PAIR + 3310)
 box("NWell", XR - 1100, Y_TAIL - 310, XR + 13800, Y_VDD_TOP + 450)
 box("pSD", XR - 180, Y_TAIL - 300, XR + 12900, Y_TAIL + 8300)
-
-
-def well_tie(x, y):
-    """N+ tie of 0.5 x 0.36 um with one contact, under Metal1."""
-    box("Activ", x - 250, y - 180, x + 250, y + 180)
-    box("Cont", x - 80, y - 80, x + 80, y + 80)
-    box("Metal1", x - 250, y - 130, x + 250, y + 130)
 
 
 well_tie(XR + 6900, Y_PAIR + 500)
