@@ -862,3 +862,70 @@ Fix
    is unchanged, so the pair still misses by 145 mV at ss, 85 C, and the
    case stands on the pending list until the mirror's gate voltage and the
    pair's Vgs are set together with the tail's bias.
+
+41. Node strips and floor around every trim plate
+=================================================
+
+Symptom
+   With node-potential strips and a node floor around every plate of the
+   redrawn array, the wire on the node at code 16 that is gone at code 31
+   fell to 8.6 fF, but the drawn untrimmed rate at fast read 0.747 MHz
+   against 0.75 (``signoff sim`` rate, 2026-12-24). The node at code 16
+   held 1209 fF, and 1350 fF with 0.28 um strip spacing, against 1157 fF.
+
+Cause
+   For the steps to stay equal the shields must also sit under bit 4,
+   which is on at code 16, so their coupling lands on the node at the
+   untrimmed code. The schematic core carries no wire, and the spread left
+   between the schematic's rate at slow and the drawn rate at fast allows
+   only about 110 to 120 fF of wire at code 16.
+
+Fix
+   Bare plates 2.29 um apart and TopMetal1 bars in place of a sheet: 111 fF
+   of wire at code 16, at the cost of 19.3 fF of switched wire, most of it
+   the low units' plate fringe to the substrate. The 5 fF target is listed
+   on the pending list.
+
+42. Bit 2's band line coupled to the node
+=========================================
+
+Symptom
+   Step errors of +0.23 LSB at tt and +0.25 LSB at slow on the steps from
+   code 3 to 4 and 11 to 12 (core bench, extracted core, 2026-12-24).
+
+Cause
+   Bit 2's 22 um line in the switch band serves only four units, so its
+   coupling to the band's node strips was 1.8 fF per unit against 0.6 to
+   0.9 fF for the other bits.
+
+Fix
+   The line was moved to 1.2 um from its node strips (0.55 um before). Its
+   step error is now 0.11 LSB.
+
+43. Shortened band node strips
+==============================
+
+Symptom
+   With the band's node strips cut short, the low bits' wire on the node at
+   code 16 rose from 19 to 26 fF.
+
+Cause
+   The full-length strips also shield the bottom-plate lines and their
+   Metal4 risers from the cluster wiring below them.
+
+Fix
+   The strips run the whole band again.
+
+44. Switch band drawn too tall
+==============================
+
+Symptom
+   LVS of the redrawn core showed five cluster node nets open.
+
+Cause
+   The offset of the array's upper half added the strip gaps twice, so the
+   band came out 8.05 um tall in place of 7.2 um and the clusters' node
+   stacks missed the edge strip.
+
+Fix
+   The offset is the plate plus the band less the pitch.
