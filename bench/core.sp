@@ -44,7 +44,7 @@ let valid = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
-  tran 1n 1.6u
+  tran 2n 1.6u
   let supply = v(vdd)[0]
   let v_hi = 0.9*supply
   let v_lo = 0.3*supply

@@ -604,20 +604,29 @@ estimate document (sections 1 to 3).
 10. Layout
 ==========
 
-The core holds the 64-unit capacitor array (26 fixed units, trim bits of 16,
-8, 4, 2 and 1 units, 7 dummies) in an 8 by 8 common-centroid arrangement,
-the reset T-switch with its hold loop, the trim switches with their lifts,
-and the comparator. The input pair is one row of four fingers in the order
-A B B A, with its mirror and second-stage input directly under it and the
-tail, x, m and cmp wires on short Metal2 bars. The core measures 161.7 by
-88.0 um, is DRC clean and matches its schematic
-(``signoff run signoff/core.toml``).
+The core holds the 64-unit capacitor array (4.01 um cap_cmim units: 26
+fixed units, trim bits of 16, 8, 4, 2 and 1 units, 7 dummies), the reset
+T-switch with its hold loop, the trim switches and the comparator. The array
+is split into two halves of four rows by a switch band, where each trim bit
+has its own cluster (plate switch stack, plate-short gates, lifts and
+inverter) at its units, in the order bits 4, 2, 0, 1 and 3. Bits 1 to 4 are
+point-symmetric about the array's centre, no bottom-plate line runs under
+another bit's plates, and the band's lines are separated by node-potential
+strips. The node leaves the array at the band's end and reaches the reset
+switch, the hold and the comparator's input pair on 12.6 um of wire, on
+Metal5 over a vss shield. The input pair is one row of fingers in the order
+A B B A with end dummies, and the mirror shares its source with dummies at
+both ends. The core measures 85.32 by 71.35 um (6,088 um2), is DRC clean and
+matches its schematic (``signoff run signoff/core.toml``).
 
 .. image:: plots/core_layout.png
 
-The bottom-plate wires of the trim bits couple to each other by 2 to 9 fF in
-the extracted array. Because a pair adds its coupling to the node only while
-one of its bits is on, the trim steps range from 15 to 32 fF around their
-mean of 24.7 fF at tt (model bench parameters at tt, 2026-12-23) and stay
-monotonic. The model holds these couplings,
-and the calibrated gain includes their effect.
+The table below gives the node capacitance at every code and each step
+against the mean step, from the core bench on the extracted core alone. The
+largest step error is 0.13 LSB at slow. At code 16, 19.3 fF of the low
+bits' wiring sits on the node and leaves it when those bits are switched on
+(against 5 fF aimed at). Most of it is the low units' plate fringe to the
+substrate, and it makes the upper span of the trim a little shorter than
+the units alone would give.
+
+.. include:: trim_steps_table.rst

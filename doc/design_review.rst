@@ -10,7 +10,10 @@ The architecture was reviewed before design work by reading and arithmetic
 sequence, budgets and CI time). A second reading of the plan added the cases
 C1 to C3, and a review of the first cut on transistors added D1 to D4. A
 review of the drawn converter added E1 to E10, and a review of the plan for
-accuracy over the range and for a second channel added F1 to F8.
+accuracy over the range and for a second channel added F1 to F8. The review
+of the drawn converter's accuracy and of the plan for the core's second
+edition added G1 to G4, L1 to L4 and V1 to V4, and its second reading H1 to
+H6. Those rows are listed here as their parts are built.
 Each finding below gives the failing case, its severity, the fix
 and the test or run that covers it. A finding whose covering part is not
 built yet names that part; such parts stand in ``signoff/pending``.
@@ -385,3 +388,47 @@ The table lists every finding with the bench or row that now covers it.
      - The model's decks read the converter's wiring from its netlist (E5),
        and will read the extraction once the converter is drawn.
      - Model agreement rows.
+   * - G4
+     - The comparator's input pair has 11 mV of headroom at ss, 1.08 V, 85 C
+       against the 150 mV asked, and the offset sigma came from the netlist
+       before the tail and mirror were doubled.
+     - minor
+     - Headroom printed by the block bench on the pair itself (the tail's
+       own margin hid it, design failure 40); mismatch run repeated.
+     - Comparator block bench, pair_headroom_mv (schematic, ``signoff sim``,
+       2026-12-24): 4.8 mV at ss, 1.08 V, 85 C and 48.5 mV at sf, listed in
+       ``signoff/pending`` (comparator_headroom). ``make mismatch`` on
+       commit 45d1981: offset sigma 2.77 to 2.80 mV (schematic).
+   * - L1
+     - The trim switches sit 20 to 44 um from their units, so 33 fF of their
+       wire is on the node at code 16 and gone at code 31, and
+       trim_high_ratio at slow is 1.301.
+     - serious
+     - One switch cluster per bit in a band between the array's halves, at
+       its units.
+     - Core row trim_high_ratio: 1.3126 at slow, with the untrimmed rate
+       centred by a 4.01 um unit on both views (schematic 0.995 / 1.224 /
+       0.825 MHz, ``signoff sim`` rate ``--schematic`` on commit 43a66c3).
+       The switched wire is 19.3 fF against the 5 fF aimed at, listed in
+       ``signoff/pending`` (core_switched_node_wire, design failure 41).
+   * - L2
+     - Bottom-plate wiring couples the bits, so the steps run from 15.7 to
+       36.6 fF and half a step at fast is 1.7%.
+     - serious
+     - No plate line under another bit, node strips between the band's
+       lines, all 31 steps printed.
+     - Own core row trim_step_dnl: 0.117 / 0.126 / 0.111 LSB at tt / slow /
+       fast against 0.25 (0.765 LSB before the redraw); step table in the
+       datasheet.
+   * - L3
+     - The core is 161.7 by 88.0 um with 35% of it empty, and the node
+       leaves the array on a 139 um unshielded Metal3 track.
+     - serious
+     - Compact floor plan in blocks.
+     - Core 85.32 by 71.35 um (6,088 um2); 12.6 um of node wire outside the
+       array on Metal5 over a vss shield (``make layout``).
+   * - L4
+     - The layout script had grown a track allocator.
+     - serious
+     - The script draws each block with its own named wires, point to point.
+     - ``layout/core.py`` (no allocator, pin registry or router).

@@ -75,11 +75,18 @@ foreach code $codes
   let spike_fall = -1
   let node_start = -1
   meas tran t_open1    when v(reset_n)=$&half rise=1
-  meas tran t_cross2   when v(node)=$&vth_level fall=2
-  meas tran t_cmp2     when v(cmp)=$&half rise=2
-  meas tran t_open2    when v(reset_n)=$&half rise=2
-  meas tran spike_rise when v(spike)=$&half rise=2
-  meas tran spike_fall when v(spike)=$&half fall=2
+
+  * The second period's events are the first ones after the first release.
+  * The falling reset_n can kick a node that is still near vth back across
+  * it, so counting crossings from the start is not safe (design failure 45).
+  if t_open1 > 0
+    let t_after = t_open1 + 1n
+    meas tran t_cross2   when v(node)=$&vth_level fall=1 td=$&t_after
+    meas tran t_cmp2     when v(cmp)=$&half rise=1 td=$&t_after
+    meas tran t_open2    when v(reset_n)=$&half rise=1 td=$&t_after
+    meas tran spike_rise when v(spike)=$&half rise=1 td=$&t_after
+    meas tran spike_fall when v(spike)=$&half fall=1 td=$&t_after
+  end
   if t_open1 > 0
     let t_start = t_open1 + 3n
     meas tran node_start find v(node) at=$&t_start
