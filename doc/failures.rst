@@ -929,3 +929,23 @@ Cause
 
 Fix
    The offset is the plate plus the band less the pitch.
+
+45. Charge deck counted a kick as a crossing
+============================================
+
+Symptom
+   In the clean-clone CI run of commit e889a98, one sampled model run
+   (slow, sample 8) stopped with "a measure failed at code 16": the
+   second falling crossing of vth came at 82 ns, before the first release
+   at 86 ns.
+
+Cause
+   The deck starts the node just above vth, so the first trip comes soon.
+   On that sample the comparator trips early, and the falling reset_n kicks
+   the node, still at vth, back across it. Counting crossings from the
+   start then took the kick for the second ramp's crossing.
+
+Fix
+   Every event of the second period is measured as the first one after the
+   first release. The figures of the other runs are unchanged (ramp, trip,
+   reset, start and width at code 16 at tt to the last digit).
