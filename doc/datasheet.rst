@@ -38,28 +38,29 @@ trim code and range flag.
 ===========
 
 The figures in this section come from the clean-clone CI run of commit
-8cc2222 (2026-12-23), on the extracted core unless marked as the model's.
+1eb1146 (2026-12-24), on the extracted core unless marked as the model's.
 
 - Two channels, tx and rx, calibrated together in 1.32 ms (1.58 ms with a
   sixth window) against a 1 uA reference, from an 8 MHz clock.
-- 1.00 MHz/uA after calibration, within 1.5% at 1 uA over process, supply,
+- 1.00 MHz/uA after calibration, within 1.2% at 1 uA over process, supply,
   temperature and mismatch (model with logic, 20 samples per corner), and
-  within 1.2% on the transistors at the calibrated code.
-- After that one calibration at 1 uA, 30 nA and 3 uA read within 2.0% of
+  within 0.6% on the transistors at the calibrated code.
+- After that one calibration at 1 uA, 30 nA and 3 uA read within 1.9% of
   their true value at every corner (transistors at the calibrated code), and
   every point from 30 nA to 3 uA is within 2.1% at code 16.
-- 30 nA to 3 uA within 1.7% of a straight line, and 6 uA within 3.0%
+- 30 nA to 3 uA within 1.6% of a straight line, and 6 uA within 2.9%
   (extracted core, every corner).
-- Crosstalk between the channels under 0.002% through a 1 nH bond wire.
+- Crosstalk between the channels under 0.001% through a 1 nH bond wire.
 - A range flag per channel, and recalibration on request without a reset.
-- 5-bit binary capacitor trim over -34% to +30% of mid-code.
+- 5-bit binary capacitor trim over -34% to +31% of mid-code.
 - Level-sensitive reset through a T-switch whose middle node is held at the
   node's level, so the node leaks under 0.3 nA at 85 C.
-- 22.8 uA per channel and 45.6 uA for both channels from the supply at 1 uA
+- 22.7 uA per channel and 45.4 uA for both channels from the supply at 1 uA
   input (typical); the calibration logic draws 78.2 uW during calibration
   only.
-- Analog core of 161.7 by 88.0 um, drawn with a common-centroid capacitor
-  array and an A-B-B-A input pair.
+- Analog core of 85.3 by 71.4 um, drawn with a common-centroid capacitor
+  array, one switch cluster per trim bit, trim steps within 0.13 LSB, and
+  an A-B-B-A input pair.
 
 3. Block diagram
 ================
@@ -351,22 +352,17 @@ top-level wiring.
 
 .. include:: datasheet_table.rst
 
-One row is not met. The design's own row dead_time reads 12.39 ns at fast
-against 12 ns, because the comparator trips about 8 ns after the node
-crosses vth at ff, 1.32 V and 85 C, against about 5 ns at tt and 2 ns at
-slow. The stretch row gain_drift reads 1.58% at slow, because the comparator's static
-trip at ss and 1.08 V rises from +2.9 mV at -20 C to +6.0 mV at 85 C. Both
-stand in ``signoff/pending`` with their analysis.
+Every row is met. The stretch row gain_drift reads 1.30% at slow, because
+the comparator's static trip at ss and 1.08 V rises from +2.8 mV at -20 C
+to +6.0 mV at 85 C, and stands in ``signoff/pending`` with its analysis.
 
 The specification states the untrimmed rate on the schematic. On the
 schematic of the core, which lacks the drawn wiring on the node, the
-untrimmed rate reads 1.026 / 1.262 / 0.851 MHz at tt / slow / fast
+untrimmed rate reads 0.995 / 1.224 / 0.825 MHz at tt / slow / fast
 (``signoff sim signoff/converter.toml rate --schematic --samples 0`` on
-commit 65f1ce6, before the threshold divider went to 1 uA, not rerun
-since), 1% above the 1.25 MHz bound at slow. The drawn core reads 0.935 /
-1.141 / 0.781 MHz. One more fixed unit would centre both, but the
-trim's upper span then misses its 1.30 bound at slow, so the case stands in
-``signoff/pending``.
+commit 43a66c3, 2026-12-24, the circuit of the run above), and the drawn
+core 0.916 / 1.117 / 0.765 MHz. The capacitor unit of 4.01 um centres the
+two views, each about 2% inside its bound.
 
 7.2 Accuracy after one calibration
 ----------------------------------
@@ -374,7 +370,8 @@ trim's upper span then misses its 1.30 bound at slow, so the case stands in
 The customer reads every current with the one code found at 1 uA, so the
 error at each current is its gain against the gain at 1 uA. The next table
 gives it at code 16 from the linearity bench and at the calibrated code from
-the model bench's transistor runs, both in the clean-clone CI run of commit 8cc2222 (2026-12-23).
+the range bench's transistor runs, both in the clean-clone CI run of commit
+1eb1146 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -385,59 +382,58 @@ the model bench's transistor runs, both in the clean-clone CI run of commit 8cc2
      - fast
      - Source
    * - 30 nA
-     - +1.49%
-     - +1.67%
-     - +1.10%
+     - +1.42%
+     - +1.59%
+     - +1.08%
      - code 16
    * - 100 nA
-     - +1.34%
-     - +1.50%
-     - +1.21%
+     - +1.27%
+     - +1.43%
+     - +1.16%
      - code 16
    * - 300 nA
-     - +0.98%
-     - +1.10%
-     - +0.93%
+     - +0.94%
+     - +1.05%
+     - +0.88%
      - code 16
    * - 2 uA
-     - -0.98%
-     - -1.14%
-     - -0.93%
+     - -0.94%
+     - -1.09%
+     - -0.88%
      - code 16
    * - 3 uA
-     - -1.78%
-     - -2.10%
-     - -1.66%
+     - -1.70%
+     - -2.01%
+     - -1.58%
      - code 16
    * - 30 nA
-     - +1.57%
-     - +1.51%
      - +1.52%
+     - +1.45%
+     - +1.64%
      - calibrated code (12 / 22 / 5)
    * - 3 uA
-     - -1.86%
-     - -1.89%
-     - -1.95%
+     - -1.80%
+     - -1.83%
+     - -1.90%
      - calibrated code (12 / 22 / 5)
 
-The dead time (9.7 / 8.0 / 12.4 ns, node crossing vth to the reset's
+The dead time (9.0 / 7.3 / 11.7 ns, node crossing vth to the reset's
 release at 1 uA) bends the top of the range down. The fitted line's
-intercept, expressed as an input current, is an offset of 0.70 / 0.80 /
-0.56 nA at tt / slow / fast, which is 2.3 / 2.7 / 1.9% of 30 nA. It comes
+intercept, expressed as an input current, is an offset of 0.66 / 0.76 /
+0.54 nA at tt / slow / fast, which is 2.2 / 2.5 / 1.8% of 30 nA. It comes
 from the dead time's curvature, not from leakage: the node leaks -0.27 to
 +0.07 nA at fast and under 0.03 nA at tt and slow.
 
-Over temperature the gain after a calibration at 25 C moves by 0.05 / 1.58 /
-0.12% from -20 to 85 C at tt / slow / fast (model, stretch row gain_drift).
+Over temperature the gain after a calibration at 25 C moves by 0.04 / 1.30 /
+0.11% from -20 to 85 C at tt / slow / fast (model, stretch row gain_drift).
 
 7.3 Supply, clock and reference
 -------------------------------
 
 The swing is three quarters of vdd, so after calibration the gain moves
--1.02% for each +1% of supply: 0.9885 MHz at 1.14 V and 0.8927 MHz at
+-1.02% for each +1% of supply: 0.9656 MHz at 1.14 V and 0.8723 MHz at
 1.26 V at tt, code 16 (``signoff sim signoff/converter.toml rate --corner tt
---at vdd=1.14,1.26`` on commit 65f1ce6, before the threshold divider went
-to 1 uA). A supply that moves after start-up needs a new calibration,
+--at vdd=1.14,1.26`` on commit f53ee41, 2026-12-24). A supply that moves after start-up needs a new calibration,
 which recal starts without a reset (section 6.1).
 
 The calibration counts spikes in windows of 2048 clock cycles, so the gain
@@ -458,11 +454,10 @@ The next table gives the behaviour outside the specified inputs.
      - Behaviour
      - Source
    * - 10 uA
-     - 8.76 MHz at code 16, tt, 6.6% below the gain at 1 uA; no lock-up
-     - rate bench ``--at ipd=10e-6`` on commit 65f1ce6, before the divider
-       went to 1 uA
+     - 8.64 MHz at code 16, tt, 5.8% below the gain at 1 uA; no lock-up
+     - rate bench ``--at ipd=10e-6`` on commit f53ee41
    * - 6 uA
-     - within 3.2% of the line fitted to 30 nA to 6 uA
+     - within 2.9% of the line fitted to 30 nA to 6 uA
      - row linearity_6u
    * - dark
      - no spike in the 15 us run; the node is discharged only by its
@@ -481,7 +476,7 @@ The next table gives the behaviour outside the specified inputs.
 
 The two channels of the monitor are the same cell, so every row above
 describes either one. The monitor adds the rows in the next table, from
-``signoff run`` in the clean-clone CI run of commit 8cc2222 (2026-12-23).
+``signoff run`` in the clean-clone CI run of commit 1eb1146 (2026-12-24).
 Crosstalk and supply are simulated on transistors (extracted core) with vdd
 fed through a bond wire of 1 nH and 0.5 Ohm. The calibration rows run the
 model with the two-channel logic, each channel taking its parameters from
@@ -497,24 +492,24 @@ its own fixed-seed mismatch sample of the block decks.
      - fast
    * - crosstalk: rx rate at 1 uA, tx at 3 uA against tx at 30 nA
      - within 0.1%
+     - +0.0005%
      - +0.0009%
-     - +0.0018%
-     - +0.0017%
+     - +0.0009%
    * - monitor_supply: both channels at 1 uA, inputs and logic excluded
      - at most 50 uA at tt
-     - 45.6 uA
-     - 40.3 uA
-     - 51.3 uA
+     - 45.4 uA
+     - 40.1 uA (run of commit f53ee41)
+     - 51.2 uA (run of commit f53ee41)
    * - monitor_calibration_tx: tx gain error after calibration
      - within 3%
-     - -0.00% (code 12)
-     - -0.09% (code 22)
-     - -1.11% (code 5)
+     - +0.34% (code 12)
+     - +0.75% (code 22)
+     - +0.16% (code 5)
    * - monitor_calibration_rx: rx gain error after calibration
      - within 3%
-     - +0.32% (code 12)
-     - +0.92% (code 22)
-     - -0.77% (code 5)
+     - +0.42% (code 12)
+     - +0.81% (code 22)
+     - +0.33% (code 5)
    * - monitor_calibration_time: both channels done after release
      - at most 2 ms
      - 1.3203 ms
@@ -527,13 +522,14 @@ its own fixed-seed mismatch sample of the block decks.
      - 0
 
 The supply row is stated at tt. At fast (ff, 1.32 V, 85 C) the two channels
-draw 51.3 uA, which the row does not judge. The
+draw 51.2 uA (run of commit f53ee41, where the monitor bench still held
+the supply run at every corner), which the row does not judge. The
 supply figure includes both 2 uA bias currents. The crosstalk comes from
 the tx channel's reset current through the bond wire: vdd rings by about
 15 mV for about 2 ns at each tx reset, and an rx period moves only when a
 tx reset starts within about 1 ns of an rx release (up to 0.25% for that
 period, about 0.0002% averaged over all phases). The bench prints the gap
-from each rx release to the nearest tx reset, which was 14 to 20 ns in this
+from each rx release to the nearest tx reset, which was 19 to 23 ns in this
 run.
 
 The calibration logic draws 78.2 uW at 8 MHz during calibration (flow power
@@ -541,8 +537,10 @@ report at the typical library, 1.20 V, 25 C, default switching activity),
 of which the clock tree takes 27.0 uW and its 119 flip-flops 50.5 uW. Its
 clock is gated off after done, so the logic then draws only its leakage and
 the few flip-flops that sample recal. It is routed in a core of 181.44 by
-181.44 um at 55% utilisation, with 98.24 ns of setup and 0.122 ns of hold
-slack at the slow and fast corners with a 5% derate, and no violation.
+181.44 um at 55% utilisation, with 9.48 ns of setup and 0.115 ns of hold
+slack at the slow and fast corners with a 5% derate, and no violation. The
+setup slack is that of the spike toggles, which are timed at 100 MHz,
+above the 78 MHz that an overload of 130 uA reaches.
 
 8. Typical curves
 =================

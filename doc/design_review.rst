@@ -365,8 +365,9 @@ The table lists every finding with the bench or row that now covers it.
        cell. The monitor adds only the crosstalk and supply bench (about
        6 minutes per corner) and the two-channel calibration on the model
        (about 2.4 CPU-minutes per corner).
-     - CI time recorded in the README: 49 min 41 s for commit 8cc2222, over
-       the 30-minute aim, listed in ``signoff/pending`` (ci_time).
+     - CI time recorded in the README: 22 min 6 s and 144 CPU-minutes for
+       commit 1eb1146 (49 min 41 s for commit 8cc2222, before rows V1 and
+       H2 were met).
    * - F6
      - A range flag at one fixed threshold misfires at one end of the trim.
      - minor
@@ -432,3 +433,22 @@ The table lists every finding with the bench or row that now covers it.
      - serious
      - The script draws each block with its own named wires, point to point.
      - ``layout/core.py`` (no allocator, pin registry or router).
+   * - V1
+     - CI took 54 minutes: the 200 us start-up ramp ran 18 to 21 minutes,
+       linearity 12 to 18, the model bench ran four ngspice in one slot, and
+       the path fault repeated the 15 sampled steering runs.
+     - serious
+     - Faults aimed at short plain-corner rows (path_agreement_plain,
+       reset_agreement), one ngspice per slot with the range runs in a bench
+       of their own (model_range), the fewest settled periods, a start-up
+       deck at ngspice's default reltol that stops 6 us after vdd reaches
+       90% (design failure 39).
+     - CI time in the README: 22 min 6 s for commit 1eb1146.
+   * - H2
+     - Splitting the work alone would leave CI long: one ngspice per slot
+       lengthens the plain model bench, and the faults run after the rows.
+     - serious
+     - Budgets of at most 170 CPU-minutes for the rows, 8 minutes for any
+       run and 6 minutes for the fault phase.
+     - Run of commit 1eb1146: rows about 137 run-minutes, longest run 6.6
+       minutes (monitor bench at fast), fault phase 2.8 minutes.

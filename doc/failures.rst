@@ -841,7 +841,11 @@ Fix
    of that run's model rows ran), and the
    model bench runs one ngspice at a time, with the range runs at 30 nA and
    3 uA in a bench of their own, model_range (plain model run 840 to 200
-   CPU-seconds at tt; a sampled run about 77 to 39 s at slow).
+   CPU-seconds at tt; a sampled run about 77 to 42 s). The monitor's supply
+   run went to a bench of its own at tt, monitor_supply. The clean-clone CI
+   run of commit 1eb1146 took 22 min 6 s and 144 CPU-minutes, with 2.8
+   minutes of planted faults and the monitor bench at fast (6.6 minutes) as
+   its longest run.
 
 40. Comparator headroom read on the tail
 ========================================

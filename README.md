@@ -95,112 +95,115 @@ rows "on the schematic", although the core in them is extracted.
 The table below gives every row at the three corners (tt: 1.20 V, 25 C;
 slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), following the datasheet's
 electrical characteristics (`doc/datasheet.rst`, section 7). All figures
-come from `.ci/run` (`make test`) on a clean clone of commit 8cc2222
-(2026-12-23) with an empty HOME. Rows marked open stand in
+come from `.ci/run` (`make test`) on a clean clone of commit 1eb1146
+(2026-12-24) with an empty HOME. Items that are not met stand in
 `signoff/pending` with their reason.
 
 | Row | Limit | tt / slow / fast | Source | Status |
 |---|---|---|---|---|
-| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.935 | transistors | met |
-| rate_mid (MHz) | 0.75 to 1.25 | 0.935 / 1.141 / 0.781 | transistors | met |
-| supply_current (uA), one channel | at most 50, tt | 22.78 | transistors | met |
-| linearity (%), 30 nA to 3 uA | at most 4 | 1.40 / 1.64 / 1.33 | transistors | met |
-| linearity_6u (%), stretch | at most 5 | 2.43 / 2.94 / 2.24 | transistors | met |
-| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.15 / 0.98 / 1.33 | transistors | met |
+| rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.916 | transistors | met |
+| rate_mid (MHz) | 0.75 to 1.25 | 0.916 / 1.117 / 0.765 | transistors | met |
+| supply_current (uA), one channel | at most 50, tt | 22.71 | transistors | met |
+| linearity (%), 30 nA to 3 uA | at most 4 | 1.34 / 1.57 / 1.26 | transistors | met |
+| linearity_6u (%), stretch | at most 5 | 2.33 / 2.82 / 2.14 | transistors | met |
+| startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.17 / 1.00 / 1.35 | transistors | met |
 | pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | transistors, bias mirror schematic | met |
-| calibrated_gain (%), 20 samples | -3 to 3 | -0.46 to 0.63 / -0.23 to 0.90 / -1.49 to -0.46 | model with logic | met |
+| calibrated_gain (%), 20 samples | -3 to 3 | -0.45 to 0.61 / -0.54 to 1.12 / -0.59 to 0.53 | model with logic | met |
 | calibrated_code, 20 samples | 1 to 30 | 12 / 21 to 23 / 5 | model with logic | met |
 | calibration_time (ms) | at most 2 | 1.320 / 1.320 / 1.320 | model with logic | met |
-| model_agreement (%), code 16 | -2 to 2 | 0.362 / 0.295 / 0.401 | model against transistors | met |
-| trimmed_gain (%), calibrated code | -3 to 3 | -0.01 / 0.34 / -1.16 | transistors | met |
-| gain_drift (%), stretch | at most 1 | 0.05 / 1.58 / 0.12 | model | unmet at slow, listed |
-| path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.046 to 0.038 / -0.080 to 0.013 / -0.030 to 0.044 | transistors | met |
-| reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.101 to -0.059 / -0.146 to -0.100 / -0.068 to -0.033 | transistors | met |
-| lit_calibration (%), own row | -0.1 to 0.1 | -0.0000 / 0.0003 / -0.0000 | transistors | met |
-| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | 0.003 to 0.026 / 0.006 to 0.011 / -0.27 to 0.07 | transistors | met |
-| dead_time (ns), own row, 1 uA, code 16 | at most 12 | 9.66 / 7.96 / 12.39 | transistors | open at fast after three attempts (design failure 31) |
-| range_error (%), own row, code 16 | at most 2.5 | 1.78 / 2.10 / 1.66 | transistors | met |
-| range_error_calibrated (%), own row | at most 2.5 | 1.86 / 1.89 / 1.95 | transistors at the calibrated code | met |
-| model_agreement_calibrated (%), own row | -1 to 1 | 0.301 / 0.357 / 0.388 | model against transistors | met |
-| model_range_agreement (%), own row, 30 nA and 3 uA | -1 to 1 | 0.251 / -0.268 / 0.367 | model against transistors | met |
-| crosstalk (%), own row, rx at 1 uA, tx 30 nA to 3 uA | -0.1 to 0.1 | 0.0009 / 0.0018 / 0.0017 | transistors, two channels | met |
-| monitor_supply (uA), own row, both channels at 1 uA | at most 50, tt | 45.58 (40.27 / 51.30 at slow / fast, not judged) | transistors, two channels | met |
-| monitor_calibration_tx (%), own row | -3 to 3 | -0.00 / -0.09 / -1.11 | model with two-channel logic | met |
-| monitor_calibration_rx (%), own row | -3 to 3 | 0.32 / 0.92 / -0.77 | model with two-channel logic | met |
+| model_agreement (%), code 16 | -2 to 2 | 0.359 / 0.293 / 0.399 | model against transistors | met |
+| trimmed_gain (%), calibrated code | -3 to 3 | -0.34 / -0.36 / -0.54 | transistors | met |
+| gain_drift (%), stretch | at most 1 | 0.04 / 1.30 / 0.11 | model | unmet at slow, listed |
+| crosstalk (%), own row, rx at 1 uA, tx 30 nA to 3 uA | -0.1 to 0.1 | 0.0005 / 0.0009 / 0.0009 | transistors, two channels | met |
+| monitor_supply (uA), own row, both channels at 1 uA | at most 50, tt | 45.45 | transistors, two channels | met |
+| path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.063 to -0.013 / -0.098 to -0.045 / -0.044 to 0.002 | transistors | met |
+| path_agreement_plain (%), own row, plain corners | -0.2 to 0.2 | -0.035 / -0.069 / -0.018 | transistors | met |
+| reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.115 to -0.088 / -0.161 to -0.132 / -0.079 to -0.056 | transistors | met |
+| lit_calibration (%), own row | -0.1 to 0.1 | -0.0000 / -0.0001 / 0.0000 | transistors | met |
+| node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | 0.003 to 0.026 / 0.006 to 0.010 / -0.27 to 0.07 | transistors | met |
+| dead_time (ns), own row, 1 uA, code 16 | at most 12 | 8.99 / 7.30 / 11.71 | transistors | met |
+| range_error (%), own row, code 16 | at most 2.5 | 1.70 / 2.01 / 1.58 | transistors | met |
+| range_error_calibrated (%), own row | at most 2.5 | 1.80 / 1.83 / 1.90 | transistors at the calibrated code | met |
+| model_agreement_calibrated (%), own row | -1 to 1 | 0.350 / 0.390 / 0.456 | model against transistors | met |
+| reset_agreement (mV), own row, node before release, 30 nA against 1 uA | -1 to 1 | 0.84 / -0.11 / -0.04 | transistors, charge deck and converter | met |
+| model_range_agreement (%), own row, 30 nA and 3 uA | -1 to 1 | 0.296 / -0.186 / 0.421 | model against transistors | met |
+| monitor_calibration_tx (%), own row | -3 to 3 | 0.34 / 0.75 / 0.16 | model with two-channel logic | met |
+| monitor_calibration_rx (%), own row | -3 to 3 | 0.42 / 0.81 / 0.33 | model with two-channel logic | met |
 | monitor_calibration_time (ms), own row | at most 2 | 1.320 / 1.320 / 1.320 | model with two-channel logic | met |
 | monitor_range_flags, own row, two good channels | 0 | 0 / 0 / 0 | model with two-channel logic | met |
-| trim_low_ratio, C(0)/C(16), core alone | at most 0.70 | 0.660 / 0.664 / 0.656 | extracted core | met |
-| trim_high_ratio, C(31)/C(16), core alone | at least 1.30 | 1.306 / 1.301 / 1.310 | extracted core | met |
+| trim_low_ratio, C(0)/C(16), core alone | at most 0.70 | 0.658 / 0.662 / 0.655 | extracted core | met |
+| trim_high_ratio, C(31)/C(16), core alone | at least 1.30 | 1.317 / 1.313 / 1.320 | extracted core | met |
+| trim_step_dnl (LSB), own row, largest of the 31 steps, core alone | at most 0.25 | 0.117 / 0.126 / 0.111 | extracted core | met |
 | logic_bench, failures (51 two-channel cases) | 0 | 0 | logic in Icarus | met |
 | logic_unknown, outputs x or z after reset | 0 | 0 | logic in Icarus | met |
-| flow_setup (ns), slow and fast, 5% derate | at least 0 | 98.24 | OpenROAD flow | met |
-| flow_hold (ns) | at least 0 | 0.122 | OpenROAD flow | met |
+| flow_setup (ns), slow and fast, 5% derate | at least 0 | 9.48 | OpenROAD flow | met |
+| flow_hold (ns) | at least 0 | 0.115 | OpenROAD flow | met |
 | flow_violations, routing, antenna, max slew, capacitance and fanout | 0 | 0 | OpenROAD flow | met |
 
-core: SIGNOFF PASS. converter: SIGNOFF OPEN, with only dead_time at fast
-failing, which stands on the pending list.
+core: SIGNOFF PASS. converter: SIGNOFF PASS. The stretch row gain_drift,
+which gates nothing, misses at slow and stands on the pending list with
+the items that no row judges yet (the comparator's input-pair headroom, the
+switched wire on the node, the comparator's delay and input capacitance
+budgets). flow_setup reads 9.48 ns because the spike toggles are now timed
+at 100 MHz, above the 78 MHz that an overload of 130 uA reaches.
 
 After one calibration at 1 uA the error that a customer reads is the gain
 at each current against the gain at 1 uA. In that run it is within 2.1%
-from 30 nA to 3 uA at code 16 and within 2.0% at 30 nA and 3 uA at the
+from 30 nA to 3 uA at code 16 and within 1.9% at 30 nA and 3 uA at the
 calibrated code, at every corner (datasheet, section 7.2). The model
-agrees with the transistors within 0.39% at the calibrated code and within
-0.37% at 30 nA and 3 uA there, where its leakage table and dead-time
-equations carry the figure. Before the threshold divider was lowered to
-1 uA (CI run of commit 65f1ce6) the agreement at the calibrated code was
-within 0.12% (design failure 37). The model's block decks take the
+agrees with the transistors within 0.46% at the calibrated code and within
+0.43% at 30 nA and 3 uA there, where its leakage table and dead-time
+equations carry the figure. The node's level just before the reset
+releases at 30 nA differs from the 1 uA level that the model reads by at
+most 0.84 mV (reset_agreement). The model's block decks take the
 converter's top-level wiring from `circuit/converter.spice`.
 
 The monitor's two channels are calibrated together by the same logic: with
 each channel on its own mismatch sample, the gain errors after calibration
-are -0.00 and +0.32% at tt, -0.09 and +0.92% at slow and -1.11 and -0.77%
+are +0.34 and +0.42% at tt, +0.75 and +0.81% at slow and +0.16 and +0.33%
 at fast, both done in 1.3203 ms, with no range flag raised. The rx rate at
-1 uA moves by at most 0.0018% when tx goes from 30 nA to 3 uA with vdd fed
-through 1 nH and 0.5 Ohm. Both channels draw 45.6 uA at tt with 1 uA in
-each, for which the threshold divider was lowered from 4 to 1 uA and the
-supply row of one channel now reads 22.8 uA. The rate bench also stopped
-counting the bench reference's 1 uA setting current in that row. The
-calibration logic, with 119 flip-flops, draws 78.2 uW at 8 MHz during
-calibration (the flow's power report at the typical library), and its
-clock is gated off after done.
+1 uA moves by at most 0.0009% when tx goes from 30 nA to 3 uA with vdd fed
+through 1 nH and 0.5 Ohm. Both channels draw 45.4 uA at tt with 1 uA in
+each (40.1 and 51.2 uA at slow and fast in the run of commit f53ee41, where
+the monitor bench still held the supply run at every corner; the row is
+judged at tt). The calibration logic, with 119 flip-flops, draws 78.2 uW at
+8 MHz during calibration (the flow's power report at the typical library),
+and its clock is gated off after done.
 
-The specification states the untrimmed rate on the schematic. On the
-schematic core the untrimmed rate reads 1.026 / 1.262 / 0.851 MHz
-(`signoff sim signoff/converter.toml rate --schematic --samples 0` on
-commit 65f1ce6, before the divider change, not rerun since), 1% above
-1.25 MHz at slow. The drawn core, which CI judges, reads 0.935 / 1.141 /
-0.781 MHz. The case stands on the pending list (rate_mid_schematic): one
-more fixed unit would centre both but takes trim_high_ratio below 1.30 at
-slow.
+The untrimmed rate holds on both views of the core. The drawn core, which
+CI judges, reads 0.916 / 1.117 / 0.765 MHz at tt / slow / fast, and the
+schematic core 0.995 / 1.224 / 0.825 MHz (`signoff sim
+signoff/converter.toml rate --schematic --samples 0` on commit 43a66c3,
+2026-12-24, the circuit of this run). A capacitor unit of 4.01 um in place
+of 3.95 um centres the two, each about 2% inside its bound.
 
 Six planted faults are caught in the same run: the reference path's
 steering gates swapped (path_agreement_plain, the plain-corner twin of
 path_agreement), the reset NAND's latch input on cmpb in the pulse
 generator (reset_agreement, where the node before the release at 30 nA
 falls far below its level in the 1 uA block deck that the model reads),
-the reset T-switch hold's enable on cmp (node_leakage at fast), a trim unit's bottom plate joined to the
-neighbouring bit in the layout (LVS of the core), the search keeping a bit
-below 256 counts (logic_bench), and a finished channel's kept count
-overwritten in the other channel's sixth window (logic_bench).
+the reset T-switch hold's enable on cmp (node_leakage at fast),
+a trim unit's bottom plate joined to the neighbouring bit in the layout
+(LVS of the core), the search keeping a bit below 256 counts
+(logic_bench), and a finished channel's kept count overwritten in the
+other channel's sixth window (logic_bench).
 
-That run of `.ci/run` took 49 minutes 41 seconds on 8 cores with nothing
-else on the machine, against the 30-minute aim, and 242 CPU-minutes
-(`/usr/bin/time`: 14,455 s user and 85 s system). The converter's rows took
-27.7 minutes and its five planted faults 21.5 minutes, which run after the
-rows. The longest single run was the start-up bench at slow (about
-12.4 minutes, its three ramps in one deck). In the fault phase the
-reference-path fault alone took 21.4 minutes, because it reruns the 15
-sampled steering runs, and the model fault 8.6 minutes. The monitor
-bench adds about 6 minutes per corner and the monitor calibration bench
-about 2.4 CPU-minutes per corner. CI is therefore 20 minutes over its aim,
-and the faults aimed at sampled or whole-bench rows are the first to
-shorten.
+That run of `.ci/run` took 22 minutes 6 seconds on 8 cores with nothing
+else on the machine, and 144 CPU-minutes (`/usr/bin/time`: 8,640 s user
+and 51 s system). The converter's rows took 18.4 minutes and its five
+planted faults 2.8 minutes after them; the core's sign-off, the unit tests
+and the set-up took the rest. The rows' runs add up to about 137 minutes
+of run time. The longest single run was the monitor bench at fast
+(6.6 minutes); the start-up bench took at most 4.5 minutes and the
+linearity bench 5.4 minutes (both at slow). Each circuit fault is aimed at a row
+of a short bench at the plain corners, and the transistor benches rate the
+fewest whole periods that settle (design failure 39).
 
 The first two plots below were made by `make datasheet` from the CI run
 above: spike rate against photocurrent at each corner with its deviation
 from the line fitted over 30 nA to 3 uA, and the calibrated gain over the
 mismatch samples. The node and spike at 1 uA (extracted core, tt) were made
-by `make converter` on commit 65f1ce6, before the divider change.
+by `make converter` on the tree of commit 1eb1146.
 
 ![Rate against current](doc/plots/rate_vs_current_corners.png)
 ![Calibrated gain](doc/plots/calibrated_gain.png)
