@@ -220,7 +220,7 @@ commands below do their own set-up (a Python virtual environment in
 
 | Command | What it does |
 |---|---|
-| `make converter` | The main job: draws the core, then runs the rate, linearity and model benches side by side at typical on the extracted core (rate against input current, node and spike waveforms, written to `doc/plots/`), and prints the calibrated code and the gain error on the model at typical and where the plots went. It took 4.6 minutes on 8 cores for commit b877df2 (2026-12-23), with the Python environment already set up |
+| `make converter` | The main job: draws the core, then runs the rate, linearity and model benches side by side at typical on the extracted core (rate against input current, node and spike waveforms, written to `doc/plots/`), and prints the calibrated code and the gain error on the model at typical and where the plots went. It took 5.0 minutes on 8 cores on the tree of commit 1eb1146 (2026-12-24), with the Python environment already set up |
 | `make test` | Unit tests of the bench measurement code, the open-item list, the core's layout, then `signoff run` whole on `signoff/core.toml` and on `signoff/converter.toml` |
 | `make datasheet RUN="..."` | The datasheet's plots and tables from the last `make test`, named by the run given |
 | `make mismatch`, `make crossings`, `make jitter` | Longer block runs outside CI, recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/jitter.rst` |
