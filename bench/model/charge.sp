@@ -86,8 +86,6 @@ foreach code $codes
     meas tran t_open2    when v(reset_n)=$&half rise=1 td=$&t_after
     meas tran spike_rise when v(spike)=$&half rise=1 td=$&t_after
     meas tran spike_fall when v(spike)=$&half fall=1 td=$&t_after
-  end
-  if t_open1 > 0
     let t_start = t_open1 + 3n
     meas tran node_start find v(node) at=$&t_start
   end

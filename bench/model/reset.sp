@@ -18,8 +18,8 @@ reset
 tran 20n 8u
 
 * The node just before the switch opens (reset_n at 5% of vdd, rising),
-* where the release kick has barely begun. Each meas starts from a value that a failed one
-* cannot leave.
+* where the release kick has barely begun. Each meas starts from a value
+* that a failed one cannot leave.
 let low = 0.05*v(vdd)[0]
 let t_shut = -1
 let node_held = -1
