@@ -156,7 +156,13 @@ copy per channel.
    * - spike_tx, spike_rx
      - output
      - Spike train, one pulse of about 4 ns per period, rail to rail.
-       Specified with one kit flip-flop as load.
+       Specified with one kit flip-flop (sg13g2_dfrbp_1) and the top
+       level's estimated 5 fF of wire as load; the single-channel rows hold
+       the flip-flop alone.
+       The spike node is also an input of the pulse generator's own latch,
+       so its load reaches the reset's timing: a longer route is buffered
+       next to the converter, because a much larger wire load on the spike
+       node stops the conversion.
    * - done
      - output
      - High once both channels' codes are applied and the photodiodes are
@@ -351,6 +357,11 @@ extracted core at the same corner and sample, through the converter's own
 top-level wiring.
 
 .. include:: datasheet_table.rst
+
+The linearity rows fit the line by least squares to the relative deviations
+(weights 1/f^2) at 30 nA, 100 nA, 300 nA, 1, 2 and 3 uA, with 4.5 and 6 uA
+added for linearity_6u, and give the largest deviation of a point relative
+to the line there.
 
 Every row is met. The stretch row gain_drift reads 1.30% at slow, because
 the comparator's static trip at ss and 1.08 V rises from +2.8 mV at -20 C
@@ -547,7 +558,7 @@ above the 78 MHz that an overload of 130 uA reaches.
 
 The untrimmed rate against photocurrent at code 16 is shown at each corner
 on the extracted core, with its deviation from the line fitted from 30 nA
-to 3 uA.
+to 3 uA as in section 7.1.
 
 .. image:: plots/rate_vs_current_corners.png
 

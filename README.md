@@ -104,8 +104,8 @@ come from `.ci/run` (`make test`) on a clean clone of commit 1eb1146
 | rate_mid_typical (MHz) | 0.85 to 1.15, tt | 0.916 | transistors | met |
 | rate_mid (MHz) | 0.75 to 1.25 | 0.916 / 1.117 / 0.765 | transistors | met |
 | supply_current (uA), one channel | at most 50, tt | 22.71 | transistors | met |
-| linearity (%), 30 nA to 3 uA | at most 4 | 1.34 / 1.57 / 1.26 | transistors | met |
-| linearity_6u (%), stretch | at most 5 | 2.33 / 2.82 / 2.14 | transistors | met |
+| linearity (%), 30 nA to 3 uA, line fitted to relative deviations (datasheet 7.1) | at most 4 | 1.34 / 1.57 / 1.26 | transistors | met |
+| linearity_6u (%), stretch, fitted as in datasheet 7.1 | at most 5 | 2.33 / 2.82 / 2.14 | transistors | met |
 | startup (us), worst of step, 20 us and 200 us ramps | at most 5 | 1.17 / 1.00 / 1.35 | transistors | met |
 | pin_stability (deg), least of both pins at 30 nA, 1 uA, 6 uA | at least 45 | 55.1 / 52.6 / 58.0 | transistors, bias mirror schematic | met |
 | calibrated_gain (%), 20 samples | -3 to 3 | -0.45 to 0.61 / -0.54 to 1.12 / -0.59 to 0.53 | model with logic | met |
