@@ -49,7 +49,7 @@ The figures in this section come from the clean-clone CI run of commit
   their true value at every corner (transistors at the calibrated code), and
   every point from 30 nA to 3 uA is within 2.1% at code 16.
 - 30 nA to 3 uA within 1.6% of a straight line, and 6 uA within 2.9%
-  (extracted core, every corner).
+  (extracted core, every corner; line fitted as in section 7.1).
 - Crosstalk between the channels under 0.001% through a 1 nH bond wire.
 - A range flag per channel, and recalibration on request without a reset.
 - 5-bit binary capacitor trim over -34% to +31% of mid-code.
@@ -157,8 +157,8 @@ copy per channel.
      - output
      - Spike train, one pulse of about 4 ns per period, rail to rail.
        Specified with one kit flip-flop (sg13g2_dfrbp_1) and the top
-       level's estimated 5 fF of wire as load; the single-channel rows hold
-       the flip-flop alone.
+       level's estimated 5 fF of wire as load; the single-channel rows run
+       with the flip-flop alone.
        The spike node is also an input of the pulse generator's own latch,
        so its load reaches the reset's timing: a longer route is buffered
        next to the converter, because a much larger wire load on the spike
@@ -468,7 +468,7 @@ The next table gives the behaviour outside the specified inputs.
      - 8.64 MHz at code 16, tt, 5.8% below the gain at 1 uA; no lock-up
      - rate bench ``--at ipd=10e-6`` on commit f53ee41
    * - 6 uA
-     - within 2.9% of the line fitted to 30 nA to 6 uA
+     - within 2.9% of the line fitted to 30 nA to 6 uA (section 7.1)
      - row linearity_6u
    * - dark
      - no spike in the 15 us run; the node is discharged only by its

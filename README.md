@@ -195,7 +195,15 @@ planted faults 2.8 minutes after them; the core's sign-off, the unit tests
 and the set-up took the rest. The rows' runs add up to about 137 minutes
 of run time. The longest single run was the monitor bench at fast
 (6.6 minutes); the start-up bench took at most 4.5 minutes and the
-linearity bench 5.4 minutes (both at slow). Each circuit fault is aimed at a row
+linearity bench 5.4 minutes (both at slow). A later clean-clone run of
+commit 9e8d220 (2026-12-24), whose only bench change since 1eb1146 merges
+two blocks of the charge deck (commit 236249f), ended SIGNOFF PASS for both
+configurations, and its figures, put through the datasheet's table
+generators, give the committed tables unchanged. It ran on a slower host
+(its cores read 2.0 GHz): 45 minutes 45 seconds and 297 CPU-minutes (17,662 s
+user and 140 s system), rows 38.4 minutes, faults 5.5 minutes, about 284
+minutes of run time, and the monitor bench at fast again the longest run
+(12.0 minutes). Each circuit fault is aimed at a row
 of a short bench at the plain corners, and the transistor benches rate the
 fewest whole periods that settle (design failure 39).
 
