@@ -34,12 +34,14 @@ converter: $(VENV)/done layout
 	@echo "plots: doc/plots/rate_vs_current.png and doc/plots/node_and_spike.png; runs: $(MAIN)/spec"
 
 # ------------------------------------------------------------------------------
-# Core layout: build/layout/core.gds and doc/plots/core_layout.png
+# Core layout: build/layout/core.gds and doc/plots/core_layout.png, then the
+# reach of its substrate ties over every part of its N+ Activ (LU.b)
 # ------------------------------------------------------------------------------
 
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	klayout -zz -r layout/latchup.py -rd gds=build/layout/core.gds
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

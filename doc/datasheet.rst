@@ -625,8 +625,12 @@ strips. The node leaves the array at the band's end and reaches the reset
 switch, the hold and the comparator's input pair on 12.6 um of wire, on
 Metal5 over a vss shield. The input pair is one row of fingers in the order
 A B B A with end dummies, and the mirror shares its source with dummies at
-both ends. The core measures 85.32 by 71.35 um (6,088 um2), is DRC clean and
-matches its schematic (``signoff run signoff/core.toml``).
+both ends. The core measures 85.32 by 71.35 um (6,088 um2), is DRC clean in
+the kit's deck and matches its schematic (``signoff run signoff/core.toml``).
+Every part of its N+ Activ lies within 11.11 um of a substrate tie, against
+the 20 um of the kit's rule LU.b (``layout/latchup.py``, run by ``make
+layout``, 2026-12-25); the kit's deck flags an N+ Activ shape only when no
+part of it is within 20 um of a tie, so that check measures every part.
 
 .. image:: plots/core_layout.png
 

@@ -953,3 +953,22 @@ Fix
    Every event of the second period is measured as the first one after the
    first release. The figures of the other runs are unchanged (ramp, trip,
    reset, start and width at code 16 at tt to the last digit).
+
+46. Mirror row out of reach of its substrate ties
+=================================================
+
+Symptom
+   A part of the comparator mirror row's left dummy lay 20.5 um from the
+   nearest substrate tie, beyond the 20 um of LU.b. The kit's DRC deck in
+   signoff passed the core.
+
+Cause
+   The row had a tie at its right end only, and the switch band's nearest
+   tie stands 19.4 um from the row's left end. The kit's deck flags an
+   N+ Activ shape only when no part of it is within reach of a tie, and the
+   dummy's left edge was.
+
+Fix
+   A second tie at the row's left end, under the vss rail, brings every part
+   of N+ Activ within 11.11 um of a tie. ``layout/latchup.py``, run by
+   ``make layout``, measures every part of N+ Activ against LU.b.

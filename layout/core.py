@@ -474,6 +474,12 @@ box("pSD", XR - 180, Y_TAIL - 300, XR + 12900, Y_TAIL + 8300)
 well_tie(XR + 6900, Y_PAIR + 500)
 well_tie(XR - 600, Y_VDD_TOP)
 well_tie(XR + 13300, Y_VDD_TOP)
+# Substrate ties at both ends of the mirror row, so that every part of N+
+# Activ has a tie within 20 um (LU.b): without the left one, the band's ties
+# and the right one leave part of the left dummy 20.5 um away. The left tie
+# sits under the vss rail, 0.35 um from the reset switch's well and from the
+# dummy's active.
+Device("ptap1", "0.78u", "0.78u", 0, XR - 1430, BAND_BOTTOM + Y_VSS - 390)
 Device("ptap1", "0.78u", "0.78u", 0, XR + 21100, Y_MIRROR - 140)
 box("Metal1", XR + 21240, BAND_BOTTOM + Y_VSS, XR + 21740, Y_MIRROR + 300)
 

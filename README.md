@@ -82,8 +82,12 @@ Icarus.
 ## 2. Results
 
 The integrator and the comparator are drawn as one core cell
-(`layout/core.py`, 85.32 by 71.35 um), which is DRC clean and matches its
-schematic. Each trim bit has its own switch cluster at its units in a band
+(`layout/core.py`, 85.32 by 71.35 um), which is DRC clean in the kit's
+deck and matches its schematic. Every part of its N+ Activ lies within
+11.11 um of a substrate tie, against the 20 um of the kit's rule LU.b
+(`make layout`, 2026-12-25). `layout/latchup.py`, which `make layout` runs,
+measures that, because the kit's deck flags an N+ Activ shape only when no
+part of it is within 20 um of a tie. Each trim bit has its own switch cluster at its units in a band
 across the capacitor array, and the node reaches the reset switch, the hold
 and the comparator on 12.6 um of wire over a vss shield. Every converter bench simulates that core from its extraction
 (capacitance only), while the bias mirror, divider and pulse generator are
@@ -229,7 +233,7 @@ commands below do their own set-up (a Python virtual environment in
 | Command | What it does |
 |---|---|
 | `make converter` | The main job: draws the core, then runs the rate, linearity and model benches side by side at typical on the extracted core (rate against input current, node and spike waveforms, written to `doc/plots/`), and prints the calibrated code and the gain error on the model at typical and where the plots went. It took 5.0 minutes on 8 cores on the tree of commit 1eb1146 (2026-12-24), with the Python environment already set up |
-| `make test` | Unit tests of the bench measurement code, the open-item list, the core's layout, then `signoff run` whole on `signoff/core.toml` and on `signoff/converter.toml` |
+| `make test` | Unit tests of the bench measurement code, the open-item list, the core's layout and its substrate-tie reach (LU.b), then `signoff run` whole on `signoff/core.toml` and on `signoff/converter.toml` |
 | `make datasheet RUN="..."` | The datasheet's plots and tables from the last `make test`, named by the run given |
 | `make mismatch`, `make crossings`, `make jitter` | Longer block runs outside CI, recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/jitter.rst` |
 
