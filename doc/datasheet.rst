@@ -38,7 +38,7 @@ trim code and range flag.
 ===========
 
 The figures in this section come from the clean-clone CI run of commit
-1eb1146 (2026-12-24), on the extracted core unless marked as the model's.
+12a6b86 (2026-12-25), on the extracted core unless marked as the model's.
 
 - Two channels, tx and rx, calibrated together in 1.32 ms (1.58 ms with a
   sixth window) against a 1 uA reference, from an 8 MHz clock.
@@ -382,7 +382,7 @@ The customer reads every current with the one code found at 1 uA, so the
 error at each current is its gain against the gain at 1 uA. The next table
 gives it at code 16 from the linearity bench and at the calibrated code from
 the range bench's transistor runs, both in the clean-clone CI run of commit
-1eb1146 (2026-12-24).
+12a6b86 (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +487,7 @@ The next table gives the behaviour outside the specified inputs.
 
 The two channels of the monitor are the same cell, so every row above
 describes either one. The monitor adds the rows in the next table, from
-``signoff run`` in the clean-clone CI run of commit 1eb1146 (2026-12-24).
+``signoff run`` in the clean-clone CI run of commit 12a6b86 (2026-12-25).
 Crosstalk and supply are simulated on transistors (extracted core) with vdd
 fed through a bond wire of 1 nH and 0.5 Ohm. The calibration rows run the
 model with the two-channel logic, each channel taking its parameters from

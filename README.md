@@ -99,8 +99,8 @@ rows "on the schematic", although the core in them is extracted.
 The table below gives every row at the three corners (tt: 1.20 V, 25 C;
 slow: ss, 1.08 V, -20 C; fast: ff, 1.32 V, 85 C), following the datasheet's
 electrical characteristics (`doc/datasheet.rst`, section 7). All figures
-come from `.ci/run` (`make test`) on a clean clone of commit 1eb1146
-(2026-12-24) with an empty HOME. Items that are not met stand in
+come from `.ci/run` (`make test`) on a clean clone of commit 12a6b86
+(2026-12-25) with an empty HOME. Items that are not met stand in
 `signoff/pending` with their reason.
 
 | Row | Limit | tt / slow / fast | Source | Status |
@@ -119,17 +119,17 @@ come from `.ci/run` (`make test`) on a clean clone of commit 1eb1146
 | trimmed_gain (%), calibrated code | -3 to 3 | -0.34 / -0.36 / -0.54 | transistors | met |
 | gain_drift (%), stretch | at most 1 | 0.04 / 1.30 / 0.11 | model | unmet at slow, listed |
 | crosstalk (%), own row, rx at 1 uA, tx 30 nA to 3 uA | -0.1 to 0.1 | 0.0005 / 0.0009 / 0.0009 | transistors, two channels | met |
-| monitor_supply (uA), own row, both channels at 1 uA | at most 50, tt | 45.45 | transistors, two channels | met |
+| monitor_supply (uA), own row, both channels at 1 uA | at most 50, tt | 45.44 | transistors, two channels | met |
 | path_agreement (%), own row, 5 samples | -0.2 to 0.2 | -0.063 to -0.013 / -0.098 to -0.045 / -0.044 to 0.002 | transistors | met |
-| path_agreement_plain (%), own row, plain corners | -0.2 to 0.2 | -0.035 / -0.069 / -0.018 | transistors | met |
+| path_agreement_plain (%), own row, plain corners | -0.2 to 0.2 | -0.035 / -0.069 / -0.017 | transistors | met |
 | reference_compliance (%), own row, 5 samples | -0.3 to 0.3 | -0.115 to -0.088 / -0.161 to -0.132 / -0.079 to -0.056 | transistors | met |
-| lit_calibration (%), own row | -0.1 to 0.1 | -0.0000 / -0.0001 / 0.0000 | transistors | met |
+| lit_calibration (%), own row | -0.1 to 0.1 | 0.0000 / -0.0002 / -0.0000 | transistors | met |
 | node_leakage (nA), own row, node at vdd/4, vdd/2, 0.97 vdd | -1 to 1 | 0.003 to 0.026 / 0.006 to 0.010 / -0.27 to 0.07 | transistors | met |
 | dead_time (ns), own row, 1 uA, code 16 | at most 12 | 8.99 / 7.30 / 11.71 | transistors | met |
 | range_error (%), own row, code 16 | at most 2.5 | 1.70 / 2.01 / 1.58 | transistors | met |
 | range_error_calibrated (%), own row | at most 2.5 | 1.80 / 1.83 / 1.90 | transistors at the calibrated code | met |
 | model_agreement_calibrated (%), own row | -1 to 1 | 0.350 / 0.390 / 0.456 | model against transistors | met |
-| reset_agreement (mV), own row, node before release, 30 nA against 1 uA | -1 to 1 | 0.84 / -0.11 / -0.04 | transistors, charge deck and converter | met |
+| reset_agreement (mV), own row, node before release, 30 nA against 1 uA | -1 to 1 | 0.04 / 0.41 / 0.61 | transistors, charge deck and converter | met |
 | model_range_agreement (%), own row, 30 nA and 3 uA | -1 to 1 | 0.296 / -0.186 / 0.421 | model against transistors | met |
 | monitor_calibration_tx (%), own row | -3 to 3 | 0.34 / 0.75 / 0.16 | model with two-channel logic | met |
 | monitor_calibration_rx (%), own row | -3 to 3 | 0.42 / 0.81 / 0.33 | model with two-channel logic | met |
@@ -159,7 +159,11 @@ agrees with the transistors within 0.46% at the calibrated code and within
 0.43% at 30 nA and 3 uA there, where its leakage table and dead-time
 equations carry the figure. The node's level just before the reset
 releases at 30 nA differs from the 1 uA level that the model reads by at
-most 0.84 mV (reset_agreement). The model's block decks take the
+most 0.61 mV (reset_agreement). In the run of commit 1eb1146, whose core
+lacked one substrate tie and so had 1.2 aF less from node to vss, the
+same row read 0.84 / -0.11 / -0.04 mV. A change of that size on the node
+cannot move its level by 0.8 mV, which points to the simulation's time
+steps rather than the circuit; that spread has not been traced. The model's block decks take the
 converter's top-level wiring from `circuit/converter.spice`.
 
 The monitor's two channels are calibrated together by the same logic: with
@@ -192,26 +196,22 @@ a trim unit's bottom plate joined to the neighbouring bit in the layout
 (logic_bench), and a finished channel's kept count overwritten in the
 other channel's sixth window (logic_bench).
 
-That run of `.ci/run` took 22 minutes 6 seconds on 8 cores with nothing
-else on the machine, and 144 CPU-minutes (`/usr/bin/time`: 8,640 s user
-and 51 s system). The converter's rows took 18.4 minutes and its five
-planted faults 2.8 minutes after them; the core's sign-off, the unit tests
-and the set-up took the rest. The rows' runs add up to about 137 minutes
-of run time. The longest single run was the monitor bench at fast
-(6.6 minutes); the start-up bench took at most 4.5 minutes and the
-linearity bench 5.4 minutes (both at slow). A later clean-clone run of
-commit 9e8d220 (2026-12-24), whose only bench change since 1eb1146 merges
-two blocks of the charge deck (commit 236249f), ended SIGNOFF PASS for both
-configurations, and its figures, put through the datasheet's table
-generators, give the committed tables unchanged. It ran on a slower host
-(its cores read 2.0 GHz): 45 minutes 45 seconds and 297 CPU-minutes (17,662 s
-user and 140 s system), rows 38.4 minutes, faults 5.5 minutes, about 284
-minutes of run time, and the monitor bench at fast again the longest run
-(12.0 minutes). Each circuit fault is aimed at a row
+That run of `.ci/run` took 28 minutes 27 seconds on 8 cores (reading
+2.6 GHz) with nothing else on the machine, and 187 CPU-minutes
+(`/usr/bin/time`: 11,135 s user and 77 s system). The converter's rows
+took 23.6 minutes and its five planted faults 3.1 minutes after them; the
+core's sign-off, the unit tests and the set-up took the rest. The rows'
+runs add up to about 177 minutes of run time (from each run folder's deck
+to its log, by file times). The longest single run was the monitor bench at fast
+(8.4 minutes); the linearity bench took at most 7.6 minutes and the
+start-up bench 6.7 minutes (both at slow). Earlier clean-clone runs took
+22 minutes 6 seconds (commit 1eb1146) and 45 minutes 45 seconds (commit
+9e8d220, on a host whose cores read 2.0 GHz). Each circuit fault is aimed at a row
 of a short bench at the plain corners, and the transistor benches rate the
 fewest whole periods that settle (design failure 39).
 
-The first two plots below were made by `make datasheet` from the CI run
+The first two plots below were made by the datasheet's plot generator
+(`bench/plot_datasheet.py`, as `make datasheet` runs it) from the CI run
 above: spike rate against photocurrent at each corner with its deviation
 from the line fitted over 30 nA to 3 uA, and the calibrated gain over the
 mismatch samples. The node and spike at 1 uA (extracted core, tt) were made
