@@ -629,7 +629,7 @@ both ends. The core measures 85.32 by 71.35 um (6,088 um2), is DRC clean in
 the kit's deck and matches its schematic (``signoff run signoff/core.toml``).
 Every part of its N+ Activ lies within 11.11 um of a substrate tie, against
 the 20 um of the kit's rule LU.b (``layout/latchup.py``, run by ``make
-layout``, 2026-12-25); the kit's deck flags an N+ Activ shape only when no
+layout`` on commit 12a6b86, 2026-12-25); the kit's deck flags an N+ Activ shape only when no
 part of it is within 20 um of a tie, so that check measures every part.
 
 .. image:: plots/core_layout.png

@@ -73,7 +73,7 @@ def main():
     if n_activ.is_empty():
         fail(f"no N+ Activ in PWell in {path}")
 
-    beyond = n_activ - reach(ties, limit, dbu) if not ties.is_empty() else n_activ
+    beyond = n_activ - reach(ties, limit, dbu)
     summary = f"{n_activ.count()} N+ Activ shapes, {ties.count()} substrate ties, LU.b limit {limit:g} um"
     if not beyond.is_empty():
         for part in beyond.each():

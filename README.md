@@ -85,7 +85,7 @@ The integrator and the comparator are drawn as one core cell
 (`layout/core.py`, 85.32 by 71.35 um), which is DRC clean in the kit's
 deck and matches its schematic. Every part of its N+ Activ lies within
 11.11 um of a substrate tie, against the 20 um of the kit's rule LU.b
-(`make layout`, 2026-12-25). `layout/latchup.py`, which `make layout` runs,
+(`make layout` on commit 12a6b86, 2026-12-25). `layout/latchup.py`, which `make layout` runs,
 measures that, because the kit's deck flags an N+ Activ shape only when no
 part of it is within 20 um of a tie. Each trim bit has its own switch cluster at its units in a band
 across the capacitor array, and the node reaches the reset switch, the hold
