@@ -206,7 +206,12 @@ to its log, by file times). The longest single run was the monitor bench at fast
 (8.4 minutes); the linearity bench took at most 7.6 minutes and the
 start-up bench 6.7 minutes (both at slow). Earlier clean-clone runs took
 22 minutes 6 seconds (commit 1eb1146) and 45 minutes 45 seconds (commit
-9e8d220, on a host whose cores read 2.0 GHz). Each circuit fault is aimed at a row
+9e8d220, on a host whose cores read 2.0 GHz). A clean-clone run of commit
+57a6089 (2026-12-25), which after 12a6b86 changes documents and drops one
+redundant test from `layout/latchup.py`, ended SIGNOFF PASS for both
+configurations with every row's figure equal to the 12a6b86 run's (both
+runs' values.csv compared), in 26 minutes 42 seconds and 178 CPU-minutes
+(10,592 s user and 69 s system). Each circuit fault is aimed at a row
 of a short bench at the plain corners, and the transistor benches rate the
 fewest whole periods that settle (design failure 39).
 
